@@ -24,3 +24,50 @@ $(NETLIST)/%.spice: cells/%.sch
 	  --tcl 'set top_is_subckt 1; set undo_type memory' \
 	  -o $(NETLIST) -N $*.spice $<
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Logic
+# ----------------------------------------------------------------------------
+
+RTL := rtl/sequencer.sv
+
+.PHONY: rtl logic
+rtl: build/rtl/sequencer.vvp
+
+build/rtl/sequencer.vvp: $(RTL) rtl/sequencer_cosim.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+build/rtl/sequencer_tb.vvp: $(RTL) tests/rtl/sequencer_tb.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
+# The sequencer's self-checking bench; prints failures and unknown outputs
+logic: build/rtl/sequencer_tb.vvp
+	vvp -n $<
+
+# ----------------------------------------------------------------------------
+# Lock, benches and sign-off
+# ----------------------------------------------------------------------------
+
+.PHONY: lock all column test signoff ci
+lock:
+	rsync -rl --exclude pending ../shared/lock/ .
+
+all: netlists rtl
+
+# Main job: the whole column at typical, printing each decision
+column: all
+	signoff sim signoff/vouscan.toml column --corner tt
+
+test: build/rtl/sequencer_tb.vvp
+	$(PYTHON) -m pytest -q tests
+	vvp -n build/rtl/sequencer_tb.vvp
+
+signoff: all
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/$$(basename $$config .toml).signoff.log; \
+	  tail -n 1 build/$$(basename $$config .toml).signoff.log | grep -Eq 'SIGNOFF (PASS|OPEN)' || status=1; \
+	done; exit $$status
+
+ci: test signoff

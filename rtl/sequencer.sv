@@ -1,0 +1,80 @@
+// ============================================================================
+// sequencer.sv   Vouscan 16-phase row sequencer
+// ============================================================================
+
+`timescale 1ns / 1ps
+
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    // {sel[3:0], clamp[3:0], prst, az, thr, latch, valid, row[1:0]}
+    output logic [14:0] phases
+);
+
+    localparam int PRST_END    = 4;   // first phase after the start-up reset
+    localparam int AZ_END      = 4;
+    localparam int CLAMP_START = 5;
+    localparam int CLAMP_END   = 12;
+    localparam int THR_END     = 5;
+    localparam int LATCH_START = 14;
+    localparam int VALID_FRAME = 2;
+
+    // ------------------------------------------------------------------------
+    // Counters
+    // ------------------------------------------------------------------------
+
+    logic [3:0] phase;
+    logic [1:0] row;
+    logic [1:0] frame;      // saturates at VALID_FRAME
+
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            phase   <= '0;
+            row     <= '0;
+            frame   <= '0;
+        end else begin
+            phase <= phase + 4'd1;
+            if (phase == 4'd15) begin
+                row <= row + 2'd1;
+                if (row == 2'd3 && frame != 2'(VALID_FRAME))
+                    frame <= frame + 2'd1;
+            end
+        end
+    end
+
+    // ------------------------------------------------------------------------
+    // Phase decode
+    // ------------------------------------------------------------------------
+
+    // The start-up reset stays asserted through reset and the first four
+    // phases of frame 0 row 0. Its release must never share an edge with a
+    // clamp, because the clamp would then miss the reset's charge injection.
+    logic       prst, az, thr, latch, valid;
+    logic [3:0] sel, clamp;
+
+    always_comb begin
+        sel   = 4'(1 << row);
+        clamp = (phase >= CLAMP_START && phase < CLAMP_END) ? 4'(1 << row) : 4'b0;
+        prst  = frame == 2'd0 && row == 2'd0 && phase < PRST_END;
+        az    = phase < AZ_END;
+        thr   = phase < THR_END;
+        latch = phase >= LATCH_START;
+        valid = frame == 2'(VALID_FRAME);
+    end
+
+    // ------------------------------------------------------------------------
+    // Registered outputs
+    // ------------------------------------------------------------------------
+
+    // Each phase is decoded ahead and registered, so the analog lines see
+    // clean edges: phase k of a row is on the outputs for the clock period
+    // after its edge. The asynchronous reset holds every line idle with the
+    // pixel reset asserted.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n)
+            phases <= 15'b0000_0000_1_0_0_0_0_00;
+        else
+            phases <= {sel, clamp, prst, az, thr, latch, valid, row};
+    end
+
+endmodule

@@ -1,0 +1,125 @@
+# ============================================================================
+# test_noise.py   Noise weighting and integration
+# ============================================================================
+
+import numpy as np
+import pytest
+
+from vouscan import noise
+from vouscan.waveforms import MeasurementError
+
+CORNER_HZ = 1e6
+SIGMA = 100e-6
+
+
+def lorentzian(frequency):
+    """One-pole spectrum whose total variance is SIGMA^2."""
+    s0 = SIGMA ** 2 / (np.pi * CORNER_HZ / 2)
+    return np.sqrt(s0 / (1 + (frequency / CORNER_HZ) ** 2))
+
+
+def correlation(tau):
+    return SIGMA ** 2 * np.exp(-2 * np.pi * CORNER_HZ * abs(tau))
+
+
+def sampled_variance(times, signs):
+    return sum(a * b * correlation(ta - tb) for ta, a in zip(times, signs)
+               for tb, b in zip(times, signs))
+
+
+FREQUENCY = np.logspace(0, 12, 24001)
+
+
+def test_two_samples_match_the_correlation():
+    got = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
+                                  noise.two_sample_weight(FREQUENCY, 125e-9))
+    want = sampled_variance([0, 125e-9], [1, -1])
+    assert got == pytest.approx(want, rel=0.01)
+
+
+def test_four_samples_match_the_correlation():
+    got = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
+                                  noise.four_sample_weight(FREQUENCY))
+    want = sampled_variance([0, 700e-9, 800e-9, 825e-9], [-1, 1, 1, -1])
+    assert got == pytest.approx(want, rel=0.01)
+
+
+def test_release_and_latch_are_not_interchangeable():
+    # Release and latch are 25 ns apart and strongly correlated, so a weight
+    # with their signs swapped must not give the same variance.
+    right = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
+                                    noise.four_sample_weight(FREQUENCY))
+    swapped = sampled_variance([0, 700e-9, 800e-9, 825e-9], [-1, 1, -1, 1])
+    assert right != pytest.approx(swapped, rel=0.05)
+
+
+def test_white_noise_two_samples_doubles_the_variance():
+    # Far-apart samples of band-limited noise: twice the variance, not four times
+    got = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
+                                  noise.two_sample_weight(FREQUENCY, 10e-6))
+    assert got == pytest.approx(2 * SIGMA ** 2, rel=0.01)
+
+
+def test_charge_gain_of_an_integrator():
+    # 1/(j w C) with C = 16 fF: 10 uV per electron
+    frequency = np.logspace(3, 9, 61)
+    gain = noise.charge_gain(frequency, 1 / (2 * np.pi * frequency * 16.02e-15))
+    assert gain == pytest.approx(10e-6, rel=0.01)
+
+
+def test_enc_in_electrons():
+    assert noise.enc_electrons((550e-6) ** 2, 55e-6) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("frequency, density", [
+    (np.logspace(0, 9, 5), np.ones(5)),                 # too short
+    (np.logspace(0, 9, 50)[::-1], np.ones(50)),         # decreasing
+    (np.logspace(0, 9, 50), np.full(50, np.nan)),       # garbled
+    (np.logspace(0, 9, 50), -np.ones(50)),              # negative density
+    (np.logspace(0, 9, 50), np.ones(49)),               # length mismatch
+])
+def test_bad_spectra_fail(frequency, density):
+    with pytest.raises(MeasurementError):
+        noise.weighted_variance(frequency, density, np.ones(len(frequency)))
+
+
+def test_zero_gain_fails():
+    with pytest.raises(MeasurementError):
+        noise.enc_electrons(1e-8, 0.0)
+
+
+def test_devices_are_grouped_in_power():
+    one = np.ones(20)
+    raw = {
+        "frequency": np.logspace(0, 9, 20),
+        "onoise_spectrum": 5 * one,
+        "inoise_spectrum": one,
+        "onoise.m.xpix.xm1.msky130_fd_pr__nfet_01v8_lvt": 5 * one,
+        "onoise.m.xpix.xm1.msky130_fd_pr__nfet_01v8_lvt.1overf": 4 * one,
+        "onoise.m.xpix.xm1.msky130_fd_pr__nfet_01v8_lvt.id": 3 * one,
+        "onoise_dsense": 2 * one,
+        "onoise_dsense_id": 2 * one,
+        "onoise_r.xbias.xr1.x0.rbody": 1 * one,
+        "onoise_r.xbias.xr1.x0.rbody_thermal": 1 * one,
+    }
+    devices = noise.device_spectra(raw)
+    assert sorted(devices) == ["dsense", "xbias.xr1.x0.rbody",
+                               "xpix.xm1.msky130_fd_pr__nfet_01v8_lvt"]
+    groups = noise.group_spectra(devices, {
+        "pixel": lambda path: path.startswith("xpix."),
+        "other": lambda path: True,
+    })
+    assert groups["pixel"][0] == pytest.approx(3 * one)       # thermal: sqrt(25 - 16)
+    assert groups["pixel"][1] == pytest.approx(4 * one)
+    assert groups["other"][0] == pytest.approx(np.sqrt(5) * one)
+
+
+def test_a_device_in_no_group_fails():
+    raw = {"onoise_spectrum": np.ones(3), "onoise_r9": np.ones(3)}
+    with pytest.raises(MeasurementError):
+        noise.group_spectra(noise.device_spectra(raw), {"pixel": lambda path: path.startswith("xpix.")})
+
+
+def test_spectrum_without_devices_fails():
+    with pytest.raises(MeasurementError):
+        noise.device_spectra({"onoise_spectrum": np.ones(3), "inoise_spectrum": np.ones(3)})
