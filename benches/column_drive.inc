@@ -17,6 +17,7 @@ cclk    clk 0 20f
 vrstn   rstn_src 0 pwl(0 0 {t_release} 0 {t_release + 200p} {vdd})
 rrstn   rstn_src rstn 100
 crstn   rstn 0 20f
+vhalf   half 0 {vdd/2}
 
 * ============================================================================
 * Sequencer (Icarus through d_cosim)
