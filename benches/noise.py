@@ -32,7 +32,8 @@ xbias vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 """
 
 # One pixel read on the column line with its three neighbours idle; the
-# discriminator loads the line in its amplifying state.
+# discriminator loads the line in its amplifying state (auto-zero gates at
+# VCM, as in the discriminator deck below).
 PIXEL = COMMON + """\
 dsense0 0 sense0 sense_diode
 dsense1 0 sense1 sense_diode
@@ -50,7 +51,7 @@ xsink col vbn vbc 0 column_sink
 cw_col col 0 26f
 vthr thr 0 0.6
 vhigh high 0 {vdd}
-xpre vdd 0 col thr thr off high off high outp outn vbp vcm preamp
+xpre vdd 0 col thr thr vcm high off high outp outn vbp vcm preamp
 xlat vdd 0 outp outn off q qb latch
 .control
 set num_threads=1
@@ -63,17 +64,19 @@ write {name}.raw
 """
 
 # The discriminator alone, its input driven through the follower's output
-# resistance, in the auto-zero (az = vdd) or amplifying (az = 0) state.
+# resistance, in the auto-zero or the amplifying state. When amplifying, the
+# auto-zero switches' gates sit at VCM and not at VSS: their subthreshold
+# conduction (a pole near 100 Hz, far below the weighting's passband) then
+# holds the floating inputs at VCM for the operating point, which junction
+# leakage alone would not.
 DISCRIMINATOR = COMMON + """\
 vin src 0 dc {vin} ac 1
 rin src col 15k
 cw_col col 0 26f
 vthr thr 0 0.6
-vaz az 0 {az}
-vazb azb 0 {azb}
 voff off 0 0
 vhigh high 0 {vdd}
-xpre vdd 0 col thr thr az azb off high outp outn vbp vcm preamp
+xpre vdd 0 col thr thr {az} {azb} off high outp outn vbp vcm preamp
 xlat vdd 0 outp outn off q qb latch
 .control
 set num_threads=1
@@ -106,7 +109,9 @@ def simulate(name, template, **values):
 # Groups
 # ----------------------------------------------------------------------------
 
-# Devices of the read pixel by role, as named in the pixel's schematic
+# Devices of the read pixel by role, as named in the pixel's schematic. The
+# discriminator's own noise on the column line is left out of the pixel deck,
+# because its decks below count it.
 FOLLOWER = ("xpix0.xm10.", "xpix0.xm11.")
 CLAMP_SWITCH = ("xpix0.xm9.",)
 
@@ -118,8 +123,8 @@ def pixel_groups():
         "clamp": lambda path: path.startswith(CLAMP_SWITCH),
         "pixel": lambda path: path.startswith("xpix0."),
         "bias": lambda path: path.startswith("xbias."),
-        "column": lambda path: path.startswith(("xpix1.", "xpix2.", "xpix3.", "dsense",
-                                                "xpre.", "xlat.")),
+        "column": lambda path: path.startswith(("xpix1.", "xpix2.", "xpix3.", "dsense")),
+        "discriminator": lambda path: path.startswith(("xpre.", "xlat.")),
     }
 
 
@@ -131,13 +136,21 @@ def main():
     vdd = os.environ["SIGNOFF_VDD"]
     read = simulate("pixel_read", PIXEL, clamp=0)
     closed = simulate("pixel_clamp_closed", PIXEL, clamp=vdd)
-    amplify = simulate("discriminator_amplify", DISCRIMINATOR, az=0, azb=vdd, vin=0.5)
-    autozero = simulate("discriminator_autozero", DISCRIMINATOR, az=vdd, azb=0, vin=0.5)
+    amplify = simulate("discriminator_amplify", DISCRIMINATOR, az="vcm", azb="high", vin=0.5)
+    autozero = simulate("discriminator_autozero", DISCRIMINATOR, az="high", azb="off", vin=0.5)
 
     frequency = read["frequency"]
+    if not np.array_equal(frequency, amplify["frequency"]):
+        raise MeasurementError("the pixel and discriminator decks differ in frequency")
     volts_per_electron = noise.charge_gain(frequency, read["onoise_spectrum"] / read["inoise_spectrum"])
-    four = noise.four_sample_weight(frequency)
-    two = noise.two_sample_weight(frequency)
+
+    # The decision sees the column line through the preamplifier, whose
+    # normalised response band-limits both the pixel and the column terms.
+    response = amplify["onoise_spectrum"] / amplify["inoise_spectrum"]
+    gain = float(np.max(response))
+    band = (response / gain) ** 2
+    four = noise.four_sample_weight(frequency) * band
+    two = noise.two_sample_weight(frequency) * band
 
     groups = noise.group_spectra(noise.device_spectra(read), pixel_groups())
     variance = {
@@ -157,11 +170,10 @@ def main():
 
     # Discriminator: what auto-zero freezes, referred to the input by the
     # preamplifier's mid-band gain, and its own noise over read to latch
-    gain = float(np.max(amplify["onoise_spectrum"] / amplify["inoise_spectrum"]))
     variance["discriminator_ktc"] = noise.weighted_variance(
         autozero["frequency"], autozero["onoise_spectrum"], np.ones_like(autozero["frequency"])) / gain ** 2
     variance["preamplifier"] = noise.weighted_variance(
-        amplify["frequency"], amplify["inoise_spectrum"], noise.two_sample_weight(amplify["frequency"]))
+        amplify["frequency"], amplify["onoise_spectrum"], noise.two_sample_weight(amplify["frequency"])) / gain ** 2
 
     for name, value in variance.items():
         print(f"enc_{name}_e = {noise.enc_electrons(value, volts_per_electron):.3f}")

@@ -1,0 +1,61 @@
+* ============================================================================
+* discriminator_drive.inc   Discriminator, its bias and row phases
+* ============================================================================
+
+.param vin_read = 0.6
+.param thr_level = 0.9
+.param edge = 200p
+.param lag = 50p
+
+* ----------------------------------------------------------------------------
+* Supply and bias
+* ----------------------------------------------------------------------------
+
+vsupply VDD 0 {vdd}
+
+* Bias block stand-in: the 5 uA PMOS reference diode that VBP copies.
+ibias   VBP 0 5u
+xbias   VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
+
+vcm     VCM_SRC 0 0.5
+rcm     VCM_SRC VCM 5k
+ccm     VCM 0 2p
+
+vthrh   THRH 0 {thr_level + threshold}
+vthrl   THRL 0 {thr_level}
+
+* ----------------------------------------------------------------------------
+* Row phases, 200 ns period
+* ----------------------------------------------------------------------------
+
+* Complementary lines lag their true line by one inverter delay.
+vaz     AZ_SRC   0 pulse({vdd} 0 50n {edge} {edge} {150n - edge} 200n)
+vazb    AZB_SRC  0 pulse(0 {vdd} {50n + lag} {edge} {edge} {150n - edge} 200n)
+vthr    THR_SRC  0 pulse({vdd} 0 62.5n {edge} {edge} {137.5n - edge} 200n)
+vthrb   THRB_SRC 0 pulse(0 {vdd} {62.5n + lag} {edge} {edge} {137.5n - edge} 200n)
+vclk    CLK_SRC  0 pulse(0 {vdd} 175n {edge} {edge} {25n - edge} 200n)
+
+raz     AZ_SRC   AZ   300
+razb    AZB_SRC  AZB  300
+rthr    THR_SRC  THR  300
+rthrb   THRB_SRC THRB 300
+rclk    CLK_SRC  CLK  300
+
+* ----------------------------------------------------------------------------
+* Column line
+* ----------------------------------------------------------------------------
+
+rcolumn IN_SRC IN 15k
+ccolumn IN 0 30f
+
+* ----------------------------------------------------------------------------
+* Discriminator
+* ----------------------------------------------------------------------------
+
+xpreamp VDD 0 IN THRH THRL AZ AZB THR THRB OUTP OUTN VBP VCM preamp
+xlatch  VDD 0 OUTP OUTN CLK Q QB latch
+
+cwirep  OUTP 0 5f
+cwiren  OUTN 0 5f
+cloadq  Q    0 5f
+cloadqb QB   0 5f

@@ -1,0 +1,100 @@
+Vouscan pixel feedback loop gain
+* ============================================================================
+* pixel_loop.sp   Pixel feedback loop gain and phase margin
+* ============================================================================
+
+.include $ROOT/benches/sense_diode.inc
+
+* Junction gmin must stay far below the 0.03 fA leakage at 0 C.
+.option gmin=1e-18 abstol=1e-19
+
+vdd    vdd    0 {vdd}
+xbias  vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
+vreset reset  0 0
+vclose close  0 {vdd}
+vsel   sel    0 {vdd}
+
+* The loop is broken at the filter node, reached by its flattened name. One
+* copy forces the filter node and the other the amplifier output, each through
+* 1 F so the DC point is kept. The filter node is driven through M5 and C3 at an
+* impedance far below the forward diode's, so the product of the two halves is
+* the loop gain within about 1%.
+
+* ----------------------------------------------------------------------------
+* Forward path: filter node forced, amplifier output observed
+* ----------------------------------------------------------------------------
+
+x1       vdd 0 sense1 reset close sel vrst vclamp vload vfb col1 pixel
+vleak1   sense1 diode1 0
+dsense1  0 diode1 sense_diode
+isink1   col1 0 6u
+ccol1    col1 0 100f
+vinject1 inject1 0 dc 0 ac 1
+cbreak1  inject1 x1.filter 1
+
+* ----------------------------------------------------------------------------
+* Return path: amplifier output forced, filter node observed
+* ----------------------------------------------------------------------------
+
+x2       vdd 0 sense2 reset close sel vrst vclamp vload vfb col2 pixel
+vleak2   sense2 diode2 0
+dsense2  0 diode2 sense_diode
+isink2   col2 0 6u
+ccol2    col2 0 100f
+vinject2 inject2 0 dc 0 ac 1
+cbreak2  inject2 x2.amp_out 1
+
+* Newton needs a start near the femtoampere equilibrium.
+.nodeset v(sense1)=0.64 v(x1.amp_out)=0.66 v(x1.filter)=0.66 v(x1.load_gate)=0.85
+.nodeset v(sense2)=0.64 v(x2.amp_out)=0.66 v(x2.filter)=0.66 v(x2.load_gate)=0.85
+
+.control
+set num_threads=1
+
+* ----------------------------------------------------------------------------
+* Operating point
+* ----------------------------------------------------------------------------
+
+op
+let diode = @m.x1.xm6.msky130_fd_pr__nfet_g5v0d10v5[id]
+let leakage = i(vleak1)
+let ratio = diode / leakage
+echo "forward_diode_a = $&diode"
+echo "sense_leakage_a = $&leakage"
+echo "sense_v = $&v(sense1)"
+echo "amplifier_out_v = $&v(x1.amp_out)"
+echo "amplifier_current_a = $&@m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"
+
+* A transient fallback leaves the diode current far from the leakage.
+if ratio > 0.9 and ratio < 1.1
+  echo "diode_to_leakage = $&ratio"
+else
+  echo "operating point rejected: diode current is not the leakage"
+  quit 1
+end
+
+* ----------------------------------------------------------------------------
+* Loop gain
+* ----------------------------------------------------------------------------
+
+ac dec 20 1e-4 1e9
+let forward = v(x1.amp_out) / v(x1.filter)
+let return = v(x2.filter) / v(x2.amp_out)
+let loop = -forward * return
+let loop_mag = mag(loop)
+let loop_phase = 180 / pi * cph(loop)
+let loop_low = loop_mag[0]
+echo "loop_gain_low = $&loop_low"
+let crossing = -1
+let phase_at_crossing = 1e9
+meas ac crossing when loop_mag=1 fall=1
+meas ac phase_at_crossing find loop_phase when loop_mag=1 fall=1
+if phase_at_crossing < 1e8
+  let margin = 180 + phase_at_crossing
+  echo "crossing_hz = $&crossing"
+  echo "phase_margin_deg = $&margin"
+else
+  echo "loop gain never crosses unity"
+end
+.endc
+.end
