@@ -143,13 +143,20 @@ let leakage   = i(vleak_eq)
 let ratio     = forward[0] / leakage[0]
 echo "forward diode to leakage at the operating point $&ratio"
 
-* A run counts only if it ended, settled in its first three quarters, had
-* the bias ready 5 us before the release, started from zero and kept its
-* equilibrium copy at a true operating point.
-if (tend lt 399.9u) or (tall gt 300u) or (tready gt 16u) or (initial gt 1m) or (wander gt 1m) or (ratio lt 0.9) or (ratio gt 1.1)
-  echo "start-up not reached"
+* A run counts only if it ended, started from zero and kept its equilibrium
+* copy at a true operating point; otherwise nothing is printed. A start-up
+* that is not reached in the first three quarters of the run, or whose bias
+* was not ready 5 us before the release, prints the run's length, a lower
+* bound that fails the row.
+if (tend lt 399.9u) or (initial gt 1m) or (wander gt 1m) or (ratio lt 0.9) or (ratio gt 1.1)
+  echo "start-up run not valid"
 else
-  let time_us = tall * 1e6
+  if (tall gt 300u) or (tready gt 16u)
+    echo "start-up not reached within the run"
+    let time_us = tend * 1e6
+  else
+    let time_us = tall * 1e6
+  end
   echo "time_us = $&time_us"
 end
 .endc
