@@ -21,7 +21,7 @@
 
 * 820 e- on pixel 0, 350 ns after its clamp release in frame 1, so that its
 * read in frame 2 (row 8 of the run) carries the hit and its read in frame 3
-* (row 12) is empty.
+* (row 12) is empty. Pixel 1 stays empty (rows 9 and 13).
 ihit sense0 0 pulse(0 65.6n {t_first + 1300n} 1n 1n 1n 1)
 
 .option gmin=1e-15 abstol=1e-15 method=gear
@@ -31,32 +31,39 @@ ihit sense0 0 pulse(0 65.6n {t_first + 1300n} 1n 1n 1n 1)
 * ============================================================================
 
 * The difference is taken at the first stage's input, behind the input
-* capacitor, and on the column line for the threshold setting: from auto-zero opening to the latch edge, hit row minus empty
-* row of the same pixel. One run serves both, because a reset of the run
-* would restart the co-simulated sequencer without its ports.
+* capacitor, and on the column line for the threshold setting: from
+* auto-zero opening to the latch edge, pixel 0's hit row minus pixel 1's
+* empty row of the same frame, both read after an empty frame. The pixels
+* are alike, so this takes away the pedestal of an empty row and any drift
+* that is common to the frame. Frame 3 compares pixel 0's empty row after
+* its hit with pixel 1's, which gives the memory of the previous frame. One
+* run serves all, because a reset of the run would restart the co-simulated
+* sequencer without its ports.
 .control
 set num_threads=1
 save v(xcol.az_l) v(xcol.latch_l) v(half) v(xcol.xpre.g1a) v(xcol.col)
-tran 50p 2650n
-meas tran t_open_hit    when v(xcol.az_l)=v(half) fall=9
-meas tran t_latch_hit   when v(xcol.latch_l)=v(half) rise=9
-meas tran t_open_empty  when v(xcol.az_l)=v(half) fall=13
-meas tran t_latch_empty when v(xcol.latch_l)=v(half) rise=13
-meas tran open_hit      find v(xcol.xpre.g1a) at=t_open_hit
-meas tran latch_hit     find v(xcol.xpre.g1a) at=t_latch_hit
-meas tran open_empty    find v(xcol.xpre.g1a) at=t_open_empty
-meas tran latch_empty   find v(xcol.xpre.g1a) at=t_latch_empty
+tran 50p 2850n
 
-meas tran col_open_hit    find v(xcol.col) at=t_open_hit
-meas tran col_latch_hit   find v(xcol.col) at=t_latch_hit
-meas tran col_open_empty  find v(xcol.col) at=t_open_empty
-meas tran col_latch_empty find v(xcol.col) at=t_latch_empty
+foreach row 8 9 12 13
+  let edge = $row + 1
+  meas tran t_open when v(xcol.az_l)=v(half) fall=$&edge
+  meas tran t_latch when v(xcol.latch_l)=v(half) rise=$&edge
+  meas tran open find v(xcol.xpre.g1a) at=t_open
+  meas tran latch find v(xcol.xpre.g1a) at=t_latch
+  meas tran col_open find v(xcol.col) at=t_open
+  meas tran col_latch find v(xcol.col) at=t_latch
+  let step_$row = latch - open
+  let col_step_$row = col_latch - col_open
+  unlet t_open t_latch open latch col_open col_latch
+end
 
-let cg = ((latch_empty - open_empty) - (latch_hit - open_hit)) / 820 * 1e6
-let cg_column = ((col_latch_empty - col_open_empty) - (col_latch_hit - col_open_hit)) / 820 * 1e6
-let pedestal = (latch_empty - open_empty) * 1e3
+let cg = (step_9 - step_8) / 820 * 1e6
+let cg_column = (col_step_9 - col_step_8) / 820 * 1e6
+let memory = (step_13 - step_12) / (step_9 - step_8) * 820
+let pedestal = col_step_9 * 1e3
 echo "cg_uv_per_e = $&cg"
 echo "cg_column_uv_per_e = $&cg_column"
-echo "empty_row_step_mv = $&pedestal"
+echo "memory_e = $&memory"
+echo "column_pedestal_mv = $&pedestal"
 .endc
 .end

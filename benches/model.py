@@ -1,0 +1,216 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py   Model of the hit decision from this corner's simulations
+# ============================================================================
+
+import os
+import re
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+
+from vouscan import model                         # noqa: E402
+from vouscan.waveforms import MeasurementError    # noqa: E402
+
+THRESHOLD_E = 410
+COLUMNS = 1024
+OFFSET_SEEDS = 8
+PROBES = 3                 # parallel probes a round of the charge search
+SEARCH_ROUNDS = 5          # 820 e- / 4^5 = 0.8 e-
+PARALLEL = 3
+
+RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+# ----------------------------------------------------------------------------
+# Simulation
+# ----------------------------------------------------------------------------
+
+
+def header(seed=None):
+    """The corner's header; with a seed, the kit's mismatch is switched on."""
+    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    if seed is not None:
+        text = re.sub(r"\.param MC_MM_SWITCH=\d", ".param MC_MM_SWITCH=1", text)
+        text = re.sub(r"\.option seed=\d*", f".option seed={seed}", text)
+        if f"seed={seed}" not in text or "MC_MM_SWITCH=1" not in text:
+            raise MeasurementError("header has no mismatch switch or seed to set")
+    return text
+
+
+def inline(text):
+    """Deck text with its project includes read in and $ROOT resolved, as
+    the sign-off tool does for its own decks (ngspice would lower-case the
+    name inside a d_cosim argument)."""
+    lines = []
+    for line in text.split("\n"):
+        found = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
+        if found:
+            lines.append(inline((ROOT / found.group(1)).read_text()))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines)
+
+
+def run_deck(name, body, seed=None):
+    """Run a deck of the project's benches, its first line a title, with the
+    corner's header and the cells in front of its body. Returns the printed
+    `name = number` figures."""
+    title, _, rest = body.partition("\n")
+    head = RUN / f"{name}.header.spice"
+    head.write_text(header(seed))
+    deck = RUN / f"{name}.sp"
+    deck.write_text(f"{title}\n.include {head}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
+                    + inline(rest))
+    log = RUN / f"{name}.log"
+    with open(log, "w") as output:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, stdout=output,
+                              stderr=subprocess.STDOUT, timeout=1800)
+    text = log.read_text()
+    if done.returncode or "Error" in text:
+        raise MeasurementError(f"{name}: ngspice failed, see {log}")
+    return {key: float(value) for key, value in
+            re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
+
+
+def figure(results, key, name):
+    if key not in results:
+        raise MeasurementError(f"{name} printed no {key}")
+    return results[key]
+
+
+# ----------------------------------------------------------------------------
+# Block figures
+# ----------------------------------------------------------------------------
+
+
+def gain_and_pedestal(seed):
+    results = run_deck("gain", (ROOT / "benches/gain.sp").read_text(), seed)
+    return (figure(results, "cg_column_uv_per_e", "gain"),
+            figure(results, "column_pedestal_mv", "gain"))
+
+
+def noise_e():
+    done = subprocess.run([sys.executable, str(ROOT / "benches/noise.py")], capture_output=True,
+                          text=True, timeout=1800)
+    found = re.search(r"^enc_e = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE)
+    if done.returncode or not found:
+        raise MeasurementError(f"noise bench failed: {done.stderr.strip()}")
+    return float(found.group(1))
+
+
+def offset_mv(tag, seed):
+    results = run_deck(f"offset_{tag}", (ROOT / "benches/offset.sp").read_text(), seed)
+    return figure(results, "residual_mv", f"offset {tag}")
+
+
+# ----------------------------------------------------------------------------
+# Transistor switching point
+# ----------------------------------------------------------------------------
+
+SWITCHING = """\
+* switching point: one injected charge on pixel 0
+.param threshold  = {threshold_v}
+.param thr_low    = 0.6
+.param t_release  = 30n
+.param t_first    = 37.5n
+.include $ROOT/benches/sense_diode.inc
+.include $ROOT/spice/column.spice
+.include $ROOT/benches/column_drive.inc
+* Read by pixel 0 in frame 2 (row 8), injected 350 ns after its frame-1 release
+ihit sense0 0 pulse(0 {current} {{t_first + 1300n}} 1n 1n 1n 1)
+.option gmin=1e-15 abstol=1e-15 method=gear
+.control
+set num_threads=1
+save v(xcol.az_l) v(half) v(hit)
+tran 50p 1850n
+meas tran t_row when v(xcol.az_l)=v(half) rise=9
+let t_sample = t_row + 199e-9
+meas tran hit_level find v(hit) at=$&t_sample
+let decision = hit_level / v(half)[0] / 2
+echo "decision = $&decision"
+.endc
+.end
+"""
+
+
+def decides_hit(charge_e, threshold_v):
+    body = SWITCHING.format(threshold_v=threshold_v, current=65.6e-9 * charge_e / 820)
+    level = figure(run_deck(f"switching_{charge_e:.2f}", body), "decision", "switching")
+    if 0.1 < level < 0.9:
+        raise MeasurementError(f"undecided at {charge_e:.2f} e-: {level:.2f} of VDD")
+    return level >= 0.9
+
+
+def switching_point_e(threshold_v):
+    """Charge bisected to better than 1 e-, several probes a round."""
+    low, high = 0.0, model.HIT_E
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        ends = list(pool.map(lambda q: decides_hit(q, threshold_v), [low, high]))
+        if ends != [False, True]:
+            raise MeasurementError(f"no switching point between 0 and 820 e-: {ends}")
+        for _ in range(SEARCH_ROUNDS):
+            probes = list(np.linspace(low, high, PROBES + 2)[1:-1])
+            hits = list(pool.map(lambda q: decides_hit(q, threshold_v), probes))
+            below = [q for q, hit in zip(probes, hits) if not hit]
+            above = [q for q, hit in zip(probes, hits) if hit]
+            if below and above and max(below) > min(above):
+                raise MeasurementError("decisions are not monotonic in the charge")
+            low = max(below, default=low)
+            high = min(above, default=high)
+    return (low + high) / 2, high - low
+
+
+# ----------------------------------------------------------------------------
+# Estimate
+# ----------------------------------------------------------------------------
+
+
+def main():
+    sample = os.environ.get("SIGNOFF_SEED") or None
+    base = 1000 * int(sample) if sample else 0
+    with ThreadPoolExecutor(PARALLEL) as pool:
+        gain_job = pool.submit(gain_and_pedestal, int(sample) if sample else None)
+        noise_job = pool.submit(noise_e)
+        nominal_job = pool.submit(offset_mv, "nominal", int(sample) if sample else None)
+        offsets = list(pool.map(lambda k: offset_mv(f"seed{k}", base + 101 + k), range(OFFSET_SEEDS)))
+        gain, pedestal = gain_job.result()
+        noise, nominal = noise_job.result(), nominal_job.result()
+
+    channel = model.Channel(gain_column_uv_per_e=gain, noise_e=noise, offset_mv=nominal,
+                            offset_sigma_mv=float(np.std(offsets, ddof=1)), pedestal_mv=pedestal)
+    population = model.column_offsets_mv(channel, COLUMNS, seed=base + 7)
+    threshold = model.threshold_for_efficiency(channel, population)
+    fake = model.fake_hit_probability(channel, population, threshold)
+
+    print(f"gain_column_uv_per_e = {gain:.4f}")
+    print(f"noise_e = {noise:.3f}")
+    print(f"offset_mv = {nominal:.4f}")
+    print(f"offset_sigma_mv = {channel.offset_sigma_mv:.4f}")
+    print(f"pedestal_mv = {pedestal:.4f}")
+    print(f"threshold_e = {threshold * 1e3 / gain:.2f}")
+    print(f"efficiency = {model.efficiency_at(channel, population, threshold):.6f}")
+    print(f"fake_hit_probability = {fake:.4e}")
+
+    # Agreement with the transistors, at the typical corner without mismatch
+    if os.environ.get("SIGNOFF_CORNER") == "tt" and not sample:
+        threshold_v = THRESHOLD_E * gain * 1e-6
+        predicted = model.switching_point_e(channel, threshold_v * 1e3)
+        measured, width = switching_point_e(threshold_v)
+        print(f"model_switching_e = {predicted:.2f}")
+        print(f"transistor_switching_e = {measured:.2f}")
+        print(f"search_width_e = {width:.2f}")
+        print(f"agreement_e = {abs(predicted - measured):.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasurementError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)
