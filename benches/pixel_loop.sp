@@ -45,8 +45,8 @@ vinject2 inject2 0 dc 0 ac 1
 cbreak2  inject2 x2.amp_out 1
 
 * Newton needs a start near the femtoampere equilibrium.
-.nodeset v(sense1)=0.64 v(x1.amp_out)=0.66 v(x1.filter)=0.66 v(x1.load_gate)=0.85
-.nodeset v(sense2)=0.64 v(x2.amp_out)=0.66 v(x2.filter)=0.66 v(x2.load_gate)=0.85
+.nodeset v(sense1)=0.66 v(x1.amp_out)=0.68 v(x1.filter)=0.68 v(x1.load_mid)=0.8 v(x1.load_gate)=1.07
+.nodeset v(sense2)=0.66 v(x2.amp_out)=0.68 v(x2.filter)=0.68 v(x2.load_mid)=0.8 v(x2.load_gate)=1.07
 
 .control
 set num_threads=1

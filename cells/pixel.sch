@@ -8,17 +8,17 @@ C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.18 W=1.6 nf=1 mult=1 mod
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input, lvt for low 1/f, 0.29 um2 gate, gm 96 uS at 4.9 uA} 40 40 0 0 0.2 0.2 {}
+T {input, lvt for low 1/f, 0.29 um2 gate, gm 160 uS at 9.3 uA} 40 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=AMP_OUT}
 C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SENSE}
 C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
 C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 0 0 0 {name=M2 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 0 0 0 {name=M2 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {load, native so its gate sits near 0.85 V, gmb 5 uS sets the gain} 440 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=VDD}
+T {lower load, native, in series with M12 for 1/f and a low output conductance} 440 40 0 0 0.2 0.2 {}
+C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=LOAD_MID}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=LOAD_GATE}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=AMP_OUT}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
@@ -31,11 +31,11 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VLOAD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VLOAD}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=LOAD_GATE}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=M4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=M4 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {load gate preset during reset, native to pass VLOAD} 1240 40 0 0 0.2 0.2 {}
+T {load gate preset during reset, native to pass VLOAD, wide for its release kick} 1240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VLOAD}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=RST}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=LOAD_GATE}
@@ -103,22 +103,31 @@ C {lab_pin.sym} 820 570 0 0 {name=l41 lab=VDD}
 C {lab_pin.sym} 780 600 0 0 {name=l42 lab=SEL}
 C {lab_pin.sym} 820 630 0 0 {name=l43 lab=FOLLOWER_DRAIN}
 C {lab_pin.sym} 820 600 0 0 {name=l44 lab=VSS}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 600 0 0 {name=M12 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+T {upper load, native bins stop at L 0.8, so two in series give L 1.2} 1240 640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1220 570 0 0 {name=l45 lab=VDD}
+C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=LOAD_GATE}
+C {lab_pin.sym} 1220 630 0 0 {name=l47 lab=LOAD_MID}
+C {lab_pin.sym} 1220 600 0 0 {name=l48 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-T {bootstrap, about 20 fF} 40 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 870 0 0 {name=l45 lab=LOAD_GATE}
-C {lab_pin.sym} 0 930 0 0 {name=l46 lab=AMP_OUT}
+T {bootstrap, about 20 fF, no larger or the reset step leaves the window} 40 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 0 870 0 0 {name=l49 lab=LOAD_GATE}
+C {lab_pin.sym} 0 930 0 0 {name=l50 lab=AMP_OUT}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 T {clamp, about 100 fF} 440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 870 0 0 {name=l47 lab=AMP_OUT}
-C {lab_pin.sym} 400 930 0 0 {name=l48 lab=CLAMP_NODE}
+C {lab_pin.sym} 400 870 0 0 {name=l51 lab=AMP_OUT}
+C {lab_pin.sym} 400 930 0 0 {name=l52 lab=CLAMP_NODE}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 T {filter, about 50 fF} 840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 870 0 0 {name=l49 lab=FILTER}
-C {lab_pin.sym} 800 930 0 0 {name=l50 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C4 model=cap_mim_m3_1 W=5.5 L=5.5 MF=1 spiceprefix=X}
-T {band limit, about 65 fF, clamp-closed tau 12 ns} 1240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 870 0 0 {name=l51 lab=AMP_OUT}
-C {lab_pin.sym} 1200 930 0 0 {name=l52 lab=VSS}
+C {lab_pin.sym} 800 870 0 0 {name=l53 lab=FILTER}
+C {lab_pin.sym} 800 930 0 0 {name=l54 lab=VSS}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C4 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+T {band limit, about 200 fF, sets the thermal noise bandwidth} 1240 940 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1200 870 0 0 {name=l55 lab=AMP_OUT}
+C {lab_pin.sym} 1200 930 0 0 {name=l56 lab=VSS}
 C {iopin.sym} 1800 0 0 0 {name=p1 lab=VDD}
 C {iopin.sym} 1800 20 0 0 {name=p2 lab=VSS}
 C {iopin.sym} 1800 40 0 0 {name=p3 lab=SENSE}
@@ -130,3 +139,7 @@ C {ipin.sym} 1800 140 0 0 {name=p8 lab=VCLAMP}
 C {ipin.sym} 1800 160 0 0 {name=p9 lab=VLOAD}
 C {ipin.sym} 1800 180 0 0 {name=p10 lab=VFB}
 C {opin.sym} 1800 200 0 0 {name=p11 lab=COL}
+T {============================================================
+pixel.sch   Self-biased feedback pixel with clamp and follower
+============================================================} 0 -400 0 0 0.4 0.4 {}
+T {generated by cells/generators/pixel.py} 0 -250 0 0 0.3 0.3 {}

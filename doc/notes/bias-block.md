@@ -2,26 +2,32 @@
 
 ## 1 Design
 
-The bias block (cells/bias.sch) is built around a constant-gm reference. A unit NMOS diode (MN1, nfet_01v8 W 2 um L 4 um) and four identical units with a res_high_po source resistor (MN2A to MN2D, RREF) sit under a PMOS mirror (MP1, MP2). The unit current is 0.48 uA at tt. A start-up inverter on VNG (MS1, MS2) turns on MS3 while the reference is off, which pulls the PMOS gate down and the NMOS gate up, and releases it once VNG has risen.
+The bias block (cells/bias.sch) holds two references. A constant-gm reference sets a unit current of 0.48 uA at tt: a unit NMOS diode (MN1, nfet_01v8 W 2 um L 4 um) and four identical units over a res_high_po source resistor (MN2A to MN2D, RREF) under a PMOS mirror (MP1, MP2). A start-up inverter on VNG (MS1, MS2) turns on MS3 while the reference is off and releases it once VNG has risen.
 
-The reference is mirrored into the lines below. Every line has its own decoupling capacitor (cap_mim_m3_1).
+The unit current of the beta multiplier moves by -18% at ss_cold and +30% at ff_hot, because the resistor corner adds to its own temperature drift. The lines that set the pixel current, the preamplifier tails and the sink therefore come from a second reference, in which a follower (MR2) holds the V_GS of a wide lvt device (MR1, W 16 um L 1 um) across RVR. That V_GS falls at ff_hot about as fast as the low resistor corner and the temperature lower the resistor, so the current of 0.87 uA moves by less than 4% over the corners. Its loop has a zero-current state, and a 12 nA bleed from the beta multiplier (MP23) into the high-impedance node GR starts it. Its PMOS mirrors are pfet_01v8_lvt of W 4 um and L 4 um, which leave room for the 0.45 V across RVR at 1.62 V.
+
+The lines are listed below with their sources. Every line has its own decoupling capacitor (cap_mim_m3_1).
 
 | line | source | value at tt |
 |---|---|---|
-| VBN | diode replica of the sink source device at 1/12 of its current | 0.735 V |
-| VBC | weak nfet_01v8 diode, leaves about 0.2 V across the sink source | 0.874 V |
-| VBP | pfet_01v8 W 2 um L 2 um diode fed by 5 uA from MN5 | 0.426 V |
-| VCM | lvt diode near 0.5 V, buffered by a PMOS-input follower | 0.501 V |
-| VCLAMP | long nfet_01v8 diode fed from the supply | 0.792 V |
-| VLOAD | pixel amplifier replica held at 5.5 uA by a current loop | 0.853 V |
-| VRST | input replica level raised through RRST | 0.762 V |
-| VFB | diode copy of the pixel feedback device at about 50 nA | 0.971 V |
+| VBN | sink unit diode (W 0.52 um L 6 um) fed from the V_GS over R reference | 0.813 V |
+| VBC | weak nfet_01v8 diode, leaves about 0.2 V across the sink source | 0.871 V |
+| VBP | pfet_01v8 W 2 um L 2 um diode, 5 uA from MN5 on the V_GS over R reference | 0.426 V |
+| VCM | lvt diode near 0.5 V, buffered by a shunt regulator | 0.498 V |
+| VCLAMP | long nfet_01v8 diode fed from the supply, buffered by a shunt regulator | 0.797 V |
+| VLOAD | pixel amplifier replica held at 11 uA by a current loop | 1.112 V |
+| VRST | input replica level raised through RRST | 0.805 V |
+| VFB | diode copy of the pixel feedback device at about 50 nA | 1.025 V |
 
-The pixel lines come from a replica of the pixel amplifier. A native load copy (MN11, nfet_03v3_nvt W 0.42 um L 0.6 um) with its drain at VDD feeds a diode-connected input copy (MN12, nfet_01v8_lvt W 1.6 um L 0.18 um), whose gate gives SREP, the equilibrium SENSE level. MN15, an exact copy of MN12, compares the stack current with MP11 and drives the native gate. That node is VLOAD. A native cascode (MN16) keeps MN15's drain near SREP, so the comparison is not skewed by the short device's output conductance. VRST is SREP plus the drop of one unit current across RRST. VFB is a diode copy of the pixel feedback device (MN14, nfet_01v8_lvt W 0.42 um L 1 um) on a node taken below SREP by a native diode (MN17) and RFB. The native drop falls with temperature and fast process while the feedback device's gate voltage rises, so the feedback conductance in the pixel stays within 1 to 8 nS.
+The pixel lines come from a replica of the pixel amplifier. Two native devices in series (MN11A, MN11B, nfet_03v3_nvt W 1 um L 0.6 um), the upper one with its drain at VDD, feed the input copy (MN12A and MN12B, two nfet_01v8_lvt of W 0.8 um and L 0.18 um), whose gate gives SREP, the equilibrium SENSE level. MN15, one half of the input copy, compares half the stack current with MP11 and MP11B and drives the native gates. That node is VLOAD. A half-width native stack (MN16A, MN16B) keeps MN15's drain near SREP, so the comparison is not skewed by the short device's output conductance. MP11 gives 70% of the comparison current from the V_GS over R reference and MP11B 30% from the beta multiplier. The pixel runs below the replica at ss_cold, where its load gate sits up to 60 mV below VLOAD, and at ff_hot, where its output sits 50 mV above SENSE, and the beta multiplier share rises at ff_hot to make up for the second.
 
-VCLAMP and the VCM reference are fed by two series pfet_01v8 (W 0.42 um L 8 um, gate at VSS) rather than by the reference. Their current grows with VDD and fast process, which cancels the threshold drift of the diodes. VCLAMP then moves down at ss_cold, where the clamp switch passes at most about 0.8 V.
+VRST is SREP plus the drop of one unit current across RRST. VFB is a diode copy of the pixel feedback device (MN14, nfet_01v8_lvt W 0.42 um L 1 um) on a node taken below SREP by a native diode (MN17) and RFB. The native drop falls with temperature and fast process while the feedback device's gate voltage rises, so the feedback conductance in the pixel stays within 1 to 8 nS.
 
-The column sink (cells/column_sink.sch) is a cascoded nfet_01v8 mirror: a source device of W 5.2 um L 4 um, long for a low gm and low noise, under a cascode of W 10 um L 1 um. The line driver (cells/line_driver.sch) is one inverter with a pfet_01v8 of W 4 um and an nfet_01v8 of W 2 um, both at L 0.15 um.
+VCM and VCLAMP each have a shunt regulator. A differential pair compares the line with its reference diode, and its mirror output drives six shunt units, which are copies of the mirror diode, against six pull-up (VCM) or pull-down (VCLAMP) units, which are copies of one half of the pair tail. The shunt gate then sits at the mirror diode's level in balance, and the buffer has no systematic offset at any corner. A res_high_po (RCM, RCL) between the mirror output and the diode sets the loop gain so that the pole at the shunt gates stays above the crossover set by the 7.6 pF on the line. VCM uses a PMOS pair and an NMOS shunt. VCLAMP uses an NMOS pair and a PMOS shunt, because a PMOS pair has no headroom at 0.8 V and 1.62 V. The references of both lines are fed by two series pfet_01v8 (W 0.42 um L 8 um, gate at VSS), whose current grows with VDD and fast process and cancels the threshold drift of the diodes. VCLAMP then moves down at ss_cold, where the clamp switch passes at most about 0.8 V.
+
+The column sink (cells/column_sink.sch) is a cascoded nfet_01v8 mirror. Its source is ten separate devices of W 0.52 um and L 6 um, each the size of the VBN diode, so that the ratio does not move with the corner through the narrow-width threshold shift. The long channel keeps its gm and noise low. The cascode is W 10 um L 1 um. The line driver (cells/line_driver.sch) is one inverter with a pfet_01v8 of W 4 um and an nfet_01v8 of W 2 um, both at L 0.15 um.
+
+The three schematics are written by cells/generators/bias.py.
 
 ## 2 Ports
 
@@ -35,47 +41,54 @@ The ports below are in subcircuit order.
 
 ## 3 Figures
 
-The figures below come from the schematic, simulated by `signoff sim` at each sign-off corner with runs/bias/figures.sp (lines, currents, sink and driver) and benches/startup.sp (start-up). The sink's minimum COL is the voltage at which its current falls to 99% of its value at 0.6 V. Driver figures are into 100 fF from an input with 100 ps edges.
+The figures below come from the schematic, simulated by `signoff sim` at each sign-off corner with runs/bias2/figures.sp (lines, currents, impedances and sink) and benches/startup.sp (start-up). The sink's minimum COL is the voltage at which its current falls to 99% of its value at 0.6 V. The line impedance is the magnitude seen into the line with its decoupling, flat from 1 kHz to 1 MHz.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| unit reference current | 0.477 uA | 0.390 uA | 0.618 uA |
-| bias block supply current | 20.5 uA | 16.3 uA | 27.4 uA |
-| VRST | 0.762 V | 0.789 V | 0.743 V |
-| VCLAMP | 0.792 V | 0.769 V | 0.812 V |
-| VLOAD | 0.853 V | 0.963 V | 0.751 V |
-| VFB | 0.971 V | 1.030 V | 0.891 V |
-| VBN | 0.735 V | 0.757 V | 0.718 V |
-| VBC | 0.874 V | 0.884 V | 0.881 V |
-| VBP | 0.426 V | 0.231 V | 0.622 V |
-| VCM | 0.501 V | 0.522 V | 0.472 V |
-| preamplifier tail copy current | 4.94 uA | 4.26 uA | 6.02 uA |
-| replica stack current | 5.45 uA | 4.27 uA | 7.46 uA |
-| sink current at COL 0.6 V | 5.90 uA | 5.62 uA | 6.66 uA |
-| sink minimum COL | 0.251 V | 0.232 V | 0.288 V |
-| driver delay, falling and rising output | 0.13 and 0.18 ns | 0.16 and 0.25 ns | 0.11 and 0.14 ns |
-| driver fall and rise time, 10 to 90% | 0.20 and 0.33 ns | 0.24 and 0.45 ns | 0.18 and 0.27 ns |
-| start-up time (startup.time_us) | 29.1 us | 29.1 us | 78.1 us |
+| beta multiplier unit current | 0.477 uA | 0.390 uA | 0.618 uA |
+| V_GS over R reference current | 0.868 uA | 0.874 uA | 0.843 uA |
+| bias block supply current | 35.8 uA | 32.8 uA | 40.2 uA |
+| VRST | 0.805 V | 0.848 V | 0.767 V |
+| VCLAMP | 0.797 V | 0.771 V | 0.822 V |
+| VLOAD | 1.112 V | 1.233 V | 0.987 V |
+| VFB | 1.025 V | 1.098 V | 0.929 V |
+| VBN | 0.813 V | 0.853 V | 0.766 V |
+| VBC | 0.871 V | 0.913 V | 0.823 V |
+| VBP | 0.426 V | 0.197 V | 0.683 V |
+| VCM | 0.498 V | 0.519 V | 0.466 V |
+| preamplifier tail copy current | 4.93 uA | 5.12 uA | 4.55 uA |
+| replica stack current | 11.1 uA | 10.6 uA | 11.8 uA |
+| sink current at COL 0.6 V | 5.83 uA | 5.91 uA | 5.55 uA |
+| sink minimum COL | 0.282 V | 0.276 V | 0.295 V |
+| VCM impedance, up to 1 MHz | 5.4 kOhm | 6.2 kOhm | 5.5 kOhm |
+| VCM impedance at 10 MHz | 2.7 kOhm | 2.3 kOhm | 3.0 kOhm |
+| VCLAMP impedance, up to 1 MHz | 6.4 kOhm | 7.0 kOhm | 6.9 kOhm |
+| VCLAMP impedance at 10 MHz | 2.6 kOhm | 2.2 kOhm | 2.8 kOhm |
+| start-up time (startup.time_us) | 29.1 us | 29.1 us | 65.4 us |
 
-The pixel (cells/pixel.sch) biased by this block settles at the operating points below (runs/bias/opcheck.sp, gmin 1e-18).
+The line driver is unchanged from the first round. Into 100 fF from an input with 100 ps edges it has a delay of 0.13 and 0.18 ns (falling and rising output) at tt, 0.16 and 0.25 ns at ss_cold and 0.11 and 0.14 ns at ff_hot, with 10 to 90% edges of 0.18 to 0.45 ns.
+
+A clamp charge of 5.4 fC drawn in 20 ns from VCLAMP or VCM moves the line by 0.66, 0.60 and 0.73 mV at tt, ss_cold and ff_hot, and 200 ns later less than 5 uV remains on VCLAMP and less than 10 uV on VCM (runs/bias2/kick.tpl, plain ngspice with the sign-off corner settings).
+
+The pixel (cells/pixel.sch) biased by this block settles at the operating points below (runs/bias2/figures.sp, gmin 1e-18).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| amplifier current | 4.91 uA | 3.22 uA | 5.86 uA |
-| amplifier output | 0.645 V | 0.674 V | 0.629 V |
-| feedback device conductance | 3.9 nS | 1.2 nS | 6.8 nS |
-| column line | 0.556 V | 0.475 V | 0.636 V |
+| amplifier current | 10.2 uA | 8.38 uA | 9.29 uA |
+| amplifier output | 0.686 V | 0.722 V | 0.660 V |
+| feedback device conductance | 4.9 nS | 1.9 nS | 7.2 nS |
+| column line | 0.561 V | 0.472 V | 0.662 V |
 
 ## 4 Start-up
 
-benches/startup.sp ramps VDD from 0 in 1 us, holds PRST asserted until rst_n is released at 21 us, and keeps SEL and CLAMP asserted. The start-up time is the latest of the moments after which every bias line stays within 1 mV of its final value, the bias supply, sink and tail currents within 1%, and the pixel output within 50 mV below to 150 mV above its equilibrium with a drift under 89 V/s (1 e- a frame at 71.6 uV/e-). A second bias block and pixel on a steady supply give the equilibrium from the operating point, with nodesets near it. The bench prints nothing when the run is short, the result falls in the last quarter of the 400 us run, the bias is not steady 5 us before the release, the ramp did not start from zero, the equilibrium copy moves by more than 1 mV, or its forward-diode current differs from the sensing-diode leakage by more than 10% (a transient fallback of the operating point). The ratio is 1.04, 1.09 and 1.03 at tt, ss_cold and ff_hot.
+benches/startup.sp ramps VDD from 0 in 1 us, holds PRST asserted until rst_n is released at 21 us, and keeps SEL and CLAMP asserted. The start-up time is the latest of the moments after which every bias line stays within 1 mV of its final value, the bias supply, sink and tail currents within 1%, and the pixel output within 50 mV below to 150 mV above its equilibrium with a drift under 89 V/s (1 e- a frame at 71.6 uV/e-). A second bias block and pixel on a steady supply give the equilibrium from the operating point, with nodesets near it. The bench prints nothing when the run is short, the result falls in the last quarter of the 400 us run, the bias is not steady 5 us before the release, the ramp did not start from zero, the equilibrium copy moves by more than 1 mV, or its forward-diode current differs from the sensing-diode leakage by more than 10% (a transient fallback of the operating point).
 
-The bias lines are ready 6 to 14 us after the ramp. VCLAMP is the slowest, at ss_cold, because 0.7 uA charges 3.8 pF. After the release the pixel time is set by the forward diode recharging the reset injection on SENSE, which is fastest for a filter preset (VRST) well above the amplifier output. At tt a VRST too high makes the output drift for longer (RRST of 300 um gives 177 us). In this schematic the row is met at tt and ff_hot only for RRST between about 230 um and 285 um, a VRST window of about 30 mV at tt, and RRST is 258 um, in the middle. The row holds at ss_cold over the whole range tried (188 um to 320 um).
+The bias lines are ready 9 to 14 us after the ramp. After the release the pixel time is set by the forward diode recharging the reset injection on SENSE, which is fastest for a filter preset (VRST) well above the amplifier output, while a VRST too high makes the output drift for longer at tt. The row is met at every corner for RRST between about 230 um and 280 um, and RRST is 255 um.
 
 ## 5 Limitations
 
-The bias block draws 20.5 uA at tt against a budget of about 6 uA. The 5 uA VBP branch is fixed by the preamplifier, and the pixel replica and its current loop take 11 uA.
+The bias block draws 35.8 uA at tt against a budget of about 6 uA. The pixel replica takes 16.6 uA of it, because it runs the pixel's own devices at the pixel's current, the 5 uA VBP branch is fixed by the preamplifier, and the two line buffers take 3.9 uA each.
 
-The reference current moves by -18% at ss_cold and +30% at ff_hot, because the resistor corner adds to the reference's own temperature drift. The replica current, the preamplifier tail current and the pixel current follow it. The pixel current is then 3.2 uA at ss_cold and 5.9 uA at ff_hot, and VLOAD sits 82 mV below and 41 mV above the values that hold the pixel at 4.9 uA.
+The pixel current still moves by about 10% around 9.3 uA, because the pixel's load gate leakage at ss_cold and the forward-diode offset at ff_hot are not in the replica.
 
-The start-up window for VRST (about 30 mV at tt) is narrow compared with the threshold mismatch expected between the input replica and a pixel's input device, so a pixel at the edge of the distribution may drift for longer than 100 us after reset at tt or ff_hot. No mismatch run of the start-up bench has been made.
+The start-up window for VRST is narrow compared with the threshold mismatch expected between the input replica and a pixel's input device, so a pixel at the edge of the distribution may drift for longer than 100 us after reset. No mismatch run of the start-up bench has been made.

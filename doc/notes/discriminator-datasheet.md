@@ -2,11 +2,15 @@
 
 ## 1 Design
 
-The discriminator is an auto-zeroed two-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). The input capacitor C_in couples the column line IN to the gate G1A of the first stage. The reference capacitor C_ref couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. Both stages are pfet_01v8_lvt differential pairs fed from VBP. Their loads are diode-connected NMOS devices in parallel with a cross-coupled NMOS pair that cancels about 80% of the diode transconductance (see discriminator-headroom.md). Coupling capacitors link stage 1 to stage 2 and stage 2 to the latch.
+The discriminator is an auto-zeroed three-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). The input capacitor CIN couples the column line IN to the gate G1A of the first stage. The reference capacitor CREF couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. Every stage is a pfet_01v8_lvt differential pair in weak inversion, with its bulk at VDD, a tail of 5 uA copies of VBP and res_high_po loads to VSS. Coupling capacitors link each stage to the next and the last stage to the latch inputs. Both schematics are written by cells/generators/discriminator.py.
 
-While AZ is high, the two first-stage gates, the two second-stage gates and the latch inputs (OUTP, OUTN) are clamped to VCM. Each stage output offset is then stored on the capacitor that follows it, and no stage is closed in feedback. When AZ falls, all six clamps open together. At the latch instant, G1A has moved by the fall of IN and G1B by THRL - THRH, so OUTP rises above OUTN exactly when the fall of IN exceeds THRH - THRL.
+The load resistors drop about 0.5 V at the branch current, so the gain of a stage is close to that drop divided by n Ut, about 8 for the first stage. The drop is a ratio of resistances times a voltage, because VBP comes from a constant-gm reference with a res_high_po resistor, so the gain holds over corners. A resistive load cannot starve, so a stored output offset of tens of millivolts leaves the gain unchanged.
 
-The latch has PMOS inputs, because its inputs sit at VCM (0.5 V). It evaluates while CLK is high and resets its internal nodes to VSS while CLK is low. Its two outputs are buffered by inverters before a NAND SR latch, so the state held in Q never loads the regeneration nodes. Q = 1 marks a hit and is held until the next rising edge of CLK.
+While AZ is high, G1A and G1B are clamped to VCM, and the inner gates G2A to G3B and the latch inputs (OUTP, OUTN) are clamped to VCL. Each stage output offset is then stored on the capacitor that follows it, and no stage is closed in feedback. When AZ falls, all eight clamps open together. At the latch instant, G1A has moved by the fall of IN and G1B by THRL - THRH, so OUTP rises above OUTN exactly when the fall of IN exceeds THRH - THRL.
+
+VCL is a local level near VCM, made by a 2.5 uA copy of VBP into a diode-connected nfet_01v8_lvt. The inner clamps return to it so that the recovery current of the stages after a full-scale row never flows into VCM. Through CIN, any motion of VCM at the end of auto-zero appears at IN behind the column line's source resistance and is stored as a false input (see discriminator-vcm-recovery.md).
+
+The latch has PMOS inputs, because its inputs sit near 0.55 V. It evaluates while CLK is high and resets its internal nodes to VSS while CLK is low. Its two outputs are buffered by inverters before a NAND SR latch, so the state held in Q never loads the regeneration nodes. Q = 1 marks a hit and is held until the next rising edge of CLK.
 
 ## 2 Ports
 
@@ -21,7 +25,7 @@ The preamplifier ports are listed below in subcircuit order.
 | THR, THRB | input | REF follows THRH while THR is high, THRL while THRB is high |
 | OUTP, OUTN | output | to latch INP, INN |
 | VBP | input | gate of the bias block's 5 uA PMOS reference (W = 2 um, L = 2 um) |
-| VCM | input | 0.5 V clamp level |
+| VCM | input | 0.5 V clamp level of the first stage |
 
 The latch ports are listed below in subcircuit order.
 
@@ -32,24 +36,26 @@ The latch ports are listed below in subcircuit order.
 | CLK | input | evaluate while high |
 | Q, QB | output | Q = 1 when INP > INN at the rising edge of CLK |
 
+Internal nodes G1A and G1B keep their names, because the gain bench reads the conversion gain at xcol.xpre.g1a.
+
 ## 3 Devices
 
 The preamplifier devices are listed below. Every matched device is its own instance.
 
 | device | type | W / L (um) | reason |
 |---|---|---|---|
-| CIN, CREF | cap_mim_m3_1 | 11 / 11 (249 fF) | 2kT/C of both is 3.8 e- rms at 70 C and 55 uV/e- |
-| CC1A, CC1B | cap_mim_m3_1 | 5.77 / 5.77 (70 fF) | division 0.79 against the stage 2 gate, settles within auto-zero |
-| CC2A, CC2B | cap_mim_m3_1 | 4.85 / 4.85 (50 fF) | division 0.87 against the latch input |
-| MT1A to MT1C | pfet_01v8 | 2 / 2 | stage 1 tail, 15 uA |
-| MT2A, MT2B | pfet_01v8 | 2 / 2 | stage 2 tail, 10 uA |
-| MP1A, MP1B | pfet_01v8_lvt | 10 / 1 | stage 1 pair, lvt for tail headroom at VCM |
-| MD1A, MD1B | nfet_01v8 | 1.5 / 0.5 | stage 1 diode loads |
-| MX1A, MX1B | nfet_01v8 | 1.2 / 0.5 | stage 1 cross-coupled loads |
-| MP2A, MP2B | pfet_01v8_lvt | 6 / 0.75 | stage 2 pair, small gate for coupling division |
-| MD2A, MD2B | nfet_01v8 | 1 / 0.5 | stage 2 diode loads |
-| MX2A, MX2B | nfet_01v8 | 0.8 / 0.5 | stage 2 cross-coupled loads |
-| MZ1A to MZ3B | nfet_01v8 | 0.42 / 0.15 | auto-zero clamps, minimum charge |
+| CIN, CREF | cap_mim_m3_1 | 11 / 11 (249 fF) | 2kT/C of both is about 3.5 e- rms at 70 C and 55 uV/e- |
+| CC1A to CC2B | cap_mim_m3_1 | 4.5 / 4.5 (40 fF) | division about 0.8 against the next gate, short recovery |
+| CC3A, CC3B | cap_mim_m3_1 | 3 / 3 (18 fF) | division about 0.9 against the latch input |
+| MT1A, MT1B | pfet_01v8 | 2 / 2 | stage 1 tail, 10 uA, sets its input noise |
+| MT2A, MT3A | pfet_01v8 | 2 / 2 | stage 2 and 3 tails, 5 uA each |
+| MP1A, MP1B | pfet_01v8_lvt | 40 / 0.5 | weak inversion for gm/I, gate loads CIN by about 15% |
+| MP2A to MP3B | pfet_01v8_lvt | 8 / 0.5 | small gate for the coupling division |
+| RL1A, RL1B | res_high_po | 0.35 / 100 | about 100 kOhm, 0.5 V at 5 uA |
+| RL2A to RL3B | res_high_po | 0.35 / 200 | about 200 kOhm, 0.5 V at 2.5 uA |
+| MLP | pfet_01v8 | 1 / 2 | VCL current, about 2.5 uA |
+| MLN | nfet_01v8_lvt | 2 / 1 | VCL diode, 0.53 to 0.61 V |
+| MZ1A to MZOB | nfet_01v8 | 0.42 / 0.15 | auto-zero clamps, minimum charge |
 | MTHN, MTLN | nfet_01v8_lvt | 1 / 0.15 | threshold switch |
 | MTHP, MTLP | pfet_01v8_lvt | 2 / 0.35 | threshold switch, conducts at mid-rail at 1.62 V |
 
@@ -57,10 +63,10 @@ The latch devices are listed below.
 
 | device | type | W / L (um) | reason |
 |---|---|---|---|
-| MINP, MINN | pfet_01v8_lvt | 1.5 / 1 | input pair, 1.5 um^2 each for offset |
+| MINP, MINN | pfet_01v8_lvt | 4 / 1 | input pair, 4 um^2 each for offset |
 | MTAIL | pfet_01v8 | 2 / 0.15 | evaluation switch |
-| MRPP, MRPN | pfet_01v8 | 1 / 0.15 | regeneration |
-| MRNP, MRNN | nfet_01v8 | 0.5 / 0.15 | regeneration |
+| MRPP, MRPN | pfet_01v8 | 2 / 0.3 | regeneration, doubled area for offset |
+| MRNP, MRNN | nfet_01v8 | 1 / 0.3 | regeneration, doubled area for offset |
 | MRXP to MRON | nfet_01v8 | 0.42 / 0.15 | reset to VSS |
 | MCP, MCN | pfet / nfet_01v8 | 1 / 0.15, 0.5 / 0.15 | CLK inverter |
 | MBOPP to MBONN | pfet / nfet_01v8 | 0.84 / 0.15, 0.42 / 0.15 | output buffers |
@@ -74,21 +80,23 @@ benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-
 
 ## 5 Results
 
-The results below come from the schematic netlists, with `signoff sim runs/discriminator/discriminator.toml BENCH --corner CORNER` (offset with `--samples 30`, autozero without mismatch). Gain, current and delay come from transients of the same testbench in runs/discriminator/explore.
+The results below come from the schematic netlists in runs/discriminator2, with `signoff sim runs/discriminator2/discriminator.toml BENCH --corner CORNER` for offset (30 samples) and autozero, and `signoff sim signoff/vouscan.toml noise|column` for the noise and column figures. Gain, current and delay come from runs/discriminator2/probe.sp and probe_ac.sp on the same testbench, with the ideal 5 uA VBP source. The bias block's VBP gives 4.3 to 6.0 uA a copy over the corners, so the preamplifier draws about 19 to 27 uA in the column.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
-| offset sigma, 30 samples (mV) | 1.02 | 0.56 | 2.91 | 1.5 (stretch 0.5) |
-| auto-zero memory (mV) | 0.090 | 0.033 | 0.365 | 0.15 |
-| preamplifier gain, IN to latch input | 14.8 | 15.6 | 9.5 | |
-| gain after coupling division, G1 to latch input | 16.6 | 17.9 | 10.8 | 25 (design target) |
-| decision delay after CLK, 1 mV overdrive (ns) | 0.9 | 1.6 | 0.65 | 25 (CLK at 175 ns) |
-| preamplifier current (uA) | 24.8 | 24.3 | 25.0 | about 20 |
+| offset sigma, 30 samples (mV) | 0.267 | 0.104 | 0.546 | 1.5 (stretch 0.5) |
+| auto-zero memory (mV) | 0.038 | 0.012 | 0.021 | 0.15 |
+| preamplifier gain at 70 C, noise bench | 51.4 | 64.1 | 38.1 | 25 (design target) |
+| preamplifier gain at the corner's temperature, transient | 59.5 | 93.2 | 34.0 | |
+| enc_preamplifier_e (noise bench) | 4.03 | 3.74 | 4.82 | |
+| enc_discriminator_ktc_e (noise bench) | 0.22 | 0.19 | 0.31 | |
+| decision delay after CLK, 2 mV step (ns) | 1.12 | 1.78 | 0.86 | 25 (CLK at 175 ns) |
+| preamplifier current (uA) | 22.8 | 22.4 | 23.0 | about 20 |
+| column decisions wrong, column bench | 0 | | 0 | 0 |
+| column decision time (ns) | 175.9 | | 175.8 | 200 |
 
 ## 6 Limitations
 
-The ff_hot offset and memory rows are missed. At ff_hot the lvt pairs sit only 0.25 V above their drains, so the stage gains fall to about 4. The load devices are small and carry about twice the transconductance of the pair, so their mismatch gives stage 1 an input offset of several millivolts. The stored output offset (48 mV at stage 1 in one sample) then compresses the gain of the cross-coupled load further, and the latch offset is divided by a gain well below 10.
+The preamplifier noise is about 4 to 5 e- against a design budget of 2 e- for the preamplifier and latch. The noise bandwidth (about 45 MHz at the latch input) is set by the recovery that auto-zero needs after a full-scale row, and lowering it would cost auto-zero memory. More stage 1 current would lower it further.
 
-The cross-coupled loads also raise the preamplifier noise. A hand estimate of stage 1 thermal noise, sampled at the release of auto-zero on 90 fF and again at the latch on about 40 fF, gives about 0.45 mV rms at IN (8 e- at 55 uV/e-), against a budget of 2 e-. This estimate has not been checked with a .noise run.
-
-The input capacitor recharges through VCM when IN returns to its read level at the start of a row. With the 5 kOhm, 2 pF VCM source of the testbench this leaves 40 to 65 uV of the previous row at G1A, about half of the tt memory.
+The noise bench's enc_discriminator_ktc_e is read at OUTP and OUTN while their clamps are closed. It therefore holds the latch-side clamp noise divided by the gain, and not the kT/C that the first-stage clamps freeze on CIN and CREF, which is about 3 e- rms at 71 uV/e- by hand (2kT over 293 fF, divided by the input division of 0.85).
