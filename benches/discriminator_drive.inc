@@ -13,13 +13,7 @@
 
 vsupply VDD 0 {vdd}
 
-* Bias block stand-in: the 5 uA PMOS reference diode that VBP copies.
-ibias   VBP 0 5u
-xbias   VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-
-vcm     VCM_SRC 0 0.5
-rcm     VCM_SRC VCM 5k
-ccm     VCM 0 2p
+xbias   VDD 0 vrst vclamp vload vfb vbn vbc VBP VCM bias
 
 vthrh   THRH 0 {thr_level + threshold}
 vthrl   THRL 0 {thr_level}

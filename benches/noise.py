@@ -4,6 +4,7 @@
 # ============================================================================
 
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -67,8 +68,9 @@ write {name}.raw
 # resistance, in the auto-zero or the amplifying state. When amplifying, the
 # auto-zero switches' gates sit at VCM and not at VSS: their subthreshold
 # conduction (a pole near 100 Hz, far below the weighting's passband) then
-# holds the floating inputs at VCM for the operating point, which junction
-# leakage alone would not.
+# holds the floating inputs at their clamp levels for the operating point,
+# which junction leakage alone would not. The division of the input
+# capacitor against the first stage's gate is taken from an AC run.
 DISCRIMINATOR = COMMON + """\
 vin src 0 dc {vin} ac 1
 rin src col 15k
@@ -80,10 +82,13 @@ xpre vdd 0 col thr thr {az} {azb} off high outp outn vbp vcm preamp
 xlat vdd 0 outp outn off q qb latch
 .control
 set num_threads=1
-noise v(outp,outn) vin {sweep}
+noise {output} vin {sweep}
 setplot noise1
 set filetype=ascii
 write {name}.raw
+ac dec 20 1 1e10
+let division = vecmax(mag(v(xpre.g1a)) / mag(v(col)))
+echo "division = $&division"
 .endc
 .end
 """
@@ -102,7 +107,10 @@ def simulate(name, template, **values):
     text = log.read_text()
     if done.returncode or "Error" in text or "Transient op" in text or "failed" in text:
         raise MeasurementError(f"{name}: ngspice failed or its operating point fell back, see {log}")
-    return read_ascii_raw(run / f"{name}.raw")
+    raw = read_ascii_raw(run / f"{name}.raw")
+    for key, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.MULTILINE):
+        raw[key] = float(value)
+    return raw
 
 
 # ----------------------------------------------------------------------------
@@ -136,8 +144,12 @@ def main():
     vdd = os.environ["SIGNOFF_VDD"]
     read = simulate("pixel_read", PIXEL, clamp=0)
     closed = simulate("pixel_clamp_closed", PIXEL, clamp=vdd)
-    amplify = simulate("discriminator_amplify", DISCRIMINATOR, az="vcm", azb="high", vin=0.5)
-    autozero = simulate("discriminator_autozero", DISCRIMINATOR, az="high", azb="off", vin=0.5)
+    amplify = simulate("discriminator_amplify", DISCRIMINATOR, az="vcm", azb="high", vin=0.5,
+                       output="v(outp,outn)")
+    autozero = simulate("discriminator_autozero", DISCRIMINATOR, az="high", azb="off", vin=0.5,
+                        output="v(outp,outn)")
+    inputs = simulate("discriminator_inputs", DISCRIMINATOR, az="high", azb="off", vin=0.5,
+                      output="v(xpre.g1a,xpre.g1b)")
 
     frequency = read["frequency"]
     if not np.array_equal(frequency, amplify["frequency"]):
@@ -172,6 +184,14 @@ def main():
     # preamplifier's mid-band gain, and its own noise over read to latch
     variance["discriminator_ktc"] = noise.weighted_variance(
         autozero["frequency"], autozero["onoise_spectrum"], np.ones_like(autozero["frequency"])) / gain ** 2
+    # The input capacitors' kT/C is frozen on the first stage's gates when
+    # auto-zero opens; output offset storage would cancel part of it, which
+    # is not credited here.
+    if "division" not in amplify or not 0 < amplify["division"] <= 1:
+        raise MeasurementError("no input capacitor division from the discriminator deck")
+    variance["input_ktc"] = noise.weighted_variance(
+        inputs["frequency"], inputs["onoise_spectrum"], np.ones_like(inputs["frequency"])) \
+        / amplify["division"] ** 2
     variance["preamplifier"] = noise.weighted_variance(
         amplify["frequency"], amplify["onoise_spectrum"], noise.two_sample_weight(amplify["frequency"])) / gain ** 2
 
@@ -179,6 +199,7 @@ def main():
         print(f"enc_{name}_e = {noise.enc_electrons(value, volts_per_electron):.3f}")
     print(f"cg_at_column_uv_per_e = {volts_per_electron * 1e6:.3f}")
     print(f"preamplifier_gain = {gain:.2f}")
+    print(f"input_division = {amplify['division']:.3f}")
     print(f"enc_e = {noise.enc_electrons(sum(variance.values()), volts_per_electron):.3f}")
 
 
