@@ -4,9 +4,9 @@
 * Design constants
 * ============================================================================
 
-* Typical conversion gain at the discriminator input, from the gain bench at
-* tt (schematic): signoff sim signoff/vouscan.toml gain --corner tt.
-.param cg_typical = 55u
+* Typical conversion gain on the column line (cg_column_uv_per_e), from the
+* gain bench at tt on the schematic, signoff run of the second design round.
+.param cg_typical = 63.7u
 .param threshold  = {410 * cg_typical}
 .param thr_low    = 0.6
 .param t_release  = 30n

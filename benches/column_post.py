@@ -9,8 +9,8 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from vouscan import column                                 # noqa: E402
-from vouscan.waveforms import MeasurementError, read_wrdata  # noqa: E402
+from vouscan import bench, column                          # noqa: E402
+from vouscan.waveforms import read_wrdata                  # noqa: E402
 
 NAMES = ["time", "v(xcol.az_l)", "v(xcol.latch_l)", "split", "v(hit)", "v(xcol.hit_n)", "i(vmeter)"]
 
@@ -42,8 +42,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, ValueError) as error:
-        print(f"column_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry(main, "column_post")

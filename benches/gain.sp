@@ -4,8 +4,9 @@
 * Design constants
 * ============================================================================
 
-* The threshold does not enter the gain; it only keeps the latch deciding.
-.param cg_typical = 55u
+* The threshold does not enter the gain. It is the column bench's, so that
+* the empty row's margin below serves the model at the same setting.
+.param cg_typical = 63.7u
 .param threshold  = {410 * cg_typical}
 .param thr_low    = 0.6
 .param t_release  = 30n
@@ -38,10 +39,13 @@ ihit sense0 0 pulse(0 65.6n {t_first + 1300n} 1n 1n 1n 1)
 * that is common to the frame. Frame 3 compares pixel 0's empty row after
 * its hit with pixel 1's, which gives the memory of the previous frame. One
 * run serves all, because a reset of the run would restart the co-simulated
-* sequencer without its ports.
+* sequencer without its ports. The empty row's margin is the difference
+* of the first stage's two inputs over the same interval, which the latch
+* compares: it holds the threshold as the reference side passes it, and
+* every pedestal.
 .control
 set num_threads=1
-save v(xcol.az_l) v(xcol.latch_l) v(half) v(xcol.xpre.g1a) v(xcol.col)
+save v(xcol.az_l) v(xcol.latch_l) v(half) v(xcol.xpre.g1a) v(xcol.xpre.g1b) v(xcol.col) v(thrh) v(thrl)
 tran 50p 2850n
 
 foreach row 8 9 12 13
@@ -52,18 +56,25 @@ foreach row 8 9 12 13
   meas tran latch find v(xcol.xpre.g1a) at=t_latch
   meas tran col_open find v(xcol.col) at=t_open
   meas tran col_latch find v(xcol.col) at=t_latch
+  meas tran ref_open find v(xcol.xpre.g1b) at=t_open
+  meas tran ref_latch find v(xcol.xpre.g1b) at=t_latch
   let step_$row = latch - open
   let col_step_$row = col_latch - col_open
-  unlet t_open t_latch open latch col_open col_latch
+  let ref_step_$row = ref_latch - ref_open
+  unlet t_open t_latch open latch col_open col_latch ref_open ref_latch
 end
 
 let cg = (step_9 - step_8) / 820 * 1e6
 let cg_column = (col_step_9 - col_step_8) / 820 * 1e6
 let memory = (step_13 - step_12) / (step_9 - step_8) * 820
 let pedestal = col_step_9 * 1e3
+let margin = (step_9 - ref_step_9) * 1e3
+let threshold_mv = (v(thrh)[0] - v(thrl)[0]) * 1e3
 echo "cg_uv_per_e = $&cg"
 echo "cg_column_uv_per_e = $&cg_column"
 echo "memory_e = $&memory"
 echo "column_pedestal_mv = $&pedestal"
+echo "threshold_mv = $&threshold_mv"
+echo "empty_margin_mv = $&margin"
 .endc
 .end

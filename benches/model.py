@@ -15,10 +15,9 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vouscan import model                         # noqa: E402
+from vouscan import bench, model                  # noqa: E402
 from vouscan.waveforms import MeasurementError    # noqa: E402
 
-THRESHOLD_E = 410
 COLUMNS = 1024
 OFFSET_SEEDS = 8
 PROBES = 3                 # parallel probes a round of the charge search
@@ -64,16 +63,8 @@ def run_deck(name, body, seed=None):
     title, _, rest = body.partition("\n")
     head = RUN / f"{name}.header.spice"
     head.write_text(header(seed))
-    deck = RUN / f"{name}.sp"
-    deck.write_text(f"{title}\n.include {head}\n.include {os.environ['SIGNOFF_NETLIST']}\n"
-                    + inline(rest))
-    log = RUN / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=RUN, stdout=output,
-                              stderr=subprocess.STDOUT, timeout=1800)
-    text = log.read_text()
-    if done.returncode or "Error" in text:
-        raise MeasurementError(f"{name}: ngspice failed, see {log}")
+    text = bench.ngspice(RUN, name, f"{title}\n.include {head}\n"
+                         f".include {os.environ['SIGNOFF_NETLIST']}\n" + inline(rest))
     return {key: float(value) for key, value in
             re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
 
@@ -90,9 +81,22 @@ def figure(results, key, name):
 
 
 def gain_and_pedestal(seed):
+    """Column-line gain, the pedestal referred to the column line, and the
+    threshold of the gain run.
+
+    The empty row's margin at the first stage's inputs holds the threshold
+    as the reference side passes it and every pedestal; referred to the
+    column line through the input division, less the threshold, it is the
+    pedestal that the model adds.
+    """
     results = run_deck("gain", (ROOT / "benches/gain.sp").read_text(), seed)
-    return (figure(results, "cg_column_uv_per_e", "gain"),
-            figure(results, "column_pedestal_mv", "gain"))
+    column = figure(results, "cg_column_uv_per_e", "gain")
+    division = figure(results, "cg_uv_per_e", "gain") / column
+    threshold = figure(results, "threshold_mv", "gain")
+    margin = figure(results, "empty_margin_mv", "gain")
+    if not 0 < division <= 1:
+        raise MeasurementError(f"input division {division:.3f} out of range")
+    return column, margin / division - threshold, threshold
 
 
 def noise_e():
@@ -179,7 +183,7 @@ def main():
         noise_job = pool.submit(noise_e)
         nominal_job = pool.submit(offset_mv, "nominal", int(sample) if sample else None)
         offsets = list(pool.map(lambda k: offset_mv(f"seed{k}", base + 101 + k), range(OFFSET_SEEDS)))
-        gain, pedestal = gain_job.result()
+        gain, pedestal, threshold_mv = gain_job.result()
         noise, nominal = noise_job.result(), nominal_job.result()
 
     channel = model.Channel(gain_column_uv_per_e=gain, noise_e=noise, offset_mv=nominal,
@@ -194,13 +198,14 @@ def main():
     print(f"offset_sigma_mv = {channel.offset_sigma_mv:.4f}")
     print(f"pedestal_mv = {pedestal:.4f}")
     print(f"threshold_e = {threshold * 1e3 / gain:.2f}")
+    print(f"gain_run_threshold_mv = {threshold_mv:.3f}")
     print(f"efficiency = {model.efficiency_at(channel, population, threshold):.6f}")
     print(f"fake_hit_probability = {fake:.4e}")
 
     # Agreement with the transistors, at the typical corner without mismatch
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not sample:
-        threshold_v = THRESHOLD_E * gain * 1e-6
-        predicted = model.switching_point_e(channel, threshold_v * 1e3)
+        threshold_v = threshold_mv * 1e-3
+        predicted = model.switching_point_e(channel, threshold_mv)
         measured, width = switching_point_e(threshold_v)
         print(f"model_switching_e = {predicted:.2f}")
         print(f"transistor_switching_e = {measured:.2f}")
@@ -209,8 +214,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, ValueError, subprocess.TimeoutExpired) as error:
-        print(f"model: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry(main, "model")

@@ -5,7 +5,6 @@
 
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
@@ -14,7 +13,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vouscan import noise                                     # noqa: E402
+from vouscan import bench, noise                              # noqa: E402
 from vouscan.waveforms import MeasurementError, read_ascii_raw  # noqa: E402
 
 SWEEP = "dec 20 1 1e10 1"
@@ -96,19 +95,12 @@ echo "division = $&division"
 
 def simulate(name, template, **values):
     run = Path(os.environ["SIGNOFF_DIR"])
-    deck = run / f"{name}.sp"
-    deck.write_text(f"* {name}: noise deck\n" + template.format(
+    text = f"* {name}: noise deck\n" + template.format(
         header=os.environ["SIGNOFF_HEADER"], netlist=os.environ["SIGNOFF_NETLIST"],
-        root=ROOT, vdd=os.environ["SIGNOFF_VDD"], sweep=SWEEP, name=name, **values))
-    log = run / f"{name}.log"
-    with open(log, "w") as output:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=run, stdout=output,
-                              stderr=subprocess.STDOUT, timeout=900)
-    text = log.read_text()
-    if done.returncode or "Error" in text or "Transient op" in text or "failed" in text:
-        raise MeasurementError(f"{name}: ngspice failed or its operating point fell back, see {log}")
+        root=ROOT, vdd=os.environ["SIGNOFF_VDD"], sweep=SWEEP, name=name, **values)
+    log = bench.ngspice(run, name, text, timeout=900)
     raw = read_ascii_raw(run / f"{name}.raw")
-    for key, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", text, re.MULTILINE):
+    for key, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)$", log, re.MULTILINE):
         raw[key] = float(value)
     return raw
 
@@ -204,8 +196,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (MeasurementError, KeyError, subprocess.TimeoutExpired) as error:
-        print(f"noise: {error}", file=sys.stderr)
-        sys.exit(1)
+    bench.entry(main, "noise")

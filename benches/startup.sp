@@ -118,7 +118,9 @@ foreach source vbias vsink vtail
 end
 
 * Pixel output: between 50 mV below and 150 mV above the equilibrium, and
-* drifting by less than 89 V/s (1 e- a frame at 71.6 uV/e-). The drift is
+* drifting by less than 89 V/s, which is 1 e- a frame at the first design
+* round's 71.6 uV/e- at the amplifier output and less at the second round's
+* gain, so the bound is kept. The drift is
 * taken over 10 frames (8 us, 400 samples) to stay above the solver's
 * resolution.
 let out       = v(xpix.amp_out)

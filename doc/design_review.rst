@@ -75,8 +75,9 @@ the bench and row (or the run) that covers it.
      - high
      - "Reached" defined in the bench; VRST below equilibrium by three sigma
        plus injection; slow convergence shown once outside CI.
-     - ``startup`` bench (row startup); planted fault with the forward diode
-       reversed
+     - ``startup`` bench (row startup) with the planted fault
+       ``startup_detector_on_wrong_line``; the planted fault
+       ``forward_diode_reversed`` is no longer caught and is listed
    * - 8
      - ngspice's default gmin of 1e-12 S adds more current at SENSE than the
        real leakage, and a failed operating point silently becomes a
@@ -90,9 +91,9 @@ the bench and row (or the run) that covers it.
      - No bench gives the transistor switching point that the model is
        compared with.
      - medium
-     - The model bench bisects the injected charge on one pixel chain at tt.
-     - model bench (row model_agreement), not built yet and listed in
-       ``signoff/pending``
+     - The model bench searches the injected charge on one pixel of the
+       whole column at tt to 0.8 e-.
+     - ``model`` bench (row model_agreement)
    * - 10
      - An NMOS first stage adds 3 to 4 e- of flicker noise, and a minimum
        StrongARM behind a net gain of 19 gives about 1 mV of offset.
@@ -104,7 +105,8 @@ the bench and row (or the run) that covers it.
      - The leakage shot noise reaches 25 e- at a 50 us frame, not 30 us.
      - low
      - Corrected to 50 us (250 rows).
-     - model's noise against frame length, not built yet and listed
+     - ``noise_for_frame`` and ``shot_noise_e`` of the model, with unit
+       tests in ``tests/test_model.py``
    * - 12
      - The gain bench took the difference after the preamplifier, so the
        40 uV/e- row would pass whatever the pixel gain, and the spread goals
@@ -122,14 +124,17 @@ the bench and row (or the run) that covers it.
      - high
      - PRST is asserted whenever rst_n is low; rst_n must stay low until the
        bias has settled (20 us after the supply ramp), and the start-up bench
-       drives the pixel with that sequence.
-     - ``logic`` bench (reset cases); ``startup`` bench
+       drives the pixel with that sequence and checks that the bias lines
+       were steady 5 us before the release.
+     - ``logic`` bench (power-up and mid-row reset cases); ``startup`` bench
+       (row startup)
    * - 14
      - Hits on the same pixel every other frame draw about 80 pA from SENSE
        against about 1 pA from the forward diode, so SENSE falls over tens of
        frames and hits are missed after the three counted frames.
      - high
-     - Not fixed in this version: a per-row reset of SENSE changes the pixel
-       and the row timing.
-     - Listed in ``signoff/pending`` as an open case, with a long-run bench
-       to follow
+     - Not fixed in this version: a reset of SENSE in every row changes the
+       pixel's reset ports and the sequencer. The case is confirmed: the
+       hundredth hit reads at 1 to 11% of the first.
+     - ``hit_train`` bench (the project's own row hit_train), open and
+       listed in ``signoff/pending``

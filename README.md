@@ -28,7 +28,30 @@ column above them is `spice/column.spice`, and the row sequencer is
 
 ## 2 Results
 
-RESULTS_TABLE
+The table gives the main figures, each the worst over the corners tt,
+ss_cold and ff_hot unless a corner is named. All come from the schematic
+(no layout is extracted yet), in the `signoff run` of the second design
+round; `doc/datasheet.md` gives every corner and the noise contributions.
+
+| figure | limit | result | bench, source |
+|---|---|---|---|
+| wrong decisions of 12, whole column under the sequencer | 0 | 0 at every corner | column, schematic |
+| decision complete after row start | 200 ns | 176.4 ns | column, schematic |
+| power per column at tt | 220 uW | 171.0 uW | column, schematic |
+| conversion gain at the first stage input | 40 uV/e-, within 15% of tt | 48.8 to 59.4 uV/e- (tt 55.6) | gain, schematic |
+| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 15.3 e- | noise, schematic |
+| residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.577 mV | offset, schematic |
+| auto-zero memory | 0.15 mV | 0.033 mV | autozero, schematic |
+| pixel loop phase margin | 45 deg | 106.8 deg | pixel_loop, schematic |
+| start-up from the supply ramp | 100 us | 65.4 us | startup, schematic |
+| fake-hit probability at 99.5% efficiency | 1e-4 | below 1e-300 | model, from schematic runs |
+| model against transistors, 50% point at tt | 20 e- | MODEL_AGREEMENT | model, from schematic runs |
+| sequencer bench and reset test | 0 failures | 0 | logic, Icarus |
+| sequencer through the sky130hd flow | routed, no negative slack | 0 violations, worst slack 0.11 ns (hold, fast) | flow, OpenROAD |
+| hundredth consecutive hit on one pixel against the first | 0.85 (own row) | 0.011, open | hit_train, schematic |
+
+Open items, each with its reason, are listed in `signoff/pending`, which CI
+prints.
 
 ## 3 Use
 

@@ -10,19 +10,19 @@ The pixel's amplifier runs lower than the replica at ss_cold (its load gate sits
 
 ## 2 Attempts
 
-Each attempt is listed with the figure before and after. The figures come from the schematic under `signoff sim` (runs/bias2/figures.sp, benches/startup.sp, benches/noise.py) unless a plain ngspice deck with the sign-off corner headers is named.
+Each attempt is listed with the figure before and after. The figures come from the schematic under `signoff sim` (scratch deck, benches/startup.sp, benches/noise.py) unless a plain ngspice deck with the sign-off corner headers is named.
 
 | row | attempt | before | after |
 |---|---|---|---|
-| pixel current (4.9 uA pixel) | replica and tail from the V_GS over R reference | 4.91, 3.22, 5.86 uA | 5.16, 4.19, 4.51 uA (runs/bias2/op.tpl) |
-| pixel current (9.4 uA pixel) | replica for the two-device load, all from the V_GS over R reference | | 8.63, 7.68, 6.99 uA (runs/bias2/op.tpl) |
+| pixel current (4.9 uA pixel) | replica and tail from the V_GS over R reference | 4.91, 3.22, 5.86 uA | 5.16, 4.19, 4.51 uA (scratch deck) |
+| pixel current (9.4 uA pixel) | replica for the two-device load, all from the V_GS over R reference | | 8.63, 7.68, 6.99 uA (scratch deck) |
 | pixel current (9.4 uA pixel) | 30% of the comparison current from the beta multiplier | 8.63, 7.68, 6.99 uA | 10.19, 8.38, 9.29 uA |
 | preamplifier tail copy | MN5 on the V_GS over R reference | 4.94, 4.26, 6.02 uA | 4.93, 5.12, 4.55 uA |
 | sink current | sink bias on the V_GS over R reference, one-piece source | 5.90, 5.62, 6.66 uA | 5.46, 8.92, 6.01 uA (narrow replica) |
 | sink current | source in ten replica-sized units | 5.46, 8.92, 6.01 uA | 5.83, 5.91, 5.55 uA |
 | follower and sink noise at tt | sink L from 4 um to 6 um | 3.65 e- | 3.41 e- (same netlists of the other blocks) |
 | follower and sink noise | sink L 8 um | | rejected, minimum COL 0.305 V at ff_hot |
-| VCM impedance at 1 kHz, tt | shunt regulator, RCM 160 um, 3.8 pF | 135 kOhm | 36 kOhm (runs/bias2/op.tpl) |
+| VCM impedance at 1 kHz, tt | shunt regulator, RCM 160 um, 3.8 pF | 135 kOhm | 36 kOhm (scratch deck) |
 | VCM impedance at 1 kHz, tt | RCM 1500 um | 36 kOhm | 4.6 kOhm, peaking to 10 kOhm near 3 MHz |
 | VCM impedance at 1 kHz, tt | six units, RCM 1000 um, 7.6 pF | 36 kOhm | 5.4 kOhm, flat, 2.7 kOhm at 10 MHz |
 | start-up at ff_hot | RRST 165 um (VRST 58 mV above the output) | | 128.1 us |

@@ -2,13 +2,13 @@
 
 ## 1 Design
 
-The second round replaces the cross-coupled loads of the two-stage preamplifier, whose gain fell to 4 to 6 in the noise bench's operating point at 70 C. The preamplifier now has three pfet_01v8_lvt stages in weak inversion with res_high_po loads, each stage output stored on a coupling capacitor. The inner clamps return to a local level VCL instead of VCM. The latch input pair grows from 1.5 / 1 um to 4 / 1 um and the regeneration devices double in area. The datasheet (discriminator-datasheet.md) lists every device and its reason. The schematics are written by cells/generators/discriminator.py, and runs/discriminator2/variant.py writes the variants tried below from the same generator.
+The second round replaces the cross-coupled loads of the two-stage preamplifier, whose gain fell to 4 to 6 in the noise bench's operating point at 70 C. The preamplifier now has three pfet_01v8_lvt stages in weak inversion with res_high_po loads, each stage output stored on a coupling capacitor. The inner clamps return to a local level VCL instead of VCM. The latch input pair grows from 1.5 / 1 um to 4 / 1 um and the regeneration devices double in area. The block datasheet (doc/blocks/discriminator.md) lists every device and its reason. The schematics are written by cells/generators/discriminator.py, and a scratch deck writes the variants tried below from the same generator.
 
 The preamplifier draws about 23 uA with the ideal 5 uA VBP of the testbench: 10 uA in stage 1, 5 uA in each of stages 2 and 3 and 2.5 uA for VCL.
 
 ## 2 Attempts
 
-Each attempt below was judged on the rows it targets, with the corner named. The variants are in runs/discriminator2 (v_NAME), and their logs are in runs/discriminator2/sim_NAME_*.
+Each attempt below was judged on the rows it targets, with the corner named. The variants are in a scratch folder (v_NAME), and their logs are in a scratch folder*.
 
 The table below lists the attempts in order.
 

@@ -17,7 +17,7 @@ The input device stays at W 1.6 um L 0.18 um. A wider input (W 2.4 um) raised C_
 
 ## 2 Figures
 
-The figures below come from the schematic under `signoff sim` in runs/pixel2, with the gain bench as it stands in the working tree (the first-round gain figures were taken again with it). The other cells are the committed ones, except that the bias block's pixel replica was resized to the new devices and its MP11 widened from 60 um to 120 um in the run folder (runs/pixel2/variant.py, folder netG3). Noise is at 70 C.
+The figures below come from the schematic under `signoff sim` in a scratch folder, with the gain bench as it stands in the working tree (the first-round gain figures were taken again with it). The other cells are the committed ones, except that the bias block's pixel replica was resized to the new devices and its MP11 widened from 60 um to 120 um in the run folder (scratch deck, folder netG3). Noise is at 70 C.
 
 | figure | tt | ss_cold | ff_hot | first round (tt / ss_cold / ff_hot) |
 |---|---|---|---|---|
@@ -36,11 +36,11 @@ The figures below come from the schematic under `signoff sim` in runs/pixel2, wi
 | diode_to_leakage | 1.044 | 1.087 | 1.033 | 1.04 / 1.08 / 1.03 |
 | start-up (us) | 29.1 | 29.2 | 67.5 | 29 / 29 / 78 |
 
-The conversion gain at g1a stays within 7% of its typical value. With the clamp closed at ss_cold, COL sits at 0.469 V and the follower V_DS at 0.30 V (runs/pixel2/opclosed.sp, ideal 6 uA sink).
+The conversion gain at g1a stays within 7% of its typical value. With the clamp closed at ss_cold, COL sits at 0.469 V and the follower V_DS at 0.30 V (scratch deck, ideal 6 uA sink).
 
 The power of the column grows by about 4 x 4.4 uA x 1.8 V, or 32 uW, plus the replica's share, against 101.5 uW in the first round (computed from the currents above, not simulated).
 
-The pixel was also run with the other blocks as they stood in the working tree during this round, whose bias block already carries the series-load replica (runs/pixel2/live_*). The results are listed below.
+The pixel was also run with the other blocks as they stood in the working tree during this round, whose bias block already carries the series-load replica (a scratch deck*). The results are listed below.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -52,11 +52,11 @@ The pixel was also run with the other blocks as they stood in the working tree d
 
 ## 3 Memory after a hit
 
-The empty-row step of the first-round gain bench (about +4.4 mV at g1a at tt) was mostly a pedestal, present in every row of every pixel whether or not a hit came before. It comes from the clamp switch's charge injection at the release. A run without the hit (runs/pixel2/gain_nohit.sp, first-round pixel, tt) gives +5.2 mV for the same row, so the part due to the hit was -0.8 mV at g1a, about 17 e- or 2% of the hit.
+The empty-row step of the first-round gain bench (about +4.4 mV at g1a at tt) was mostly a pedestal, present in every row of every pixel whether or not a hit came before. It comes from the clamp switch's charge injection at the release. A run without the hit (scratch deck, first-round pixel, tt) gives +5.2 mV for the same row, so the part due to the hit was -0.8 mV at g1a, about 17 e- or 2% of the hit.
 
-That part was not stored in the pixel. The amplifier output is flat within 0.1 mV after the hit. Each clamp returns the clamp capacitor's charge (100 fF times the output change since the previous clamp, 5.4 fC for the hit) to VCLAMP, whose 3.8 pF in the bias block then sits 1.4 mV high and takes more than a frame to recover. The clamp level of the hit pixel's next frame is sampled on a raised VCLAMP, and the other pixels' rows of the same frame read +0.4 to +0.8 mV of the opposite sign. The remedy belongs to the bias block (a VCLAMP driver that recovers within a row, or much more decoupling) and is recorded in runs/pixel/bias_needs.md.
+That part was not stored in the pixel. The amplifier output is flat within 0.1 mV after the hit. Each clamp returns the clamp capacitor's charge (100 fF times the output change since the previous clamp, 5.4 fC for the hit) to VCLAMP, whose 3.8 pF in the bias block then sits 1.4 mV high and takes more than a frame to recover. The clamp level of the hit pixel's next frame is sampled on a raised VCLAMP, and the other pixels' rows of the same frame read +0.4 to +0.8 mV of the opposite sign. The remedy belongs to the bias block (a VCLAMP driver that recovers within a row, or much more decoupling) and is recorded in a scratch folder
 
-The pixel's own share is the part of the clamp-closing step on the amplifier output that has not settled at the release. It is listed below for the hit frame (runs/pixel2/gain_probe.sp). At ff_hot the gain bench runs within 3 us of the reset release, while the forward diode is still recharging SENSE (about 0.6 mV/us), so the output falls by about 4.7 mV/us. That drift hides the residual, and the time constant is taken from the first 15 ns only.
+The pixel's own share is the part of the clamp-closing step on the amplifier output that has not settled at the release. It is listed below for the hit frame (scratch deck). At ff_hot the gain bench runs within 3 us of the reset release, while the forward diode is still recharging SENSE (about 0.6 mV/us), so the output falls by about 4.7 mV/us. That drift hides the residual, and the time constant is taken from the first 15 ns only.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -84,4 +84,4 @@ The amplifier current follows the bias block's reference, which gives 5.9 uA at 
 
 The diode-to-leakage ratio at ss_cold is 1.087 to 1.095, depending on the nodesets, close to the loop testbench's 1.1 limit. The excess over 1 is junction leakage of the thick-oxide devices on SENSE, about 3 aA against the sensing diode's 34 aA at 0 C.
 
-The planted fault tests/faults/forward_diode_reversed.patch still applies to the generated schematic but no longer fails the start-up row. With the diode reversed the start-up bench gives 29.1 us (tt), 29.2 us (ss_cold) and 29.1 us (ff_hot), against 400 us at ff_hot for the first-round pixel (runs/pixel2, schematic). The reversed device still carries the leakage in subthreshold at V_GS = 0, so the equilibrium copy passes its ratio check (1.044 at tt), and the output now lands inside its window after the reset release without the diode's help. The start-up bench cannot tell a pixel resting at its reset offset from one at its operating point.
+The planted fault tests/faults/forward_diode_reversed.patch still applies to the generated schematic but no longer fails the start-up row. With the diode reversed the start-up bench gives 29.1 us (tt), 29.2 us (ss_cold) and 29.1 us (ff_hot), against 400 us at ff_hot for the first-round pixel (scratch deck, schematic). The reversed device still carries the leakage in subthreshold at V_GS = 0, so the equilibrium copy passes its ratio check (1.044 at tt), and the output now lands inside its window after the reset release without the diode's help. The start-up bench cannot tell a pixel resting at its reset offset from one at its operating point.

@@ -41,7 +41,7 @@ The ports below are in subcircuit order.
 
 ## 3 Figures
 
-The figures below come from the schematic, simulated by `signoff sim` at each sign-off corner with runs/bias2/figures.sp (lines, currents, impedances and sink) and benches/startup.sp (start-up). The sink's minimum COL is the voltage at which its current falls to 99% of its value at 0.6 V. The line impedance is the magnitude seen into the line with its decoupling, flat from 1 kHz to 1 MHz.
+The figures below come from the schematic, simulated by `signoff sim` at each sign-off corner with a scratch deck (lines, currents, impedances and sink) and benches/startup.sp (start-up). The sink's minimum COL is the voltage at which its current falls to 99% of its value at 0.6 V. The line impedance is the magnitude seen into the line with its decoupling, flat from 1 kHz to 1 MHz.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -68,9 +68,9 @@ The figures below come from the schematic, simulated by `signoff sim` at each si
 
 The line driver is unchanged from the first round. Into 100 fF from an input with 100 ps edges it has a delay of 0.13 and 0.18 ns (falling and rising output) at tt, 0.16 and 0.25 ns at ss_cold and 0.11 and 0.14 ns at ff_hot, with 10 to 90% edges of 0.18 to 0.45 ns.
 
-A clamp charge of 5.4 fC drawn in 20 ns from VCLAMP or VCM moves the line by 0.66, 0.60 and 0.73 mV at tt, ss_cold and ff_hot, and 200 ns later less than 5 uV remains on VCLAMP and less than 10 uV on VCM (runs/bias2/kick.tpl, plain ngspice with the sign-off corner settings).
+A clamp charge of 5.4 fC drawn in 20 ns from VCLAMP or VCM moves the line by 0.66, 0.60 and 0.73 mV at tt, ss_cold and ff_hot, and 200 ns later less than 5 uV remains on VCLAMP and less than 10 uV on VCM (scratch deck, plain ngspice with the sign-off corner settings).
 
-The pixel (cells/pixel.sch) biased by this block settles at the operating points below (runs/bias2/figures.sp, gmin 1e-18).
+The pixel (cells/pixel.sch) biased by this block settles at the operating points below (scratch deck, gmin 1e-18).
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -80,7 +80,7 @@ benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-
 
 ## 5 Results
 
-The results below come from the schematic netlists in runs/discriminator2, with `signoff sim runs/discriminator2/discriminator.toml BENCH --corner CORNER` for offset (30 samples) and autozero, and `signoff sim signoff/vouscan.toml noise|column` for the noise and column figures. Gain, current and delay come from runs/discriminator2/probe.sp and probe_ac.sp on the same testbench, with the ideal 5 uA VBP source. The bias block's VBP gives 4.3 to 6.0 uA a copy over the corners, so the preamplifier draws about 19 to 27 uA in the column.
+The results below come from the schematic netlists in a scratch folder, with `signoff sim` on a scratch configuration BENCH --corner CORNER` for offset (30 samples) and autozero, and `signoff sim signoff/vouscan.toml noise|column` for the noise and column figures. Gain, current and delay come from a scratch deck and probe_ac.sp on the same testbench, with the ideal 5 uA VBP source. The bias block's VBP gives 4.3 to 6.0 uA a copy over the corners, so the preamplifier draws about 19 to 27 uA in the column.
 
 | figure | tt | ss_cold | ff_hot | limit |
 |---|---|---|---|---|
