@@ -45,7 +45,7 @@ round; `doc/datasheet.md` gives every corner and the noise contributions.
 | pixel loop phase margin | 45 deg | 106.8 deg | pixel_loop, schematic |
 | start-up from the supply ramp | 100 us | 65.4 us | startup, schematic |
 | fake-hit probability at 99.5% efficiency | 1e-4 | below 1e-300 | model, from schematic runs |
-| model against transistors, 50% point at tt | 20 e- | MODEL_AGREEMENT | model, from schematic runs |
+| model against transistors, 50% point at tt | 20 e- | 24.8 e-, open | model, from schematic runs |
 | sequencer bench and reset test | 0 failures | 0 | logic, Icarus |
 | sequencer through the sky130hd flow | routed, no negative slack | 0 violations, worst slack 0.11 ns (hold, fast) | flow, OpenROAD |
 | hundredth consecutive hit on one pixel against the first | 0.85 (own row) | 0.011, open | hit_train, schematic |

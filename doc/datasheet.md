@@ -73,6 +73,10 @@ The results below are from `signoff run signoff/vouscan.toml` on the schematic, 
 | fake-hit probability per pixel and frame, model | 1e-4 | below 1e-300 | below 1e-300 | below 1e-300 | model |
 | hundredth hit against the first, one pixel hit every frame | 0.85 | 0.011 | 0.013 | 0.107 | hit_train |
 
+The column's decisions at tt are shown below (column bench, schematic; the first 1.64 us are the two start-up frames).
+
+![Column decisions at tt](plots/column_rows.png)
+
 The conversion gain spread is 0.878 to 1.069 of its typical value. The model's agreement with the transistor switching point is in section 7. The sequencer passes its self-checking bench and its reset test with no failure and no unknown output, and the stock sky130hd flow routes it with no violation and with 8.11 ns (setup) and 0.83 ns (hold) of slack at the slow corner and 9.54 ns and 0.11 ns at the fast corner, with a 5% derate.
 
 ## 6 Noise
@@ -92,13 +96,21 @@ The noise bench weights the column line's .noise spectrum, through the preamplif
 | preamplifier, read to latch | 4.5 | 4.3 | 5.3 |
 | total | 13.6 | 12.9 | 15.3 |
 
-Leakage shot noise grows with the square root of the frame time. With 1 pA at 70 C, a frame of 50 us (250 rows) alone would give 25 e-, so the readout rate sets the noise of a wider array.
+Leakage shot noise grows with the square root of the frame time. With 1 pA at 70 C, a frame of 50 us (250 rows) alone would give 25 e-, so the readout rate sets the noise of a wider array. The plot below gives the model's noise against frame length, from the totals above.
+
+![Noise against frame length](plots/noise_frame.png)
 
 ## 7 Model
 
 The model (vouscan/model.py) predicts each pixel's S-curve from the gain, the pedestal of an empty row, the noise and the discriminator offset that the same corner's simulations give. Each sample draws a population of 1024 columns of four pixels, one discriminator offset a column, with the sigma of eight mismatch runs of the offset bench. It sets the highest common threshold at which every pixel detects 820 e- with 99.5% efficiency and reports the worst pixel's fake-hit probability. At tt it also bisects the injected charge on one pixel of the whole column to 0.8 e-, and compares the transistor switching point with the model's 50% point.
 
-MODEL_RESULT
+At tt the model (schematic runs) gives a 50% point of 378.4 e- and the transistors switch at 403.2 e-, so the two are 24.8 e- apart against the 20 e- of the specification. The model's pedestal is taken from the first stage's inputs in an empty row, which the three amplifier stages do not pass one for one; the row is open (doc/notes/model-agreement.md). The fake-hit probability at the threshold that detects 820 e- with 99.5% efficiency is below 1e-300 at every corner, because that threshold lies more than 50 sigma of noise above zero.
+
+The S-curves at a 410 e- threshold with each corner's noise are shown below (model).
+
+![S-curves](plots/s_curve.png)
+
+The plots are written by doc/plots/make_plots.py.
 
 ## 8 Changes from the 0.35 um design
 

@@ -1,0 +1,11 @@
+# Model and transistor switching points apart
+
+The row model_agreement compares the model's 50% point at tt with the charge at which the transistor column switches, found by searching the injected charge on pixel 0 to 0.8 e- at a threshold of 26.117 mV (410 e- at the typical 63.7 uV/e- on the column line). The transistors switch at 403.2 e-. Three ways of giving the model its pedestal were tried, each a full model bench run at tt on the schematic:
+
+| attempt | pedestal taken from | model 50% point | apart |
+|---|---|---|---|
+| 1 | pixel 0's empty row two frames after its hit (frame 4), first design round | 522.1 e- | 136.5 e- (385.6 e- switching) |
+| 2 | pixel 1's empty row in the frame of the decision, on the column line | 448.7 e- | 45.5 e- |
+| 3 | the same row's margin between the first stage's two inputs, referred to the column line | 378.4 e- | 24.8 e- |
+
+The first attempt met a pixel still drifting after the 50 ns start-up reset, which the second removed by taking the pedestal in the same frame. The column line rises by about 2.5 mV between the read and the latch in every empty row (the clamp switch's release), but the decision does not follow it one for one: the first stage's inputs move by 1.5 mV on the signal side and by less than the threshold's share on the reference side, and the latch sees the difference after three stages that store their own offsets when auto-zero opens. A model that leaves the pedestal out would land 6.6 e- from the transistors, which shows that the stages cancel most of it. The row stays open in signoff/pending with its best figure of 24.8 e-. The next step is to take the pedestal where the latch takes it, from the preamplifier's output in an empty row, referred back through the gain of the same run.
