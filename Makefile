@@ -71,3 +71,19 @@ signoff: all
 	done; exit $$status
 
 ci: test signoff
+
+# ----------------------------------------------------------------------------
+# Sweeps outside CI
+# ----------------------------------------------------------------------------
+
+# Shortest bench of each block at the crossings of the process, supply and
+# temperature ranges; the results are recorded in doc/crossings.md.
+CROSSINGS        := ss_hot ff_cold ff_hot_low
+CROSSING_BENCHES := pixel_loop autozero startup
+
+.PHONY: crossings
+crossings: all
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	  signoff sim sweeps/crossings.toml $$bench --corner $$corner \
+	    --out build/crossings/$${bench}_$$corner -j 1 | grep "^row $$bench"; \
+	done; done

@@ -66,6 +66,7 @@ SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`.
 | `make test` | the project's own tests (pytest and the sequencer's Icarus bench) |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make lock` | copies the locked limits from the shared lock |
+| `make crossings` | shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `bash .ci/run` | what CI runs: installs, builds, tests and signs off |
 
 `signoff sim signoff/vouscan.toml BENCH --corner tt` runs one bench at one
