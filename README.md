@@ -30,15 +30,15 @@ column above them is `spice/column.spice`, and the row sequencer is
 
 The table gives the main figures, each the worst over the corners tt,
 ss_cold and ff_hot unless a corner is named. All come from the schematic
-(no layout is extracted yet), in the `signoff run` of the second design
-round; `doc/datasheet.md` gives every corner and the noise contributions.
+(no layout is extracted yet), in the `signoff run` that CI made on a clean
+clone of the second design round; `doc/datasheet.md` gives every corner and the noise contributions.
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
 | wrong decisions of 12, whole column under the sequencer | 0 | 0 at every corner | column, schematic |
-| decision complete after row start | 200 ns | 176.4 ns | column, schematic |
+| decision complete after row start | 200 ns | 176.35 ns | column, schematic |
 | power per column at tt | 220 uW | 171.0 uW | column, schematic |
-| conversion gain at the first stage input | 40 uV/e-, within 15% of tt | 48.8 to 59.4 uV/e- (tt 55.6) | gain, schematic |
+| conversion gain at the first stage input | 40 uV/e-, within 15% of tt | 48.96 to 59.42 uV/e- (tt 55.63) | gain, schematic |
 | equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 15.3 e- | noise, schematic |
 | residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.577 mV | offset, schematic |
 | auto-zero memory | 0.15 mV | 0.033 mV | autozero, schematic |

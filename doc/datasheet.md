@@ -57,14 +57,14 @@ The schematics are written by the generators in cells/generators/, which hold ea
 
 ## 5 Performance
 
-The results below are from `signoff run signoff/vouscan.toml` on the schematic, second design round. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
+The results below are from `signoff run signoff/vouscan.toml` on the schematic, as CI ran it on a clean clone of the second design round. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
 
 | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|
 | wrong decisions of 12, column under the sequencer | 0 | 0 | 0 | 0 | column |
-| decision complete after row start (ns) | 200 | 175.9 | 176.4 | 175.8 | column |
+| decision complete after row start (ns) | 200 | 175.9 | 176.35 | 175.8 | column |
 | power per column (uW) | 220 at tt | 171.0 | | | column |
-| conversion gain at the first stage input (uV/e-) | 40, within 15% of tt | 55.6 | 59.4 | 48.8 | gain |
+| conversion gain at the first stage input (uV/e-) | 40, within 15% of tt | 55.63 | 59.42 | 48.96 | gain |
 | equivalent noise charge at 70 C (e- rms), estimate from .noise | 25 (stretch 15) | 13.6 | 12.9 | 15.3 | noise |
 | residual offset sigma, 30 samples (mV) | 1.5 (stretch 0.5) | 0.257 | 0.119 | 0.577 | offset |
 | auto-zero memory (mV) | 0.15 | 0.015 | 0.033 | 0.011 | autozero |
@@ -77,7 +77,7 @@ The column's decisions at tt are shown below (column bench, schematic; the first
 
 ![Column decisions at tt](plots/column_rows.png)
 
-The conversion gain spread is 0.878 to 1.069 of its typical value. The model's agreement with the transistor switching point is in section 7. The sequencer passes its self-checking bench and its reset test with no failure and no unknown output, and the stock sky130hd flow routes it with no violation and with 8.11 ns (setup) and 0.83 ns (hold) of slack at the slow corner and 9.54 ns and 0.11 ns at the fast corner, with a 5% derate.
+The conversion gain spread is 0.880 to 1.068 of its typical value. The model's agreement with the transistor switching point is in section 7. The sequencer passes its self-checking bench and its reset test with no failure and no unknown output, and the stock sky130hd flow routes it with no violation and with 8.11 ns (setup) and 0.83 ns (hold) of slack at the slow corner and 9.54 ns and 0.11 ns at the fast corner, with a 5% derate.
 
 ## 6 Noise
 
@@ -123,7 +123,7 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 | pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped | headroom at 1.62 V, and lower flicker noise and output conductance |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | pixel start-up | self-biased by the feedback alone | a start-up reset of SENSE to the amplifier's own output, with the filter node preset above equilibrium | the feedback alone would take milliseconds at 70 C and seconds at 0 C to reach its operating point |
-| conversion gain | 55.8 uV/e- at 20 C | 55.6 uV/e- at the first stage input, tt | kept near the original |
+| conversion gain | 55.8 uV/e- at 20 C | 55.63 uV/e- at the first stage input, tt | kept near the original |
 | discriminator | offset-compensated amplifier and latch, about 230 uW | three resistor-loaded PMOS stages with output offset storage and a StrongARM latch, about 20 uA of preamplifier current | a diode-loaded pair clamped at 0.5 V cannot reach the needed gain at 1.62 V |
 | bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners |
 
