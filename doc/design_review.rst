@@ -67,7 +67,8 @@ the bench and row (or the run) that covers it.
      - high
      - Native nfet_03v3_nvt follower with L of at least 0.6 um, VCLAMP about
        0.8 V.
-     - ``gain`` and ``column`` benches at ss_cold; slow-hot crossing run
+     - ``gain`` and ``column`` benches at ss_cold; their slow-hot crossing
+       run is not made yet and is listed in ``signoff/pending``
    * - 7
      - A preset alone cannot meet the start-up row: after release the forward
        diode restores SENSE with a time constant of 0.46 ms at 70 C and
@@ -77,7 +78,8 @@ the bench and row (or the run) that covers it.
        plus injection; slow convergence shown once outside CI.
      - ``startup`` bench (row startup) with the planted fault
        ``startup_detector_on_wrong_line``; the planted fault
-       ``forward_diode_reversed`` is no longer caught and is listed
+       ``forward_diode_reversed`` is no longer caught and is listed; the
+       slow convergence run at 0 C and 70 C is not made yet and is listed
    * - 8
      - ngspice's default gmin of 1e-12 S adds more current at SENSE than the
        real leakage, and a failed operating point silently becomes a
