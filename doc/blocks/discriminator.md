@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The discriminator is an auto-zeroed three-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). The input capacitor CIN couples the column line IN to the gate G1A of the first stage. The reference capacitor CREF couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. Every stage is a pfet_01v8_lvt differential pair in weak inversion, with its bulk at VDD, a tail of 5 uA copies of VBP and res_high_po loads to VSS. Coupling capacitors link each stage to the next and the last stage to the latch inputs. Both schematics are written by cells/generators/discriminator.py.
+The discriminator is an auto-zeroed three-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). The input capacitor CIN couples the column line IN to the gate G1A of the first stage. The reference capacitor CREF couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. Every stage is a pfet_01v8_lvt differential pair in weak inversion, with its bulk at VDD, a tail of 5 uA copies of VBP and res_high_po loads to VSS. Coupling capacitors link each stage to the next and the last stage to the latch inputs. The schematics are written by cells/generators/preamp.py and cells/generators/latch.py, which share the writer in cells/generators/schematic.py.
 
 The load resistors drop about 0.5 V at the branch current, so the gain of a stage is close to that drop divided by n Ut, about 8 for the first stage. The drop is a ratio of resistances times a voltage, because VBP comes from a constant-gm reference with a res_high_po resistor, so the gain holds over corners. A resistive load cannot starve, so a stored output offset of tens of millivolts leaves the gain unchanged.
 
