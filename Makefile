@@ -78,7 +78,7 @@ ci: test signoff
 
 # Shortest bench of each block at the crossings of the process, supply and
 # temperature ranges; the results are recorded in doc/crossings.md.
-CROSSINGS        := ss_hot ff_cold ff_hot_low
+CROSSINGS        := ss_hot ff_cold ff_hot_low tt_high_rc tt_low_rc
 CROSSING_BENCHES := pixel_loop autozero startup
 
 .PHONY: crossings
@@ -87,3 +87,12 @@ crossings: all
 	  signoff sim sweeps/crossings.toml $$bench --corner $$corner \
 	    --out build/crossings/$${bench}_$$corner -j 1 | grep "^row $$bench"; \
 	done; done
+
+# Live fraction of the frame from hit arrival times at the sign-off corners;
+# the results are recorded in the datasheet.
+.PHONY: arrival
+arrival: all
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim sweeps/arrival.toml arrival --corner $$corner \
+	    --out build/arrival/$$corner -j 1 | grep "^arrival"; \
+	done

@@ -4,13 +4,8 @@
 * Design constants
 * ============================================================================
 
-* Typical conversion gain on the column line (cg_column_uv_per_e), from the
-* gain bench at tt on the schematic, signoff run of the second design round.
-.param cg_typical = 63.7u
-.param threshold  = {410 * cg_typical}
-.param thr_low    = 0.6
-.param t_release  = 30n
-.param t_first    = 37.5n
+.include $ROOT/benches/column_settings.inc
+.param threshold = {410 * cg_typical}
 
 .include $ROOT/benches/sense_diode.inc
 .include $ROOT/spice/column.spice
@@ -34,11 +29,11 @@ ihit_f4_r2 sense2 0 pulse(0 65.6n {t_hit + 2400n + 400n} 1n 1n 1n 1)
 
 .control
 set num_threads=1
-save v(xcol.az_l) v(xcol.latch_l) v(hit) v(xcol.hit_n) i(vmeter) v(xcol.xlat.op) v(xcol.xlat.on)
-tran 50p 4050n
+save v(xcol.az1_l) v(xcol.latch_l) v(hit) v(xcol.hit_n) i(vmeter) v(xcol.xlat.op) v(xcol.xlat.on)
+tran 50p 4050n 0 250p
 let split = v(xcol.xlat.op) - v(xcol.xlat.on)
 set wr_singlescale
 set wr_vecnames
-wrdata column.dat v(xcol.az_l) v(xcol.latch_l) split v(hit) v(xcol.hit_n) i(vmeter)
+wrdata column.dat v(xcol.az1_l) v(xcol.latch_l) split v(hit) v(xcol.hit_n) i(vmeter)
 .endc
 .end

@@ -29,11 +29,14 @@ aclock  [clk rstn] [clk_d rstn_d] clock_bridge
 .model clock_bridge adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=100p fall_delay=100p)
 
 aseq    [clk_d rstn_d] [sel3_d sel2_d sel1_d sel0_d clamp3_d clamp2_d clamp1_d clamp0_d
-+        prst_d az_d thr_d latch_d valid_d row1_d row0_d] sequencer
++        rst3_d rst2_d rst1_d rst0_d prst_d az1_d az2_d thr_d latch_d valid_d row1_d row0_d]
++        sequencer
 .model sequencer d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer.vvp"]
 
-alines  [sel0_d sel1_d sel2_d sel3_d clamp0_d clamp1_d clamp2_d clamp3_d prst_d az_d thr_d latch_d]
-+       [sel0_a sel1_a sel2_a sel3_a clamp0_a clamp1_a clamp2_a clamp3_a prst_a az_a thr_a latch_a]
+alines  [sel0_d sel1_d sel2_d sel3_d clamp0_d clamp1_d clamp2_d clamp3_d
++        rst0_d rst1_d rst2_d rst3_d prst_d az1_d az2_d thr_d latch_d]
++       [sel0_a sel1_a sel2_a sel3_a clamp0_a clamp1_a clamp2_a clamp3_a
++        rst0_a rst1_a rst2_a rst3_a prst_a az1_a az2_a thr_a latch_a]
 +       line_bridge
 .model line_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=200p t_fall=200p)
 
@@ -46,8 +49,13 @@ rclamp0 clamp0_a clamp0 200
 rclamp1 clamp1_a clamp1 200
 rclamp2 clamp2_a clamp2 200
 rclamp3 clamp3_a clamp3 200
+rrst0   rst0_a   rst0   200
+rrst1   rst1_a   rst1   200
+rrst2   rst2_a   rst2   200
+rrst3   rst3_a   rst3   200
 rprst   prst_a   prst   200
-raz     az_a     az     200
+raz1    az1_a    az1    200
+raz2    az2_a    az2    200
 rthr    thr_a    thr    200
 rlatch  latch_a  latch  200
 
@@ -76,7 +84,8 @@ dsense3 0 sense3 sense_diode
 * ============================================================================
 
 xcol vdd 0 sense0 sense1 sense2 sense3 sel0 sel1 sel2 sel3
-+    clamp0 clamp1 clamp2 clamp3 prst az thr latch thrh thrl hit column
++    clamp0 clamp1 clamp2 clamp3 rst0 rst1 rst2 rst3 prst az1 az2 thr latch
++    thrh thrl hit column
 chit hit 0 5f
 
 .option gmin=1e-15 abstol=1e-15 method=gear

@@ -15,14 +15,15 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vouscan import bench, model                  # noqa: E402
+from vouscan import bench, model, search          # noqa: E402
+from vouscan.bench import figure                  # noqa: E402
 from vouscan.waveforms import MeasurementError    # noqa: E402
 
 COLUMNS = 1024
 OFFSET_SEEDS = 8
-PROBES = 3                 # parallel probes a round of the charge search
-SEARCH_ROUNDS = 5          # 820 e- / 4^5 = 0.8 e-
-PARALLEL = 3
+PARALLEL = 5               # simulations at once, and probes a round of the charge search
+BRACKET_E = 80             # charge search first tried within this of the model's point
+RESOLUTION_E = 1.0
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -31,48 +32,8 @@ RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 # ----------------------------------------------------------------------------
 
 
-def header(seed=None):
-    """The corner's header; with a seed, the kit's mismatch is switched on."""
-    text = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-    if seed is not None:
-        text = re.sub(r"\.param MC_MM_SWITCH=\d", ".param MC_MM_SWITCH=1", text)
-        text = re.sub(r"\.option seed=\d*", f".option seed={seed}", text)
-        if f"seed={seed}" not in text or "MC_MM_SWITCH=1" not in text:
-            raise MeasurementError("header has no mismatch switch or seed to set")
-    return text
-
-
-def inline(text):
-    """Deck text with its project includes read in and $ROOT resolved, as
-    the sign-off tool does for its own decks (ngspice would lower-case the
-    name inside a d_cosim argument)."""
-    lines = []
-    for line in text.split("\n"):
-        found = re.match(r"\s*\.include\s+\$ROOT/(\S+)", line, re.IGNORECASE)
-        if found:
-            lines.append(inline((ROOT / found.group(1)).read_text()))
-        else:
-            lines.append(line.replace("$ROOT", str(ROOT)))
-    return "\n".join(lines)
-
-
 def run_deck(name, body, seed=None):
-    """Run a deck of the project's benches, its first line a title, with the
-    corner's header and the cells in front of its body. Returns the printed
-    `name = number` figures."""
-    title, _, rest = body.partition("\n")
-    head = RUN / f"{name}.header.spice"
-    head.write_text(header(seed))
-    text = bench.ngspice(RUN, name, f"{title}\n.include {head}\n"
-                         f".include {os.environ['SIGNOFF_NETLIST']}\n" + inline(rest))
-    return {key: float(value) for key, value in
-            re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", text, re.MULTILINE)}
-
-
-def figure(results, key, name):
-    if key not in results:
-        raise MeasurementError(f"{name} printed no {key}")
-    return results[key]
+    return bench.run_deck(RUN, ROOT, name, body, seed)
 
 
 # ----------------------------------------------------------------------------
@@ -120,9 +81,7 @@ def offset_mv(tag, seed):
 SWITCHING = """\
 * switching point: one injected charge on pixel 0
 .param threshold  = {threshold_v}
-.param thr_low    = 0.6
-.param t_release  = 30n
-.param t_first    = 37.5n
+.include $ROOT/benches/column_settings.inc
 .include $ROOT/benches/sense_diode.inc
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/column_drive.inc
@@ -131,9 +90,9 @@ ihit sense0 0 pulse(0 {current} {{t_first + 1300n}} 1n 1n 1n 1)
 .option gmin=1e-15 abstol=1e-15 method=gear
 .control
 set num_threads=1
-save v(xcol.az_l) v(half) v(hit)
-tran 50p 1850n
-meas tran t_row when v(xcol.az_l)=v(half) rise=9
+save v(xcol.az1_l) v(half) v(hit)
+tran 50p 1850n 0 250p
+meas tran t_row when v(xcol.az1_l)=v(half) rise=9
 let t_sample = t_row + 199e-9
 meas tran hit_level find v(hit) at=$&t_sample
 let decision = hit_level / v(half)[0] / 2
@@ -151,23 +110,26 @@ def decides_hit(charge_e, threshold_v):
     return level >= 0.9
 
 
-def switching_point_e(threshold_v):
-    """Charge bisected to better than 1 e-, several probes a round."""
-    low, high = 0.0, model.HIT_E
+def rounds_for(width_e):
+    """Rounds of PARALLEL probes that narrow `width_e` to RESOLUTION_E."""
+    return max(1, int(np.ceil(np.log(width_e / RESOLUTION_E) / np.log(PARALLEL + 1))))
+
+
+def switching_point_e(threshold_v, predicted_e):
+    """Charge bisected to better than 1 e-, first within BRACKET_E of the
+    model's point, whose ends are checked, and over 0 to 820 e- where an end
+    does not hold."""
+    decides = lambda charge: decides_hit(charge, threshold_v)    # noqa: E731
+    low = max(0.0, predicted_e - BRACKET_E)
+    high = min(model.HIT_E, predicted_e + BRACKET_E)
     with ThreadPoolExecutor(PARALLEL) as pool:
-        ends = list(pool.map(lambda q: decides_hit(q, threshold_v), [low, high]))
+        ends = list(pool.map(decides, [low, high]))
         if ends != [False, True]:
-            raise MeasurementError(f"no switching point between 0 and 820 e-: {ends}")
-        for _ in range(SEARCH_ROUNDS):
-            probes = list(np.linspace(low, high, PROBES + 2)[1:-1])
-            hits = list(pool.map(lambda q: decides_hit(q, threshold_v), probes))
-            below = [q for q, hit in zip(probes, hits) if not hit]
-            above = [q for q, hit in zip(probes, hits) if hit]
-            if below and above and max(below) > min(above):
-                raise MeasurementError("decisions are not monotonic in the charge")
-            low = max(below, default=low)
-            high = min(above, default=high)
-    return (low + high) / 2, high - low
+            low, high = 0.0, model.HIT_E
+            ends = list(pool.map(decides, [low, high]))
+            if ends != [False, True]:
+                raise MeasurementError(f"no switching point between 0 and 820 e-: {ends}")
+        return search.bisect(decides, low, high, rounds_for(high - low), PARALLEL, pool)
 
 
 # ----------------------------------------------------------------------------
@@ -206,7 +168,7 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not sample:
         threshold_v = threshold_mv * 1e-3
         predicted = model.switching_point_e(channel, threshold_mv)
-        measured, width = switching_point_e(threshold_v)
+        measured, width = switching_point_e(threshold_v, predicted)
         print(f"model_switching_e = {predicted:.2f}")
         print(f"transistor_switching_e = {measured:.2f}")
         print(f"search_width_e = {width:.2f}")

@@ -1,9 +1,9 @@
 =====================================
-Vouscan design review of the plan
+Vouscan design review
 =====================================
 
-1. Result
-=========
+1. Review of the plan
+=====================
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who had only the requirements and the plan. They worked concrete cases by
@@ -140,3 +140,172 @@ the bench and row (or the run) that covers it.
        hundredth hit reads at 1 to 11% of the first.
      - ``hit_train`` bench (the project's own row hit_train), open and
        listed in ``signoff/pending``
+
+2. Review of the landed column
+==============================
+
+The first landed column was read as a netlist and its benches were rerun
+where a number needed checking. The table gives each finding with its
+failing case, the fix made in the current design, and the bench and row or
+run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The preamplifier had three resistor-loaded stages, where the
+       specification's scope names two stages of diode-loaded differential
+       pairs.
+     - high
+     - FIX_R1
+     - COVER_R1
+   * - R2
+     - A pixel hit every other frame loses its signal: each hit lowers SENSE
+       by about 8 mV and nothing restores it, so every hit from about the
+       eighteenth on is missed at tt.
+     - high
+     - A reset of SENSE to the amplifier's own output in every row, on its
+       own port RST, asserted in phase 5 of the pixel's row; the start-up
+       presets stay on PRST.
+     - ``hit_train`` bench, rows hit_train (hit every frame) and
+       hit_train_alternate (hit every other frame), 100 frames at every
+       corner
+   * - R3
+     - The start-up row passed on the reset level: the started pixel was
+       never judged, only a copy held at equilibrium.
+     - high
+     - FIX_R3
+     - ``startup`` bench (row startup) at every corner, and the slow and
+       hot crossing run of ``make crossings``
+   * - R4
+     - The thick-oxide reset switch stays in weak inversion (5.7 MOhm) at
+       ss_cold, a 100 ns time constant on SENSE.
+     - medium
+     - FIX_R4
+     - ``hit_train`` and ``gain`` benches at ss_cold; COVER_R4
+   * - R5
+     - The gain bench took its open samples while the first-stage clamps
+       still conducted, which misplaced the model's pedestal by about 1 mV.
+     - high
+     - The open samples are taken at the end of phase 4, 1 ns before the
+       threshold edge, when both auto-zero lines have been low for at least
+       11 ns.
+     - ``gain`` bench; ``model`` bench (row model_agreement)
+   * - R6
+     - A hit arriving between the read and the clamp release is lost, about
+       100 ns of every 800 ns frame, and no bench tried other arrival times.
+     - high
+     - The ``arrival`` bench searches both edges of the dead window on one
+       pixel of the whole column and prints the live fraction, which the
+       datasheet states with its run. FIX_R6
+     - ``arrival`` bench (``make arrival``, outside CI); datasheet
+   * - R7
+     - The fake-hit figure is a floating-point underflow, and the model
+       draws one offset a column and nothing per pixel.
+     - medium
+     - Not fixed in this version: the model with per-pixel pedestal, gain
+       and offset spreads at a common threshold set from the worst corner
+       is listed in ``signoff/pending``.
+     - ``model`` bench (row model_fake_hit), open item model_population in
+       ``signoff/pending``
+   * - R8
+     - Every auto-zero clamp opened on one edge; the first stage's release
+       step froze on the inner stage (0.61 mV referred to the input at
+       ff_hot), and the clamp level was not decoupled.
+     - low
+     - Two auto-zero lines: AZ1 (first-stage clamps) falls at the end of
+       phase 2 and AZ2 (inner and latch-input clamps) at the end of phase
+       3, with no edge in phase 4; FIX_R8
+     - ``logic`` bench (row logic_bench, phase table with AZ1 and AZ2);
+       ``offset`` and ``offset_stretch`` rows
+   * - R9
+     - The inner stages' tails had 25 mV of V_DS margin at ss_cold.
+     - medium
+     - FIX_R9
+     - operating-point table of the discriminator datasheet at ss_cold,
+       from the COVER_R9
+   * - R10
+     - The loop bench's validity check compared the forward diode with the
+       sensing diode alone, and read 1.0929 against a 1.1 bound at ss_cold.
+     - medium
+     - FIX_R10
+     - ``pixel_loop`` bench (row pixel_loop)
+   * - R11
+     - The discriminator datasheet quoted a scratch deck with ideal bias,
+       and its benches drove the threshold from ideal sources.
+     - low
+     - The discriminator benches take the bias block and drive THRH and
+       THRL through 1 kOhm and 1 pF, as the column bench does; the block
+       datasheet quotes only committed benches, each with its command.
+     - ``offset``, ``autozero`` and ``noise`` benches; block datasheet
+   * - R12
+     - The typical gain was typed into two decks with nothing to compare it
+       with the gain run; the shot-noise junctions and the inner clamps'
+       kT/C were not stated.
+     - low
+     - The typed gain lives in one include (benches/column_settings.inc),
+       names its run, and the gain bench prints its distance from its own
+       figure. FIX_R12
+     - ``gain`` bench (the project's own row gain_constant, within 1% at
+       tt); ``noise`` bench
+
+3. Review of the revised plan
+=============================
+
+The revised plan (a reset in every row and the two-stage diode-loaded
+preamplifier) was read by hand by a reviewer who had no part in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - P1
+     - A model that folds the dead window into the efficiency can never
+       reach 99.5% (at most about 88%), so model_fake_hit would fail on
+       every run.
+     - high
+     - The S-curve, its 99.5% efficiency and the transistor switching point
+       are for charge collected in the live window (the gain and model
+       benches inject 350 ns after the clamp release); the live fraction is
+       stated apart.
+     - ``model`` bench (row model_fake_hit); ``arrival`` bench
+   * - P2
+     - With one auto-zero line, inner clamps released one phase late would
+       open on the edge where CLAMP, RST and THR switch and store part of
+       the threshold step (about 70 e-).
+     - medium
+     - Two outputs AZ1 and AZ2; AZ2 falls at the end of phase 3 and phase 4
+       carries no edge.
+     - ``logic`` bench (row logic_bench); ``offset``, ``autozero`` and
+       ``model_agreement`` rows
+   * - P3
+     - A bleed beside a diode load cannot recover within the auto-zero
+       after a full-scale row (about 47 ns of slewing at a 25% bleed).
+     - medium
+     - Plain diode loads, no bleed.
+     - ``autozero`` bench (row autozero)
+   * - P4
+     - At ss_cold and 1.62 V an NMOS pair's clamp level must sit in a
+       window of about 0.55 to 0.82 V, or the pair leaves saturation.
+     - medium
+     - FIX_P4
+     - ``offset``, ``autozero`` and ``column`` (decision_time) at ss_cold;
+       crossing runs
+   * - P5
+     - A minimum thin-oxide reset switch injects 1200 to 2700 e- on SENSE,
+       a 100 to 220 mV output step that is still 2.5 to 4.4% away at the
+       clamp release.
+     - low
+     - FIX_P5
+     - ``gain`` and ``hit_train`` benches; model_agreement

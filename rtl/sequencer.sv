@@ -7,14 +7,17 @@
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
-    // {sel[3:0], clamp[3:0], prst, az, thr, latch, valid, row[1:0]}
-    output logic [14:0] phases
+    // {sel[3:0], clamp[3:0], rst[3:0], prst, az1, az2, thr, latch, valid, row[1:0]}
+    output logic [19:0] phases
 );
 
-    localparam int PRST_END    = 4;   // first phase after the start-up reset
-    localparam int AZ_END      = 4;
+    localparam int PRST_END    = 3;   // first phase after the start-up reset
+    localparam int AZ1_END     = 3;
+    localparam int AZ2_END     = 4;
     localparam int CLAMP_START = 5;
     localparam int CLAMP_END   = 12;
+    localparam int RST_START   = 5;
+    localparam int RST_END     = 6;
     localparam int THR_END     = 5;
     localparam int LATCH_START = 14;
     localparam int VALID_FRAME = 2;
@@ -46,17 +49,21 @@ module sequencer (
     // Phase decode
     // ------------------------------------------------------------------------
 
-    // The start-up reset stays asserted through reset and the first four
-    // phases of frame 0 row 0. Its release must never share an edge with a
-    // clamp, because the clamp would then miss the reset's charge injection.
-    logic       prst, az, thr, latch, valid;
-    logic [3:0] sel, clamp;
+    // The start-up presets stay asserted through reset and the first three
+    // phases of frame 0 row 0. Their release must never share an edge with a
+    // clamp, because the clamp would then miss the release's injection.
+    // The first-stage clamps (AZ1) open one phase before the inner ones
+    // (AZ2), and the phase after AZ2 falls carries no edge.
+    logic       prst, az1, az2, thr, latch, valid;
+    logic [3:0] sel, clamp, rst;
 
     always_comb begin
         sel   = 4'(1 << row);
-        clamp = (phase >= CLAMP_START && phase < CLAMP_END) ? 4'(1 << row) : 4'b0;
+        clamp = (phase >= CLAMP_START && phase < CLAMP_END) ? sel : 4'b0;
+        rst   = (phase >= RST_START && phase < RST_END) ? sel : 4'b0;
         prst  = frame == 2'd0 && row == 2'd0 && phase < PRST_END;
-        az    = phase < AZ_END;
+        az1   = phase < AZ1_END;
+        az2   = phase < AZ2_END;
         thr   = phase < THR_END;
         latch = phase >= LATCH_START;
         valid = frame == 2'(VALID_FRAME);
@@ -69,12 +76,12 @@ module sequencer (
     // Each phase is decoded ahead and registered, so the analog lines see
     // clean edges: phase k of a row is on the outputs for the clock period
     // after its edge. The asynchronous reset holds every line idle with the
-    // pixel reset asserted.
+    // start-up presets and every pixel's own reset asserted.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n)
-            phases <= 15'b0000_0000_1_0_0_0_0_00;
+            phases <= 20'b0000_0000_1111_1_0_0_0_0_0_00;
         else
-            phases <= {sel, clamp, prst, az, thr, latch, valid, row};
+            phases <= {sel, clamp, rst, prst, az1, az2, thr, latch, valid, row};
     end
 
 endmodule

@@ -8,7 +8,7 @@
 // bit first.
 module sequencer_cosim (
     input  logic [1:0]  controls,   // {clk, rst_n}
-    output logic [14:0] phases
+    output logic [19:0] phases
 );
 
     sequencer core (

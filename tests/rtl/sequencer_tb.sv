@@ -11,7 +11,7 @@ module sequencer_tb;
 
     logic        clk = 1'b0;
     logic        rst_n;          // x until the power-up reset, which the flops see as a falling edge
-    logic [14:0] phases;
+    logic [19:0] phases;
 
     int failures = 0;
     int unknown_outputs = 0;
@@ -27,23 +27,25 @@ module sequencer_tb;
 
     // Phase n of the run (n = 0 is the first phase after reset) of frame f,
     // row r, phase p.
-    function automatic logic [14:0] expected(int n);
+    function automatic logic [19:0] expected(int n);
         int f = n / 64;
         int r = (n / 16) % 4;
         int p = n % 16;
         logic [3:0] sel = 4'b0001 << r;
         logic [3:0] clamp = (p >= 5 && p <= 11) ? sel : 4'b0000;
-        logic prst = (f == 0 && r == 0 && p <= 3);
-        logic az = (p <= 3);
+        logic [3:0] rst = (p == 5) ? sel : 4'b0000;
+        logic prst = (f == 0 && r == 0 && p <= 2);
+        logic az1 = (p <= 2);
+        logic az2 = (p <= 3);
         logic thr = (p <= 4);
         logic latch = (p >= 14);
         logic valid = (f >= 2);
-        return {sel, clamp, prst, az, thr, latch, valid, 2'(r)};
+        return {sel, clamp, rst, prst, az1, az2, thr, latch, valid, 2'(r)};
     endfunction
 
-    localparam logic [14:0] IDLE = 15'b0000_0000_1_0_0_0_0_00;
+    localparam logic [19:0] IDLE = 20'b0000_0000_1111_1_0_0_0_0_0_00;
 
-    task automatic check(string what, logic [14:0] want);
+    task automatic check(string what, logic [19:0] want);
         checked++;
         if ($isunknown(phases)) begin
             unknown_outputs++;
