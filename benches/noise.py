@@ -43,10 +43,10 @@ iin sense0 0 dc 0 ac 1
 vsel sel 0 {vdd}
 voff off 0 0
 vclampg clampg 0 {clamp}
-xpix0 vdd 0 sense0 off clampg sel vrst vclamp vload vfb col pixel
-xpix1 vdd 0 sense1 off off off vrst vclamp vload vfb col pixel
-xpix2 vdd 0 sense2 off off off vrst vclamp vload vfb col pixel
-xpix3 vdd 0 sense3 off off off vrst vclamp vload vfb col pixel
+xpix0 vdd 0 sense0 off high off clampg sel vrst vclamp vload vfb col pixel
+xpix1 vdd 0 sense1 off high off off off vrst vclamp vload vfb col pixel
+xpix2 vdd 0 sense2 off high off off off vrst vclamp vload vfb col pixel
+xpix3 vdd 0 sense3 off high off off off vrst vclamp vload vfb col pixel
 xsink col vbn vbc 0 column_sink
 cw_col col 0 26f
 vthr thr 0 0.6

@@ -11,6 +11,7 @@ Vouscan pixel feedback loop gain
 vdd    vdd    0 {vdd}
 xbias  vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 vreset reset  0 0
+vdummy rstb   0 {vdd}
 vclose close  0 {vdd}
 vsel   sel    0 {vdd}
 
@@ -24,7 +25,7 @@ vsel   sel    0 {vdd}
 * Forward path: filter node forced, amplifier output observed
 * ----------------------------------------------------------------------------
 
-x1       vdd 0 sense1 reset close sel vrst vclamp vload vfb col1 pixel
+x1       vdd 0 sense1 reset rstb reset close sel vrst vclamp vload vfb col1 pixel
 vleak1   sense1 diode1 0
 dsense1  0 diode1 sense_diode
 isink1   col1 0 6u
@@ -36,7 +37,7 @@ cbreak1  inject1 x1.filter 1
 * Return path: amplifier output forced, filter node observed
 * ----------------------------------------------------------------------------
 
-x2       vdd 0 sense2 reset close sel vrst vclamp vload vfb col2 pixel
+x2       vdd 0 sense2 reset rstb reset close sel vrst vclamp vload vfb col2 pixel
 vleak2   sense2 diode2 0
 dsense2  0 diode2 sense_diode
 isink2   col2 0 6u
@@ -56,20 +57,27 @@ set num_threads=1
 * ----------------------------------------------------------------------------
 
 op
-let diode = @m.x1.xm6.msky130_fd_pr__nfet_g5v0d10v5[id]
+let diode   = @m.x1.xm6.msky130_fd_pr__nfet_g5v0d10v5[id]
 let leakage = i(vleak1)
-let ratio = diode / leakage
+let junction = -(@m.x1.xm6.msky130_fd_pr__nfet_g5v0d10v5[ibs] + @m.x1.xm7.msky130_fd_pr__nfet_01v8[ibs] + @m.x1.xm13.msky130_fd_pr__nfet_01v8[ibd] + @m.x1.xm13.msky130_fd_pr__nfet_01v8[ibs])
+let channel = -@m.x1.xm7.msky130_fd_pr__nfet_01v8[id]
+let drawn   = leakage + junction + channel
+let ratio   = diode / drawn
 echo "forward_diode_a = $&diode"
 echo "sense_leakage_a = $&leakage"
+echo "junction_leakage_a = $&junction"
+echo "reset_channel_a = $&channel"
 echo "sense_v = $&v(sense1)"
 echo "amplifier_out_v = $&v(x1.amp_out)"
 echo "amplifier_current_a = $&@m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"
 
-* A transient fallback leaves the diode current far from the leakage.
-if ratio > 0.9 and ratio < 1.1
-  echo "diode_to_leakage = $&ratio"
+* The forward diode must carry exactly what leaves SENSE: the sensing diode,
+* every junction on SENSE and the reset switch's channel. A transient
+* fallback leaves them apart.
+if ratio > 0.97 and ratio < 1.03
+  echo "sense_balance = $&ratio"
 else
-  echo "operating point rejected: diode current is not the leakage"
+  echo "operating point rejected: current balance at SENSE not closed ($&ratio)"
   quit 1
 end
 

@@ -22,16 +22,16 @@ TRANSISTORS = [
      "lower load, native, in series with M12 for 1/f and a low output conductance"),
     ("M3", "nfet_01v8_lvt", 0.42, 0.15, "VLOAD", "VLOAD", "LOAD_GATE",
      "high-R feed of the load gate at VGS 0, tau about 0.5 ms at ff_hot"),
-    ("M4", "nfet_03v3_nvt", 1, 0.6, "VLOAD", "RST", "LOAD_GATE",
-     "load gate preset during reset, native to pass VLOAD, wide for its release kick"),
+    ("M4", "nfet_03v3_nvt", 1, 0.6, "VLOAD", "PRST", "LOAD_GATE",
+     "load gate preset at start-up, native to pass VLOAD, wide for its release kick"),
     ("M5", "nfet_01v8_lvt", 0.42, 1, "AMP_OUT", "VFB", "FILTER",
      "feedback, subthreshold, about 5 nS, 10 us with C3"),
     ("M6", "nfet_g5v0d10v5", 0.42, 0.5, "FILTER", "FILTER", "SENSE",
      "forward diode, thick oxide for low junction leakage on SENSE"),
-    ("M7", "nfet_g5v0d10v5", 0.42, 0.5, "AMP_OUT", "RST", "SENSE",
-     "SENSE reset to the amplifier output, thick oxide for low junction leakage"),
-    ("M8", "nfet_01v8", 0.42, 0.15, "VRST", "RST", "FILTER",
-     "filter preset, VRST above equilibrium drives the forward diode after reset"),
+    ("M7", "nfet_01v8", 0.84, 0.15, "AMP_OUT", "RST", "SENSE",
+     "row reset of SENSE to the amplifier output, thin oxide conducts at 1.62 V and 0 C, twice the dummy"),
+    ("M8", "nfet_01v8", 0.42, 0.15, "VRST", "PRST", "FILTER",
+     "filter preset at start-up, VRST above equilibrium drives the forward diode"),
     ("M9", "nfet_03v3_nvt", 0.42, 0.6, "VCLAMP", "CLAMP", "CLAMP_NODE",
      "clamp switch, native to pass VCLAMP at ss_cold"),
     ("M10", "nfet_03v3_nvt", 1, 0.6, "FOLLOWER_DRAIN", "CLAMP_NODE", "COL",
@@ -40,6 +40,8 @@ TRANSISTORS = [
      "row select, wide so follower VDS stays above 0.1 V at ss_cold"),
     ("M12", "nfet_03v3_nvt", 1, 0.6, "VDD", "LOAD_GATE", "LOAD_MID",
      "upper load, native bins stop at L 0.8, so two in series give L 1.2"),
+    ("M13", "nfet_01v8", 0.42, 0.15, "SENSE", "RSTB", "SENSE",
+     "dummy, half of M7, takes back the release charge when RSTB rises"),
 ]
 
 # ----------------------------------------------------------------------------
@@ -55,7 +57,7 @@ CAPACITORS = [
 ]
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "SENSE"), ("ipin", "RST"),
-         ("ipin", "CLAMP"), ("ipin", "SEL"), ("ipin", "VRST"), ("ipin", "VCLAMP"),
+         ("ipin", "RSTB"), ("ipin", "PRST"), ("ipin", "CLAMP"), ("ipin", "SEL"), ("ipin", "VRST"), ("ipin", "VCLAMP"),
          ("ipin", "VLOAD"), ("ipin", "VFB"), ("opin", "COL")]
 
 BANNER = ("============================================================\n"
