@@ -31,11 +31,11 @@ C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VLOAD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VLOAD}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=LOAD_GATE}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=M4 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=M4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {load gate preset at start-up, native to pass VLOAD, wide for its release kick} 1240 40 0 0 0.2 0.2 {}
+T {load gate preset at start-up, native to pass VLOAD, narrow for a small release kick} 1240 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VLOAD}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=PRST}
 C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=LOAD_GATE}
