@@ -6,40 +6,47 @@
 import sys
 from pathlib import Path
 
-from schematic import cap, mos, res, schematic
+from schematic import cap, mos, schematic
 
 ROOT = Path(__file__).resolve().parents[2]
 GENERATOR = "cells/generators/preamp.py"
 
 # ----------------------------------------------------------------------------
-# Sizes, W / L in um
+# Sizes, W / L in um, with the reason for each
 # ----------------------------------------------------------------------------
 
 SIZES = {
-    "thr_switch_n": (1, 0.15),
-    "thr_switch_p": (2, 0.35),
-    "c_in":         (11, 11),
-    "c_couple":     (4.5, 4.5),
-    "c_out":        (3, 3),
-    "clamp":        (0.42, 0.15),
-    "tail":         (2, 2),
-    "pair1":        (40, 0.5),
-    "pair":         (8, 0.5),
-    "load1":        (0.35, 100),
-    "load":         (0.35, 200),
-    "level_source": (1, 2),
-    "level_diode":  (2, 1),
+    "thr_switch_n": ((1, 0.15),   "lvt, conducts at mid-rail at 1.62 V"),
+    "thr_switch_p": ((2, 0.35),   "lvt, conducts at mid-rail at 1.62 V"),
+    "c_in":         ((11, 11),    "249 fF, input division near 0.85 and 2kT/C of both near 3.5 e-"),
+    "c_couple":     ((7, 7),      "about 100 fF, division near 0.9 against the stage 2 gate"),
+    "c_out":        ((8, 8),      "about 130 fF, division near 0.8 against a latch pair of 16 um2, fast recovery"),
+    "c_level":      ((20, 20),    "about 0.8 pF, holds the level through a clamp release"),
+    "c_tail":       ((10, 10),    "about 0.2 pF, keeps the tail gate quiet"),
+    "clamp":        ((0.42, 0.15), "lvt, conducts at a 0.75 V level at 1.62 V, minimum charge"),
+    "clamp_out":    ((0.42, 0.15), "lvt, minimum charge on the latch inputs"),
+    "pair1":        ((8, 0.5),    "weak inversion, two 4 um fingers, small Miller load on CIN"),
+    "load1":        ((1, 2),      "gm/I near 4 for a stage gain near 5"),
+    "pair2":        ((4, 0.5),    "weak inversion, small gate for the CC1 division"),
+    "load2":        ((1, 2),      "gm/I near 4, faster recovery at the larger current"),
+    "tail":         ((4, 1),      "2.5 uA unit, wide for a low V_DSAT"),
+    "tail_mirror":  ((1, 4),      "a quarter of the 5 uA VBP reference"),
+    "tail_diode":   ((2, 1),      "half a tail unit, so each unit carries twice its current"),
+    "level_source": ((1, 4),      "a quarter of the 5 uA VBP reference"),
+    "level_diode":  ((0.42, 4),   "lvt at high density, one pair V_GS plus the tail headroom"),
 }
 
-# Tail copies of the 5 uA reference, one entry a stage
-TAILS = [2, 1, 1]
+# Tail units of 2.5 uA a stage
+TAILS = (3, 4)
 
-NOTES = {
-    "pair1": "weak inversion, 20 um2, gate loads CIN by 15%",
-    "pair":  "weak inversion, small gate for the coupling division",
-    "load1": "about 100 kOhm, drops 0.5 V at 5 uA, gain near 8",
-    "load":  "about 200 kOhm, drops 0.5 V at 2.5 uA",
-}
+
+def size(key):
+    return SIZES[key][0]
+
+
+def reason(key):
+    return SIZES[key][1]
+
 
 # ----------------------------------------------------------------------------
 # Preamplifier
@@ -47,57 +54,63 @@ NOTES = {
 
 def preamp():
     ports = [("iopin", "VDD"), ("iopin", "VSS"), ("ipin", "IN"), ("ipin", "THRH"), ("ipin", "THRL"),
-             ("ipin", "AZ"), ("ipin", "AZB"), ("ipin", "THR"), ("ipin", "THRB"),
+             ("ipin", "AZ1"), ("ipin", "AZ2"), ("ipin", "THR"), ("ipin", "THRB"),
              ("opin", "OUTP"), ("opin", "OUTN"), ("ipin", "VBP"), ("ipin", "VCM")]
     devices = []
 
     # threshold selection
     for level, on_high, on_low in (("H", "THR", "THRB"), ("L", "THRB", "THR")):
         devices.append(mos(f"MT{level}N", "nfet_01v8_lvt", "REF", on_high, f"THR{level}", "VSS",
-                           SIZES["thr_switch_n"], "lvt, conducts at mid-rail at 1.62 V"))
+                           size("thr_switch_n"), reason("thr_switch_n")))
         devices.append(mos(f"MT{level}P", "pfet_01v8_lvt", "REF", on_low, f"THR{level}", "VDD",
-                           SIZES["thr_switch_p"], "lvt, conducts at mid-rail at 1.62 V"))
+                           size("thr_switch_p"), reason("thr_switch_p")))
 
     # input and reference capacitors
-    devices.append(cap("CIN", "G1A", "IN", SIZES["c_in"], "249 fF, 2kT/C of both about 3.5 e- at 70 C"))
-    devices.append(cap("CREF", "G1B", "REF", SIZES["c_in"], "matches CIN"))
+    devices.append(cap("CIN", "G1A", "IN", size("c_in"), reason("c_in")))
+    devices.append(cap("CREF", "G1B", "REF", size("c_in"), "matches CIN"))
 
-    # clamp level for the inner stages
-    devices.append(mos("MLP", "pfet_01v8", "VCL", "VBP", "VDD", "VDD", SIZES["level_source"], "about 2.5 uA from VBP"))
-    devices.append(mos("MLN", "nfet_01v8_lvt", "VCL", "VCL", "VSS", "VSS", SIZES["level_diode"],
-                       "0.53 to 0.61 V, near VCM"))
+    # tail bias from VBP
+    devices.append(mos("MBP", "pfet_01v8", "VBN", "VBP", "VDD", "VDD", size("tail_mirror"),
+                       reason("tail_mirror")))
+    devices.append(mos("MBN", "nfet_01v8", "VBN", "VBN", "VSS", "VSS", size("tail_diode"),
+                       reason("tail_diode")))
+    devices.append(cap("CBN", "VBN", "VSS", size("c_tail"), reason("c_tail")))
 
-    # gain stages
-    count = len(TAILS)
-    for stage in range(1, count + 1):
-        first = stage == 1
-        pair, load = ("pair1", "load1") if first else ("pair", "load")
+    # clamp levels of the two stages
+    for stage in (1, 2):
+        node = f"VL{stage}"
+        devices.append(mos(f"MLP{stage}", "pfet_01v8", node, "VBP", "VDD", "VDD", size("level_source"),
+                           reason("level_source")))
+        devices.append(mos(f"MLN{stage}", "nfet_01v8_lvt", node, node, "VSS", "VSS", size("level_diode"),
+                           reason("level_diode")))
+        devices.append(cap(f"CL{stage}", node, "VSS", size("c_level"), reason("c_level")))
+
+    # gain stages, nfet_01v8_lvt pairs over pfet_01v8_lvt diodes
+    for stage in (1, 2):
         tail = f"S{stage}"
-        for copy in range(TAILS[stage - 1]):
-            devices.append(mos(f"MT{stage}{'ABCD'[copy]}", "pfet_01v8", tail, "VBP", "VDD", "VDD",
-                               SIZES["tail"], "5 uA copy of VBP"))
+        for unit in range(TAILS[stage - 1]):
+            devices.append(mos(f"MT{stage}{'ABCD'[unit]}", "nfet_01v8", tail, "VBN", "VSS", "VSS",
+                               size("tail"), reason("tail")))
         for side in "AB":
             gate, drain = f"G{stage}{side}", f"D{stage}{side}"
-            devices.append(mos(f"MP{stage}{side}", "pfet_01v8_lvt", drain, gate, tail, "VDD", SIZES[pair],
-                               NOTES[pair]))
-            devices.append(res(f"RL{stage}{side}", drain, "VSS", SIZES[load], NOTES[load]))
-            devices.append(mos(f"MZ{stage}{side}", "nfet_01v8", gate, "AZ", "VCM" if first else "VCL",
-                               "VSS", SIZES["clamp"], "auto-zero clamp, minimum charge"))
+            devices.append(mos(f"MN{stage}{side}", "nfet_01v8_lvt", drain, gate, tail, "VSS",
+                               size(f"pair{stage}"), reason(f"pair{stage}")))
+            devices.append(mos(f"ML{stage}{side}", "pfet_01v8_lvt", drain, drain, "VDD", "VDD",
+                               size(f"load{stage}"), reason(f"load{stage}")))
+            devices.append(mos(f"MZ{stage}{side}", "nfet_01v8_lvt", gate, f"AZ{stage}", f"VL{stage}", "VSS",
+                               size("clamp"), reason("clamp")))
 
-    # coupling capacitors, each stage inverts
-    for stage in range(1, count + 1):
-        for side in "AB":
-            if stage < count:
-                far, size, note = f"G{stage + 1}{side}", SIZES["c_couple"], "stores the stage offset"
-            else:
-                far = ("OUTP" if side == "A" else "OUTN") if count % 2 else ("OUTN" if side == "A" else "OUTP")
-                size, note = SIZES["c_out"], "stores the last stage offset"
-            devices.append(cap(f"CC{stage}{side}", far, f"D{stage}{side}", size, note))
+    # coupling capacitors; two inverting stages, so D2A drives OUTN
+    for side in "AB":
+        devices.append(cap(f"CC1{side}", f"G2{side}", f"D1{side}", size("c_couple"), reason("c_couple")))
+    devices.append(cap("CC2A", "OUTN", "D2A", size("c_out"), reason("c_out")))
+    devices.append(cap("CC2B", "OUTP", "D2B", size("c_out"), reason("c_out")))
     for node, side in (("OUTP", "A"), ("OUTN", "B")):
-        devices.append(mos(f"MZO{side}", "nfet_01v8", node, "AZ", "VCL", "VSS", SIZES["clamp"],
-                           "auto-zero clamp, minimum charge"))
+        devices.append(mos(f"MZO{side}", "nfet_01v8_lvt", node, "AZ2", "VCM", "VSS", size("clamp_out"),
+                           reason("clamp_out")))
 
-    return schematic("preamp.sch", "Auto-zeroed discriminator preamplifier", GENERATOR, ports, devices)
+    return schematic("preamp.sch", "Auto-zeroed two-stage diode-loaded preamplifier", GENERATOR, ports,
+                     devices)
 
 
 def main(target):
