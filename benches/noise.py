@@ -51,7 +51,7 @@ xsink col vbn vbc 0 column_sink
 cw_col col 0 26f
 vthr thr 0 0.6
 vhigh high 0 {vdd}
-xpre vdd 0 col thr thr vcm high off high outp outn vbp vcm preamp
+xpre vdd 0 col thr thr vcm vcm high off outp outn vbp vcm preamp
 xlat vdd 0 outp outn off q qb latch
 .control
 set num_threads=1
@@ -64,12 +64,13 @@ write {name}.raw
 """
 
 # The discriminator alone, its input driven through the follower's output
-# resistance, in the auto-zero or the amplifying state. When amplifying, the
-# auto-zero switches' gates sit at VCM and not at VSS: their subthreshold
-# conduction (a pole near 100 Hz, far below the weighting's passband) then
-# holds the floating inputs at their clamp levels for the operating point,
-# which junction leakage alone would not. The division of the input
-# capacitor against the first stage's gate is taken from an AC run.
+# resistance, in one of its sampling states. An open clamp has its gate at
+# VCM and not at VSS: its subthreshold conduction (a pole near 100 Hz, far
+# below the weighting's passband) then holds the floating node at its clamp
+# level for the operating point, which junction leakage alone would not. The
+# division of the input capacitor against the first stage's gate and the gain
+# from the column line to the second stage's gates come from an AC run in
+# the amplifying state.
 DISCRIMINATOR = COMMON + """\
 vin src 0 dc {vin} ac 1
 rin src col 15k
@@ -77,7 +78,7 @@ cw_col col 0 26f
 vthr thr 0 0.6
 voff off 0 0
 vhigh high 0 {vdd}
-xpre vdd 0 col thr thr {az} {azb} off high outp outn vbp vcm preamp
+xpre vdd 0 col thr thr {az1} {az2} high off outp outn vbp vcm preamp
 xlat vdd 0 outp outn off q qb latch
 .control
 set num_threads=1
@@ -87,7 +88,9 @@ set filetype=ascii
 write {name}.raw
 ac dec 20 1 1e10
 let division = vecmax(mag(v(xpre.g1a)) / mag(v(col)))
+let to_stage2 = vecmax(mag(v(xpre.g2a) - v(xpre.g2b)) / mag(v(col)))
 echo "division = $&division"
+echo "to_stage2 = $&to_stage2"
 .endc
 .end
 """
@@ -128,6 +131,25 @@ def pixel_groups():
     }
 
 
+# Devices whose thermal noise each clamp release freezes on a coupling
+# capacitor. The column line's own source is left out here, because the
+# follower term already counts its sample at the read; the bias and level
+# noise is common to both sides and left out too.
+SIGNAL_SWITCHES = ("xpre.xmz1a.",)
+REFERENCE_SWITCHES = ("xpre.xmz1b.", "xpre.xmthn.", "xpre.xmthp.", "xpre.xmtln.", "xpre.xmtlp.")
+INNER_SWITCHES = ("xpre.xmz2a.", "xpre.xmz2b.")
+DISCRIMINATOR_DEVICES = ("xpre.", "xlat.")
+
+
+def group_spectrum(raw, switches):
+    """Density of the devices whose paths start with one of `switches`, added in power."""
+    devices = noise.device_spectra(raw)
+    found = [total for path, (total, _) in devices.items() if path.startswith(switches)]
+    if not found:
+        raise MeasurementError(f"no noise from {', '.join(switches)} in the spectrum")
+    return np.sqrt(sum(total ** 2 for total in found))
+
+
 # ----------------------------------------------------------------------------
 # Estimate
 # ----------------------------------------------------------------------------
@@ -136,12 +158,16 @@ def main():
     vdd = os.environ["SIGNOFF_VDD"]
     read = simulate("pixel_read", PIXEL, clamp=0)
     closed = simulate("pixel_clamp_closed", PIXEL, clamp=vdd)
-    amplify = simulate("discriminator_amplify", DISCRIMINATOR, az="vcm", azb="high", vin=0.5,
+    amplify = simulate("discriminator_amplify", DISCRIMINATOR, az1="vcm", az2="vcm", vin=0.5,
                        output="v(outp,outn)")
-    autozero = simulate("discriminator_autozero", DISCRIMINATOR, az="high", azb="off", vin=0.5,
-                        output="v(outp,outn)")
-    inputs = simulate("discriminator_inputs", DISCRIMINATOR, az="high", azb="off", vin=0.5,
-                      output="v(xpre.g1a,xpre.g1b)")
+    store = simulate("discriminator_store", DISCRIMINATOR, az1="vcm", az2="high", vin=0.5,
+                     output="v(outp,outn)")
+    inner = simulate("discriminator_inner", DISCRIMINATOR, az1="vcm", az2="high", vin=0.5,
+                     output="v(xpre.g2a,xpre.g2b)")
+    signal_side = simulate("discriminator_input_signal", DISCRIMINATOR, az1="high", az2="high", vin=0.5,
+                           output="v(xpre.g1a,col)")
+    reference_side = simulate("discriminator_input_reference", DISCRIMINATOR, az1="high", az2="high",
+                              vin=0.5, output="v(xpre.g1b,xpre.ref)")
 
     frequency = read["frequency"]
     if not np.array_equal(frequency, amplify["frequency"]):
@@ -172,26 +198,39 @@ def main():
     variance["clamp_ktc"] = 2 * noise.weighted_variance(
         closed["frequency"], np.hypot(*closed_groups["clamp"]), ones)
 
-    # Discriminator: what auto-zero freezes, referred to the input by the
-    # preamplifier's mid-band gain, and its own noise over read to latch
-    variance["discriminator_ktc"] = noise.weighted_variance(
-        autozero["frequency"], autozero["onoise_spectrum"], np.ones_like(autozero["frequency"])) / gain ** 2
-    # The input capacitors' kT/C is frozen on the first stage's gates when
-    # auto-zero opens; output offset storage would cancel part of it, which
-    # is not credited here.
+    # Discriminator: what each clamp freezes when it opens, referred to the
+    # column line, and the stages' own noise from the inner clamps' release
+    # to the latch. The latch-input term is everything at OUTP and OUTN while
+    # their clamps conduct; the inner term is the inner clamps' own kT/C.
     if "division" not in amplify or not 0 < amplify["division"] <= 1:
         raise MeasurementError("no input capacitor division from the discriminator deck")
-    variance["input_ktc"] = noise.weighted_variance(
-        inputs["frequency"], inputs["onoise_spectrum"], np.ones_like(inputs["frequency"])) \
-        / amplify["division"] ** 2
+    if not amplify.get("to_stage2", 0) > 0:
+        raise MeasurementError("no gain to the second stage from the discriminator deck")
+    flat = np.ones_like(store["frequency"])
+    variance["latch_input_ktc"] = noise.weighted_variance(
+        store["frequency"], store["onoise_spectrum"], flat) / gain ** 2
+    variance["inner_ktc"] = noise.weighted_variance(
+        inner["frequency"], group_spectrum(inner, INNER_SWITCHES), flat) / amplify["to_stage2"] ** 2
+    # The first-stage clamps freeze the charge on CIN and CREF, so the noise
+    # is read across each capacitor.
+    variance["input_ktc"] = (
+        noise.weighted_variance(signal_side["frequency"],
+                                group_spectrum(signal_side, SIGNAL_SWITCHES), flat)
+        + noise.weighted_variance(reference_side["frequency"],
+                                  group_spectrum(reference_side, REFERENCE_SWITCHES), flat)
+    ) / amplify["division"] ** 2
+    # Only the discriminator's own devices count here: the column line's
+    # source stands in for the follower, which the pixel deck counts.
     variance["preamplifier"] = noise.weighted_variance(
-        amplify["frequency"], amplify["onoise_spectrum"], noise.two_sample_weight(amplify["frequency"])) / gain ** 2
+        amplify["frequency"], group_spectrum(amplify, DISCRIMINATOR_DEVICES),
+        noise.two_sample_weight(amplify["frequency"], noise.T_STORE_TO_LATCH)) / gain ** 2
 
     for name, value in variance.items():
         print(f"enc_{name}_e = {noise.enc_electrons(value, volts_per_electron):.3f}")
     print(f"cg_at_column_uv_per_e = {volts_per_electron * 1e6:.3f}")
     print(f"preamplifier_gain = {gain:.2f}")
     print(f"input_division = {amplify['division']:.3f}")
+    print(f"gain_to_stage2 = {amplify['to_stage2']:.2f}")
     print(f"enc_e = {noise.enc_electrons(sum(variance.values()), volts_per_electron):.3f}")
 
 

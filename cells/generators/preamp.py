@@ -23,7 +23,7 @@ SIZES = {
     "c_out":        ((8, 8),      "about 130 fF, division near 0.8 against a latch pair of 16 um2, fast recovery"),
     "c_level":      ((20, 20),    "about 0.8 pF, holds the level through a clamp release"),
     "c_tail":       ((10, 10),    "about 0.2 pF, keeps the tail gate quiet"),
-    "clamp":        ((0.42, 0.15), "lvt, conducts at a 0.75 V level at 1.62 V, minimum charge"),
+    "clamp":        ((0.42, 0.5), "native, an lvt device is in weak inversion at a 0.86 V level at ss_cold"),
     "clamp_out":    ((0.42, 0.15), "lvt, minimum charge on the latch inputs"),
     "pair1":        ((8, 0.5),    "weak inversion, two 4 um fingers, small Miller load on CIN"),
     "load1":        ((1, 2),      "gm/I near 4 for a stage gain near 5"),
@@ -97,7 +97,7 @@ def preamp():
                                size(f"pair{stage}"), reason(f"pair{stage}")))
             devices.append(mos(f"ML{stage}{side}", "pfet_01v8_lvt", drain, drain, "VDD", "VDD",
                                size(f"load{stage}"), reason(f"load{stage}")))
-            devices.append(mos(f"MZ{stage}{side}", "nfet_01v8_lvt", gate, f"AZ{stage}", f"VL{stage}", "VSS",
+            devices.append(mos(f"MZ{stage}{side}", "nfet_03v3_nvt", gate, f"AZ{stage}", f"VL{stage}", "VSS",
                                size("clamp"), reason("clamp")))
 
     # coupling capacitors; two inverting stages, so D2A drives OUTN
