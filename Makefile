@@ -26,6 +26,19 @@ $(NETLIST)/%.spice: cells/%.sch
 	@grep -q '^\.subckt $* ' $@ || { echo "no subcircuit $* in $@"; rm -f $@; exit 1; }
 
 # ----------------------------------------------------------------------------
+# Layout
+# ----------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# Magic scripts draw each cell into build/; sign-off only reads them.
+.PHONY: layout
+layout:
+	@mkdir -p build
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/latch.tcl > build/layout.log 2>&1 < /dev/null \
+	  || { tail -n 20 build/layout.log; exit 1; }
+
+# ----------------------------------------------------------------------------
 # Logic
 # ----------------------------------------------------------------------------
 

@@ -1,0 +1,293 @@
+# ============================================================================
+# latch.tcl   Magic layout of the StrongARM latch
+# ============================================================================
+
+units microns
+drc off
+snap internal
+
+set root [file normalize [file dirname [info script]]/..]
+file mkdir $root/build
+cd $root/build
+
+# Start from an empty cell, never from the copy that the last run saved.
+file delete -force latch.mag
+load latch
+
+# ----------------------------------------------------------------------------
+# Floorplan, um
+# ----------------------------------------------------------------------------
+
+# Channels of metal2 tracks, bottom to top: NMOS source and drain (D), NMOS
+# gates (C), PMOS gates (B), PMOS source and drain (A).
+set pitch       0.7
+set track_width 0.38
+set gap         0.6
+set ring_space  0.6
+
+set channel(D) {VSS XP XN OP ON QM QBM CLKB OPB ONB Q QB}
+set channel(C) {VSS CLKB OP ON CLK OPB ONB Q QB}
+set channel(B) {INP INN ON OP CLKB CLK ONB OPB QB Q VDD}
+set channel(A) {TAIL XP XN ON OP CLKB OPB ONB QB Q VDD}
+
+# Nets that reach more than one channel are joined by a metal3 riser each,
+# placed to the right of both rows.
+set risers {VDD VSS CLKB CLK XP XN OP ON OPB ONB Q QB}
+
+# ----------------------------------------------------------------------------
+# Devices, left to right
+# ----------------------------------------------------------------------------
+
+# name  model  w  l  nf  stripe nets (left to right)  gate net
+set pmos_row {
+    MTAIL1   pfet_01v8      4    0.15  1  {VDD TAIL}        CLKB
+    MDIN1    pfet_01v8_lvt  4    1     1  {VDD VDD}         VDD
+    MINP1    pfet_01v8_lvt  4    1     2  {TAIL XP TAIL}    INP
+    MINN1    pfet_01v8_lvt  4    1     2  {TAIL XN TAIL}    INN
+    MINN2    pfet_01v8_lvt  4    1     2  {TAIL XN TAIL}    INN
+    MINP2    pfet_01v8_lvt  4    1     2  {TAIL XP TAIL}    INP
+    MDIN2    pfet_01v8_lvt  4    1     1  {VDD VDD}         VDD
+    MTAIL2   pfet_01v8      4    0.15  1  {TAIL VDD}        CLKB
+    MDRP1    pfet_01v8      2    0.3   1  {VDD VDD}         VDD
+    MRPP1    pfet_01v8      2    0.3   2  {XP OP XP}        ON
+    MRPN1    pfet_01v8      2    0.3   2  {XN ON XN}        OP
+    MRPN2    pfet_01v8      2    0.3   2  {XN ON XN}        OP
+    MRPP2    pfet_01v8      2    0.3   2  {XP OP XP}        ON
+    MDRP2    pfet_01v8      2    0.3   1  {VDD VDD}         VDD
+    MCP      pfet_01v8      1    0.15  1  {VDD CLKB}        CLK
+    MBOPP    pfet_01v8      0.84 0.15  1  {VDD OPB}         OP
+    MBONP    pfet_01v8      0.84 0.15  1  {ONB VDD}         ON
+    MSQ1     pfet_01v8      0.84 0.15  1  {VDD Q}           ONB
+    MSQ2     pfet_01v8      0.84 0.15  1  {Q VDD}           QB
+    MSQB1    pfet_01v8      0.84 0.15  1  {VDD QB}          OPB
+    MSQB2    pfet_01v8      0.84 0.15  1  {QB VDD}          Q
+}
+
+set nmos_row {
+    MRXP     nfet_01v8      0.42 0.15  1  {VSS XP}          CLKB
+    MROP     nfet_01v8      0.42 0.15  1  {VSS OP}          CLKB
+    MDRN1    nfet_01v8      1    0.3   1  {VSS VSS}         VSS
+    MRNP1    nfet_01v8      1    0.3   2  {VSS OP VSS}      ON
+    MRNN1    nfet_01v8      1    0.3   2  {VSS ON VSS}      OP
+    MRNN2    nfet_01v8      1    0.3   2  {VSS ON VSS}      OP
+    MRNP2    nfet_01v8      1    0.3   2  {VSS OP VSS}      ON
+    MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}         VSS
+    MRON     nfet_01v8      0.42 0.15  1  {ON VSS}          CLKB
+    MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}          CLKB
+    MCN      nfet_01v8      0.5  0.15  1  {VSS CLKB}        CLK
+    MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}         OP
+    MBONN    nfet_01v8      0.42 0.15  1  {ONB VSS}         ON
+    MSQ3     nfet_01v8      0.84 0.15  1  {QM Q}            ONB
+    MSQ4     nfet_01v8      0.84 0.15  1  {VSS QM}          QB
+    MSQB3    nfet_01v8      0.84 0.15  1  {QBM QB}          OPB
+    MSQB4    nfet_01v8      0.84 0.15  1  {VSS QBM}         Q
+}
+
+# ----------------------------------------------------------------------------
+# Drawing procedures
+# ----------------------------------------------------------------------------
+
+proc rect {layer x0 y0 x1 y1} {
+    box ${x0}um ${y0}um ${x1}um ${y1}um
+    paint $layer
+}
+
+# Metal1 to metal2 via with the metal1 pad that Magic wants around via1
+proc via1_at {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    rect via1   [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2_at {x y} {
+    rect via2   [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# Records a terminal: a metal1 stub from (x, y) to the track of its net
+proc terminal {channel net x y} {
+    global terminals
+    lappend terminals [list $channel $net $x $y]
+}
+
+# Places one generated device with its gate edge on the line y = edge and
+# records its stripes and gate.  PMOS gates face down and NMOS gates face up,
+# so that gates and diffusions never share a channel.
+proc device {name model w l nf x edge stripes gate} {
+    set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
+        [list w $w l $l nf $nf guard 0 topc 0 botc 1]]
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
+    select cell $name
+    set pmos [string match pfet* $model]
+    if {!$pmos} {
+        upsidedown
+    }
+    lassign [box values] x0 y0 x1 y1
+    if {$pmos} {
+        move to ${x}um ${edge}um
+    } else {
+        move to ${x}um [expr {$edge - ($y1 - $y0)}]um
+    }
+    select cell $name
+    lassign [box values] x0 y0 x1 y1
+    set center [expr {($x0 + $x1) / 2.0}]
+    set finger [expr {$l + 0.29}]
+
+    for {set i 0} {$i <= $nf} {incr i} {
+        set sx [expr {$center + ($i - $nf / 2.0) * $finger}]
+        if {$pmos} {
+            terminal A [lindex $stripes $i] $sx [expr {$y1 - 0.41}]
+        } else {
+            terminal D [lindex $stripes $i] $sx [expr {$y0 + 0.23}]
+        }
+    }
+
+    # one strap across the gate contacts of every finger
+    set half  [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set left  [expr {$center - ($nf - 1) / 2.0 * $finger - $half}]
+    set right [expr {$center + ($nf - 1) / 2.0 * $finger + $half}]
+    if {$pmos} {
+        set bottom [expr {$y0 + 0.065}]
+        rect metal1 $left $bottom $right [expr {$bottom + 0.23}]
+        terminal B $gate $center [expr {$bottom + 0.23}]
+    } else {
+        set top [expr {$y1 - 0.05}]
+        rect metal1 $left [expr {$top - 0.23}] $right $top
+        terminal C $gate $center [expr {$top - 0.23}]
+    }
+    return $x1
+}
+
+proc place_row {row edge} {
+    global gap
+    set x 0.0
+    foreach {name model w l nf stripes gate} $row {
+        set x [expr {[device $name $model $w $l $nf $x $edge $stripes $gate] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# Tap ring on li1 with mcon and metal1 on its two sides.  Contacts stop short
+# of the corners, as in the kit's own guard rings.
+proc ring {diffusion contact x0 y0 x1 y1} {
+    set t   0.17
+    set end 0.48
+    foreach layer [list $diffusion locali] {
+        rect $layer $x0 $y0 $x1 [expr {$y0 + $t}]
+        rect $layer $x0 [expr {$y1 - $t}] $x1 $y1
+        rect $layer $x0 $y0 [expr {$x0 + $t}] $y1
+        rect $layer [expr {$x1 - $t}] $y0 $x1 $y1
+    }
+    rect $contact [expr {$x0 + $end}] $y0 [expr {$x1 - $end}] [expr {$y0 + $t}]
+    rect $contact [expr {$x0 + $end}] [expr {$y1 - $t}] [expr {$x1 - $end}] $y1
+    rect $contact $x0 [expr {$y0 + $end}] [expr {$x0 + $t}] [expr {$y1 - $end}]
+    rect $contact [expr {$x1 - $t}] [expr {$y0 + $end}] $x1 [expr {$y1 - $end}]
+    foreach side [list $x0 [expr {$x1 - $t}]] {
+        rect viali  $side [expr {$y0 + $end}] [expr {$side + $t}] [expr {$y1 - $end}]
+        rect metal1 [expr {$side - 0.03}] [expr {$y0 + $end - 0.06}] [expr {$side + $t + 0.03}] [expr {$y1 - $end + 0.06}]
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Rows and rings
+# ----------------------------------------------------------------------------
+
+set terminals {}
+set y 0.0
+foreach ch {D} {
+    set base($ch) $y
+    set y [expr {$y + ([llength $channel($ch)] - 1) * $pitch}]
+}
+
+set nring_bottom [expr {$y + 0.8}]
+set nedge [expr {$nring_bottom + 0.17 + $ring_space + 1.6}]
+set nwidth [place_row $nmos_row $nedge]
+set nring_top [expr {$nedge + $ring_space}]
+ring psubdiff psubdiffcont [expr {-$ring_space - 0.17}] $nring_bottom \
+    [expr {$nwidth + $ring_space + 0.17}] [expr {$nring_top + 0.17}]
+terminal D VSS [expr {-$ring_space - 0.085}] [expr {$nring_bottom + 0.6}]
+
+set y [expr {$nring_top + 0.17 + 0.8}]
+foreach ch {C B} {
+    set base($ch) $y
+    set y [expr {$y + [llength $channel($ch)] * $pitch}]
+}
+
+set pring_bottom [expr {$y - $pitch + 0.8}]
+set pedge [expr {$pring_bottom + 0.17 + $ring_space}]
+set pwidth [place_row $pmos_row $pedge]
+set pring_top [expr {$pedge + 4.81 + $ring_space}]
+ring nsubdiff nsubdiffcont [expr {-$ring_space - 0.17}] $pring_bottom \
+    [expr {$pwidth + $ring_space + 0.17}] [expr {$pring_top + 0.17}]
+rect nwell [expr {-$ring_space - 0.35}] [expr {$pring_bottom - 0.18}] \
+    [expr {$pwidth + $ring_space + 0.35}] [expr {$pring_top + 0.35}]
+terminal A VDD [expr {-$ring_space - 0.085}] [expr {$pring_top - 0.43}]
+set base(A) [expr {$pring_top + 0.17 + 0.8}]
+
+# ----------------------------------------------------------------------------
+# Tracks, stubs and risers
+# ----------------------------------------------------------------------------
+
+set right [expr {max($nwidth, $pwidth) + $ring_space + 1.5}]
+set index 0
+foreach net $risers {
+    set riser($net) [expr {$right + $index * 0.8}]
+    incr index
+}
+
+proc track_y {channel net} {
+    global base pitch
+    upvar #0 channel($channel) nets
+    return [expr {$base($channel) + [lsearch -exact $nets $net] * $pitch}]
+}
+
+foreach term $terminals {
+    lassign $term ch net x y
+    set ty [track_y $ch $net]
+    rect metal1 [expr {$x - 0.115}] [expr {min($y, $ty)}] [expr {$x + 0.115}] [expr {max($y, $ty)}]
+    via1_at $x $ty
+    lappend span($ch,$net) $x
+}
+
+foreach key [array names span] {
+    lassign [split $key ,] ch net
+    set xs $span($key)
+    if {[info exists riser($net)]} {
+        lappend xs $riser($net)
+    }
+    set ty [track_y $ch $net]
+    set half [expr {$track_width / 2.0}]
+    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - $half}] \
+        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $half}]
+    if {[info exists riser($net)]} {
+        via2_at $riser($net) $ty
+        lappend levels($net) $ty
+    }
+}
+
+foreach net $risers {
+    set ys $levels($net)
+    set x $riser($net)
+    rect metal3 [expr {$x - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \
+        [expr {$x + 0.22}] [expr {[tcl::mathfunc::max {*}$ys] + 0.22}]
+}
+
+# ----------------------------------------------------------------------------
+# Ports, in the order of the schematic
+# ----------------------------------------------------------------------------
+
+set index 0
+foreach {net ch use} {VDD A power  VSS D ground  INP B signal  INN B signal
+                      CLK B signal  Q A signal  QB A signal} {
+    incr index
+    set x [expr {[tcl::mathfunc::min {*}$span($ch,$net)] - 0.1}]
+    set y [track_y $ch $net]
+    box ${x}um [expr {$y - 0.1}]um [expr {$x + 0.2}]um [expr {$y + 0.1}]um
+    label $net center metal2
+    port make $index
+    port use $use
+    port class inout
+}
+
+select top cell
+writeall force
+quit -noprompt
