@@ -31,8 +31,21 @@ set channel(B) {INP INN ON OP CLKB CLK ONB OPB QB Q VDD}
 set channel(A) {TAIL XP XN ON OP CLKB OPB ONB QB Q VDD}
 
 # Nets that reach more than one channel are joined by a metal3 riser each,
-# placed to the right of both rows.
-set risers {VDD VSS CLKB CLK XP XN OP ON OPB ONB Q QB}
+# over the device named beside it.
+set risers {
+    XP    MRXP
+    OP    MROP
+    ON    MRON
+    XN    MRXN
+    VSS   MDRN1
+    VDD   MDRP2
+    CLK   MCN
+    CLKB  MCP
+    OPB   MBOPN
+    ONB   MBONN
+    Q     MSQ4
+    QB    MSQB4
+}
 
 # ----------------------------------------------------------------------------
 # Devices, left to right
@@ -40,47 +53,47 @@ set risers {VDD VSS CLKB CLK XP XN OP ON OPB ONB Q QB}
 
 # name  model  w  l  nf  stripe nets (left to right)  gate net
 set pmos_row {
-    MTAIL1   pfet_01v8      4    0.15  1  {VDD TAIL}        CLKB
-    MDIN1    pfet_01v8_lvt  4    1     1  {VDD VDD}         VDD
-    MINP1    pfet_01v8_lvt  4    1     2  {TAIL XP TAIL}    INP
-    MINN1    pfet_01v8_lvt  4    1     2  {TAIL XN TAIL}    INN
-    MINN2    pfet_01v8_lvt  4    1     2  {TAIL XN TAIL}    INN
-    MINP2    pfet_01v8_lvt  4    1     2  {TAIL XP TAIL}    INP
-    MDIN2    pfet_01v8_lvt  4    1     1  {VDD VDD}         VDD
-    MTAIL2   pfet_01v8      4    0.15  1  {TAIL VDD}        CLKB
-    MDRP1    pfet_01v8      2    0.3   1  {VDD VDD}         VDD
-    MRPP1    pfet_01v8      2    0.3   2  {XP OP XP}        ON
-    MRPN1    pfet_01v8      2    0.3   2  {XN ON XN}        OP
-    MRPN2    pfet_01v8      2    0.3   2  {XN ON XN}        OP
-    MRPP2    pfet_01v8      2    0.3   2  {XP OP XP}        ON
-    MDRP2    pfet_01v8      2    0.3   1  {VDD VDD}         VDD
-    MCP      pfet_01v8      1    0.15  1  {VDD CLKB}        CLK
-    MBOPP    pfet_01v8      0.84 0.15  1  {VDD OPB}         OP
-    MBONP    pfet_01v8      0.84 0.15  1  {ONB VDD}         ON
-    MSQ1     pfet_01v8      0.84 0.15  1  {VDD Q}           ONB
-    MSQ2     pfet_01v8      0.84 0.15  1  {Q VDD}           QB
-    MSQB1    pfet_01v8      0.84 0.15  1  {VDD QB}          OPB
-    MSQB2    pfet_01v8      0.84 0.15  1  {QB VDD}          Q
+    MTAIL1   pfet_01v8      4    0.15  1  {VDD TAIL}               CLKB
+    MDIN1    pfet_01v8_lvt  4    0.5   1  {VDD VDD}                VDD
+    MINP1    pfet_01v8_lvt  4    0.5   4  {TAIL XP TAIL XP TAIL}   INP
+    MINN1    pfet_01v8_lvt  4    0.5   4  {TAIL XN TAIL XN TAIL}   INN
+    MINN2    pfet_01v8_lvt  4    0.5   4  {TAIL XN TAIL XN TAIL}   INN
+    MINP2    pfet_01v8_lvt  4    0.5   4  {TAIL XP TAIL XP TAIL}   INP
+    MDIN2    pfet_01v8_lvt  4    0.5   1  {VDD VDD}                VDD
+    MTAIL2   pfet_01v8      4    0.15  1  {TAIL VDD}               CLKB
+    MDRP1    pfet_01v8      2    0.3   1  {VDD VDD}                VDD
+    MRPP1    pfet_01v8      2    0.3   2  {XP OP XP}               ON
+    MRPN1    pfet_01v8      2    0.3   2  {XN ON XN}               OP
+    MRPN2    pfet_01v8      2    0.3   2  {XN ON XN}               OP
+    MRPP2    pfet_01v8      2    0.3   2  {XP OP XP}               ON
+    MDRP2    pfet_01v8      2    0.3   1  {VDD VDD}                VDD
+    MCP      pfet_01v8      1    0.15  1  {VDD CLKB}               CLK
+    MBOPP    pfet_01v8      0.84 0.15  1  {VDD OPB}                OP
+    MBONP    pfet_01v8      0.84 0.15  1  {ONB VDD}                ON
+    MSQ1     pfet_01v8      0.84 0.15  1  {VDD Q}                  ONB
+    MSQ2     pfet_01v8      0.84 0.15  1  {Q VDD}                  QB
+    MSQB1    pfet_01v8      0.84 0.15  1  {VDD QB}                 OPB
+    MSQB2    pfet_01v8      0.84 0.15  1  {QB VDD}                 Q
 }
 
 set nmos_row {
-    MRXP     nfet_01v8      0.42 0.15  1  {VSS XP}          CLKB
-    MROP     nfet_01v8      0.42 0.15  1  {VSS OP}          CLKB
-    MDRN1    nfet_01v8      1    0.3   1  {VSS VSS}         VSS
-    MRNP1    nfet_01v8      1    0.3   2  {VSS OP VSS}      ON
-    MRNN1    nfet_01v8      1    0.3   2  {VSS ON VSS}      OP
-    MRNN2    nfet_01v8      1    0.3   2  {VSS ON VSS}      OP
-    MRNP2    nfet_01v8      1    0.3   2  {VSS OP VSS}      ON
-    MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}         VSS
-    MRON     nfet_01v8      0.42 0.15  1  {ON VSS}          CLKB
-    MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}          CLKB
-    MCN      nfet_01v8      0.5  0.15  1  {VSS CLKB}        CLK
-    MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}         OP
-    MBONN    nfet_01v8      0.42 0.15  1  {ONB VSS}         ON
-    MSQ3     nfet_01v8      0.84 0.15  1  {QM Q}            ONB
-    MSQ4     nfet_01v8      0.84 0.15  1  {VSS QM}          QB
-    MSQB3    nfet_01v8      0.84 0.15  1  {QBM QB}          OPB
-    MSQB4    nfet_01v8      0.84 0.15  1  {VSS QBM}         Q
+    MRXP     nfet_01v8      0.42 0.15  1  {VSS XP}                 CLKB
+    MROP     nfet_01v8      0.42 0.15  1  {VSS OP}                 CLKB
+    MDRN1    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
+    MRNP1    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
+    MRNN1    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
+    MRNN2    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
+    MRNP2    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
+    MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
+    MRON     nfet_01v8      0.42 0.15  1  {ON VSS}                 CLKB
+    MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}                 CLKB
+    MCN      nfet_01v8      0.5  0.15  1  {VSS CLKB}               CLK
+    MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}                OP
+    MBONN    nfet_01v8      0.42 0.15  1  {ONB VSS}                ON
+    MSQ3     nfet_01v8      0.84 0.15  1  {QM Q}                   ONB
+    MSQ4     nfet_01v8      0.84 0.15  1  {VSS QM}                 QB
+    MSQB3    nfet_01v8      0.84 0.15  1  {QBM QB}                 OPB
+    MSQB4    nfet_01v8      0.84 0.15  1  {VSS QBM}                Q
 }
 
 # ----------------------------------------------------------------------------
@@ -108,62 +121,72 @@ proc terminal {channel net x y} {
     lappend terminals [list $channel $net $x $y]
 }
 
-# Places one generated device with its gate edge on the line y = edge and
-# records its stripes and gate.  PMOS gates face down and NMOS gates face up,
-# so that gates and diffusions never share a channel.
-proc device {name model w l nf x edge stripes gate} {
+proc bounds {name} {
+    select cell $name
+    return [box values]
+}
+
+proc center {name} {
+    lassign [bounds $name] x0 y0 x1 y1
+    return [expr {($x0 + $x1) / 2.0}]
+}
+
+# Places one generated device at x with its gate edge on the line y = edge.
+# PMOS gates face down and NMOS gates face up, so that gates and diffusions
+# never share a channel.
+proc place {name model w l nf x edge} {
     set params [dict merge [sky130::sky130_fd_pr__${model}_defaults] \
         [list w $w l $l nf $nf guard 0 topc 0 botc 1]]
     box 0 0 0 0
     magic::gencell sky130::sky130_fd_pr__$model $name {*}$params
     select cell $name
-    set pmos [string match pfet* $model]
-    if {!$pmos} {
+    if {[string match nfet* $model]} {
         upsidedown
-    }
-    lassign [box values] x0 y0 x1 y1
-    if {$pmos} {
-        move to ${x}um ${edge}um
-    } else {
+        lassign [box values] x0 y0 x1 y1
         move to ${x}um [expr {$edge - ($y1 - $y0)}]um
+    } else {
+        move to ${x}um ${edge}um
     }
-    select cell $name
-    lassign [box values] x0 y0 x1 y1
-    set center [expr {($x0 + $x1) / 2.0}]
+    return [lindex [bounds $name] 2]
+}
+
+proc place_row {row edge start} {
+    global gap
+    set x $start
+    foreach {name model w l nf stripes gate} $row {
+        set x [expr {[place $name $model $w $l $nf $x $edge] + $gap}]
+    }
+    return [expr {$x - $gap}]
+}
+
+# Straps the gate contacts of every finger and records the terminals
+proc connect {name model l nf stripes gate} {
+    lassign [bounds $name] x0 y0 x1 y1
+    set pmos   [string match pfet* $model]
+    set middle [expr {($x0 + $x1) / 2.0}]
     set finger [expr {$l + 0.29}]
 
     for {set i 0} {$i <= $nf} {incr i} {
-        set sx [expr {$center + ($i - $nf / 2.0) * $finger}]
+        set x [expr {$middle + ($i - $nf / 2.0) * $finger}]
         if {$pmos} {
-            terminal A [lindex $stripes $i] $sx [expr {$y1 - 0.41}]
+            terminal A [lindex $stripes $i] $x [expr {$y1 - 0.41}]
         } else {
-            terminal D [lindex $stripes $i] $sx [expr {$y0 + 0.23}]
+            terminal D [lindex $stripes $i] $x [expr {$y0 + 0.23}]
         }
     }
 
-    # one strap across the gate contacts of every finger
     set half  [expr {max($l / 2.0 - 0.02, 0.145)}]
-    set left  [expr {$center - ($nf - 1) / 2.0 * $finger - $half}]
-    set right [expr {$center + ($nf - 1) / 2.0 * $finger + $half}]
+    set left  [expr {$middle - ($nf - 1) / 2.0 * $finger - $half}]
+    set right [expr {$middle + ($nf - 1) / 2.0 * $finger + $half}]
     if {$pmos} {
         set bottom [expr {$y0 + 0.065}]
         rect metal1 $left $bottom $right [expr {$bottom + 0.23}]
-        terminal B $gate $center [expr {$bottom + 0.23}]
+        terminal B $gate $middle [expr {$bottom + 0.23}]
     } else {
         set top [expr {$y1 - 0.05}]
         rect metal1 $left [expr {$top - 0.23}] $right $top
-        terminal C $gate $center [expr {$top - 0.23}]
+        terminal C $gate $middle [expr {$top - 0.23}]
     }
-    return $x1
-}
-
-proc place_row {row edge} {
-    global gap
-    set x 0.0
-    foreach {name model w l nf stripes gate} $row {
-        set x [expr {[device $name $model $w $l $nf $x $edge $stripes $gate] + $gap}]
-    }
-    return [expr {$x - $gap}]
 }
 
 # Tap ring on li1 with mcon and metal1 on its two sides.  Contacts stop short
@@ -192,46 +215,52 @@ proc ring {diffusion contact x0 y0 x1 y1} {
 # ----------------------------------------------------------------------------
 
 set terminals {}
-set y 0.0
-foreach ch {D} {
-    set base($ch) $y
-    set y [expr {$y + ([llength $channel($ch)] - 1) * $pitch}]
-}
-
-set nring_bottom [expr {$y + 0.8}]
+set base(D) 0.0
+set nring_bottom [expr {([llength $channel(D)] - 1) * $pitch + 0.8}]
 set nedge [expr {$nring_bottom + 0.17 + $ring_space + 1.6}]
-set nwidth [place_row $nmos_row $nedge]
 set nring_top [expr {$nedge + $ring_space}]
-ring psubdiff psubdiffcont [expr {-$ring_space - 0.17}] $nring_bottom \
-    [expr {$nwidth + $ring_space + 0.17}] [expr {$nring_top + 0.17}]
-terminal D VSS [expr {-$ring_space - 0.085}] [expr {$nring_bottom + 0.6}]
+set base(C) [expr {$nring_top + 0.17 + 0.8}]
+set base(B) [expr {$base(C) + [llength $channel(C)] * $pitch}]
+set pring_bottom [expr {$base(B) + ([llength $channel(B)] - 1) * $pitch + 0.8}]
+set pedge [expr {$pring_bottom + 0.17 + $ring_space}]
+set pring_top [expr {$pedge + 4.81 + $ring_space}]
+set base(A) [expr {$pring_top + 0.17 + 0.8}]
 
-set y [expr {$nring_top + 0.17 + 0.8}]
-foreach ch {C B} {
-    set base($ch) $y
-    set y [expr {$y + [llength $channel($ch)] * $pitch}]
+# The NMOS row is shifted so that both cross-coupled quads share one axis
+# with the input pair.
+set pright [place_row $pmos_row $pedge 0.0]
+set axis [expr {([lindex [bounds MINN1] 2] + [lindex [bounds MINN2] 0]) / 2.0}]
+place_row $nmos_row $nedge 0.0
+set shift [expr {$axis - ([lindex [bounds MRNN1] 2] + [lindex [bounds MRNN2] 0]) / 2.0}]
+set shift [expr {round($shift / 0.01) * 0.01}]
+foreach {name model w l nf stripes gate} $nmos_row {
+    lassign [bounds $name] x0 y0 x1 y1
+    move to [expr {$x0 + $shift}]um ${y0}um
+}
+set nleft  [expr {[lindex [bounds [lindex $nmos_row 0]] 0]}]
+set nright [expr {[lindex [bounds [lindex $nmos_row end-6]] 2]}]
+
+foreach {name model w l nf stripes gate} [concat $pmos_row $nmos_row] {
+    connect $name $model $l $nf $stripes $gate
 }
 
-set pring_bottom [expr {$y - $pitch + 0.8}]
-set pedge [expr {$pring_bottom + 0.17 + $ring_space}]
-set pwidth [place_row $pmos_row $pedge]
-set pring_top [expr {$pedge + 4.81 + $ring_space}]
+ring psubdiff psubdiffcont [expr {$nleft - $ring_space - 0.17}] $nring_bottom \
+    [expr {$nright + $ring_space + 0.17}] [expr {$nring_top + 0.17}]
+terminal D VSS [expr {$nleft - $ring_space - 0.085}] [expr {$nring_bottom + 0.6}]
+
 ring nsubdiff nsubdiffcont [expr {-$ring_space - 0.17}] $pring_bottom \
-    [expr {$pwidth + $ring_space + 0.17}] [expr {$pring_top + 0.17}]
+    [expr {$pright + $ring_space + 0.17}] [expr {$pring_top + 0.17}]
 rect nwell [expr {-$ring_space - 0.35}] [expr {$pring_bottom - 0.18}] \
-    [expr {$pwidth + $ring_space + 0.35}] [expr {$pring_top + 0.35}]
+    [expr {$pright + $ring_space + 0.35}] [expr {$pring_top + 0.35}]
 terminal A VDD [expr {-$ring_space - 0.085}] [expr {$pring_top - 0.43}]
-set base(A) [expr {$pring_top + 0.17 + 0.8}]
 
 # ----------------------------------------------------------------------------
 # Tracks, stubs and risers
 # ----------------------------------------------------------------------------
 
-set right [expr {max($nwidth, $pwidth) + $ring_space + 1.5}]
-set index 0
-foreach net $risers {
-    set riser($net) [expr {$right + $index * 0.8}]
-    incr index
+# Each riser runs on metal3 over the device it is named after.
+foreach {net anchor} $risers {
+    set riser($net) [center $anchor]
 }
 
 proc track_y {channel net} {
@@ -264,7 +293,7 @@ foreach key [array names span] {
     }
 }
 
-foreach net $risers {
+foreach {net anchor} $risers {
     set ys $levels($net)
     set x $riser($net)
     rect metal3 [expr {$x - 0.22}] [expr {[tcl::mathfunc::min {*}$ys] - 0.22}] \

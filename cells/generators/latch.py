@@ -19,7 +19,7 @@ SIZES = {
     "inv_p":        (1, 0.15),
     "inv_n":        (0.5, 0.15),
     "latch_tail":   (8, 0.15),
-    "latch_in":     (16, 1),
+    "latch_in":     (32, 0.5),
     "regen_p":      (8, 0.3),
     "regen_n":      (4, 0.3),
     "reset":        (0.42, 0.15),
