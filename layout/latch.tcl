@@ -25,25 +25,38 @@ set track_width 0.38
 set gap         0.6
 set ring_space  0.6
 
-set channel(D) {VSS XP XN OP ON QM QBM CLKB OPB ONB Q QB}
-set channel(C) {VSS CLKB OP ON CLK OPB ONB Q QB}
-set channel(B) {INP INN ON OP CLKB CLK ONB OPB QB Q VDD}
-set channel(A) {TAIL XP XN ON OP CLKB OPB ONB QB Q VDD}
+# Each pair runs on two neighbouring tracks between two tracks of a supply,
+# so that both nets see the same neighbours.  Depth 0 is the track nearest
+# the row, and the order within a pair alternates from channel to channel.
+set channel(A) {TAIL VDD XP XN VDD OP ON VDD CLKB OPB ONB Q QB}
+set channel(B) {VDD INP INN VDD ON OP VDD CLKB CLK OPB ONB Q QB}
+set channel(C) {VSS OP ON VSS CLKB CLK OPB ONB Q QB}
+set channel(D) {VSS ON OP VSS XN XP VSS QM QBM CLKB OPB ONB Q QB}
+set shields    {VDD VSS}
+
+# The tracks of these pairs change depth at the axis, so that each net runs
+# half its length on either track.
+set twisted    {XP XN OP ON INP INN}
+
+# Extra room before a device, at the axis for the track crossings
+set room       {MRPN2 1.4  MRNN2 1.4}
+set pairs      {XP XN OP ON INP INN OPB ONB Q QB}
 
 # Nets that reach more than one channel are joined by a metal3 riser each,
-# over the device named beside it.
+# over the device named beside it.  The risers of the pairs stand outside
+# the core at a mirrored distance from the axis (negative: left of the
+# core, positive: right of it), where no other wire ends between the two
+# tracks of a pair.
+set pair_risers {XP -1.2  OP -2.0  XN 1.2  ON 2.0}
+set logic_room  3.0
 set risers {
-    XP    MRXP
-    OP    MROP
-    ON    MRON
-    XN    MRXN
-    VSS   MDRN1
-    VDD   MDRP2
-    CLK   MCN
-    CLKB  MCP
+    VDD   MTAIL2
     OPB   MBOPN
     ONB   MBONN
-    Q     MSQ4
+    CLK   MCN
+    CLKB  MSQ3
+    VSS   MSQ4
+    Q     MSQB3
     QB    MSQB4
 }
 
@@ -57,19 +70,19 @@ set pmos_row {
     MDIN1    pfet_01v8_lvt  4    0.5   1  {VDD VDD}                VDD
     MINP1    pfet_01v8_lvt  4    0.5   4  {TAIL XP TAIL XP TAIL}   INP
     MINN1    pfet_01v8_lvt  4    0.5   4  {TAIL XN TAIL XN TAIL}   INN
-    MINN2    pfet_01v8_lvt  4    0.5   4  {TAIL XN TAIL XN TAIL}   INN
-    MINP2    pfet_01v8_lvt  4    0.5   4  {TAIL XP TAIL XP TAIL}   INP
-    MDIN2    pfet_01v8_lvt  4    0.5   1  {VDD VDD}                VDD
-    MTAIL2   pfet_01v8      4    0.15  1  {TAIL VDD}               CLKB
     MDRP1    pfet_01v8      2    0.3   1  {VDD VDD}                VDD
     MRPP1    pfet_01v8      2    0.3   2  {XP OP XP}               ON
     MRPN1    pfet_01v8      2    0.3   2  {XN ON XN}               OP
     MRPN2    pfet_01v8      2    0.3   2  {XN ON XN}               OP
     MRPP2    pfet_01v8      2    0.3   2  {XP OP XP}               ON
     MDRP2    pfet_01v8      2    0.3   1  {VDD VDD}                VDD
-    MCP      pfet_01v8      1    0.15  1  {VDD CLKB}               CLK
+    MINN2    pfet_01v8_lvt  4    0.5   4  {TAIL XN TAIL XN TAIL}   INN
+    MINP2    pfet_01v8_lvt  4    0.5   4  {TAIL XP TAIL XP TAIL}   INP
+    MDIN2    pfet_01v8_lvt  4    0.5   1  {VDD VDD}                VDD
+    MTAIL2   pfet_01v8      4    0.15  1  {TAIL VDD}               CLKB
     MBOPP    pfet_01v8      0.84 0.15  1  {VDD OPB}                OP
     MBONP    pfet_01v8      0.84 0.15  1  {ONB VDD}                ON
+    MCP      pfet_01v8      1    0.15  1  {VDD CLKB}               CLK
     MSQ1     pfet_01v8      0.84 0.15  1  {VDD Q}                  ONB
     MSQ2     pfet_01v8      0.84 0.15  1  {Q VDD}                  QB
     MSQB1    pfet_01v8      0.84 0.15  1  {VDD QB}                 OPB
@@ -87,9 +100,9 @@ set nmos_row {
     MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
     MRON     nfet_01v8      0.42 0.15  1  {ON VSS}                 CLKB
     MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}                 CLKB
-    MCN      nfet_01v8      0.5  0.15  1  {VSS CLKB}               CLK
     MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}                OP
     MBONN    nfet_01v8      0.42 0.15  1  {ONB VSS}                ON
+    MCN      nfet_01v8      0.5  0.15  1  {VSS CLKB}               CLK
     MSQ3     nfet_01v8      0.84 0.15  1  {QM Q}                   ONB
     MSQ4     nfet_01v8      0.84 0.15  1  {VSS QM}                 QB
     MSQB3    nfet_01v8      0.84 0.15  1  {QBM QB}                 OPB
@@ -151,9 +164,12 @@ proc place {name model w l nf x edge} {
 }
 
 proc place_row {row edge start} {
-    global gap
+    global gap room
     set x $start
     foreach {name model w l nf stripes gate} $row {
+        if {[dict exists $room $name]} {
+            set x [expr {$x + [dict get $room $name]}]
+        }
         set x [expr {[place $name $model $w $l $nf $x $edge] + $gap}]
     }
     return [expr {$x - $gap}]
@@ -226,10 +242,10 @@ set pedge [expr {$pring_bottom + 0.17 + $ring_space}]
 set pring_top [expr {$pedge + 4.81 + $ring_space}]
 set base(A) [expr {$pring_top + 0.17 + 0.8}]
 
-# The NMOS row is shifted so that both cross-coupled quads share one axis
-# with the input pair.
+# The regeneration quads nest inside the input quad, and the NMOS row is
+# shifted so that all three share one axis.
 set pright [place_row $pmos_row $pedge 0.0]
-set axis [expr {([lindex [bounds MINN1] 2] + [lindex [bounds MINN2] 0]) / 2.0}]
+set axis [expr {([lindex [bounds MRPN1] 2] + [lindex [bounds MRPN2] 0]) / 2.0}]
 place_row $nmos_row $nedge 0.0
 set shift [expr {$axis - ([lindex [bounds MRNN1] 2] + [lindex [bounds MRNN2] 0]) / 2.0}]
 set shift [expr {round($shift / 0.01) * 0.01}]
@@ -237,6 +253,23 @@ foreach {name model w l nf stripes gate} $nmos_row {
     lassign [bounds $name] x0 y0 x1 y1
     move to [expr {$x0 + $shift}]um ${y0}um
 }
+# The logic of both rows starts beyond the right riser zone.
+set logic_start [expr {round((2 * $axis + $logic_room) / 0.01) * 0.01}]
+foreach {row first} [list $pmos_row MBOPP $nmos_row MBOPN] {
+    set move [expr {$logic_start - [lindex [bounds $first] 0]}]
+    set moving 0
+    foreach {name model w l nf stripes gate} $row {
+        if {$name eq $first} {
+            set moving 1
+        }
+        if {$moving} {
+            lassign [bounds $name] x0 y0 x1 y1
+            move to [expr {$x0 + $move}]um ${y0}um
+        }
+    }
+}
+set pright [lindex [bounds [lindex $pmos_row end-6]] 2]
+
 set nleft  [expr {[lindex [bounds [lindex $nmos_row 0]] 0]}]
 set nright [expr {[lindex [bounds [lindex $nmos_row end-6]] 2]}]
 
@@ -262,34 +295,164 @@ terminal A VDD [expr {-$ring_space - 0.085}] [expr {$pring_top - 0.43}]
 foreach {net anchor} $risers {
     set riser($net) [center $anchor]
 }
+foreach {net offset} $pair_risers {
+    if {$offset < 0} {
+        set riser($net) [expr {$offset}]
+    } else {
+        set riser($net) [expr {2 * $axis + $offset}]
+    }
+    lappend risers $net ""
+}
 
-proc track_y {channel net} {
+proc track_y {channel net {index -1}} {
     global base pitch
     upvar #0 channel($channel) nets
-    return [expr {$base($channel) + [lsearch -exact $nets $net] * $pitch}]
+    if {$index < 0} {
+        set index [lsearch -exact $nets $net]
+    }
+    if {$channel in {A C}} {
+        return [expr {$base($channel) + $index * $pitch}]
+    }
+    return [expr {$base($channel) + ([llength $nets] - 1 - $index) * $pitch}]
+}
+
+# Partner of a twisted net, or nothing
+proc partner {net} {
+    global twisted
+    set at [lsearch -exact $twisted $net]
+    if {$at < 0} {
+        return ""
+    }
+    return [lindex $twisted [expr {$at ^ 1}]]
+}
+
+# Track of a net at x: a twisted net takes its partner's track right of the
+# axis.
+proc track_at {channel net x} {
+    global axis
+    upvar #0 channel($channel) nets
+    set other [partner $net]
+    if {$other ne "" && $other in $nets && $x > $axis} {
+        return [track_y $channel $other]
+    }
+    return [track_y $channel $net]
 }
 
 foreach term $terminals {
     lassign $term ch net x y
-    set ty [track_y $ch $net]
+    set ty [track_at $ch $net $x]
     rect metal1 [expr {$x - 0.115}] [expr {min($y, $ty)}] [expr {$x + 0.115}] [expr {max($y, $ty)}]
     via1_at $x $ty
     lappend span($ch,$net) $x
 }
 
+proc track {y low high} {
+    global track_width
+    set half [expr {$track_width / 2.0}]
+    rect metal2 $low [expr {$y - $half}] $high [expr {$y + $half}]
+}
+
+# A twisted pair crosses at the axis: one net jogs on metal3 at the axis,
+# its partner on metal1 around it.  The net that takes metal3 alternates
+# between channels.
+proc twist {ch net low high} {
+    global axis
+    set other  [partner $net]
+    set left   [track_y $ch $net]
+    set right  [track_y $ch $other]
+    set first  [expr {[lsearch -exact $::twisted $net] % 2 == 0}]
+    set upper  [expr {$ch in {A C} ? $first : !$first}]
+    if {$upper} {
+        track $left $low [expr {$axis + 0.24}]
+        track $right [expr {$axis - 0.24}] $high
+        via2_at $axis $left
+        via2_at $axis $right
+        rect metal3 [expr {$axis - 0.22}] [expr {min($left, $right) - 0.22}] \
+            [expr {$axis + 0.22}] [expr {max($left, $right) + 0.22}]
+    } else {
+        set before [expr {$axis - 0.6}]
+        set after  [expr {$axis + 0.6}]
+        track $left $low [expr {$before + 0.19}]
+        track $right [expr {$after - 0.19}] $high
+        via1_at $before $left
+        via1_at $after $right
+        rect metal1 [expr {$before - 0.115}] [expr {min($left, $right)}] \
+            [expr {$before + 0.115}] [expr {max($left, $right)}]
+        rect metal1 [expr {$before - 0.115}] [expr {$right - 0.115}] \
+            [expr {$after + 0.115}] [expr {$right + 0.115}]
+    }
+}
+
+# both nets of a pair get tracks of the same length
+foreach {first second} $pairs {
+    foreach ch {A B C D} {
+        if {[info exists span($ch,$first)] && [info exists span($ch,$second)]} {
+            set both [concat $span($ch,$first) $span($ch,$second)]
+            set extent($ch,$first)  $both
+            set extent($ch,$second) $both
+        }
+    }
+}
+
+# supply tracks span every pair of their channel
+foreach ch {A B C D} {
+    foreach net $shields {
+        if {![info exists span($ch,$net)]} {
+            continue
+        }
+        set cover $span($ch,$net)
+        foreach {first second} $pairs {
+            if {[info exists extent($ch,$first)]} {
+                set cover [concat $cover $extent($ch,$first)]
+            }
+        }
+        set extent($ch,$net) $cover
+    }
+}
+
+set placed {}
+foreach {net anchor} $risers {
+    foreach other $placed {
+        if {abs($riser($net) - $other) < 0.79} {
+            error "riser $net at $riser($net) is within 0.8 um of another"
+        }
+    }
+    lappend placed $riser($net)
+}
+
 foreach key [array names span] {
     lassign [split $key ,] ch net
     set xs $span($key)
+    if {[info exists extent($key)]} {
+        set xs $extent($key)
+    }
     if {[info exists riser($net)]} {
         lappend xs $riser($net)
     }
-    set ty [track_y $ch $net]
-    set half [expr {$track_width / 2.0}]
-    rect metal2 [expr {[tcl::mathfunc::min {*}$xs] - 0.3}] [expr {$ty - $half}] \
-        [expr {[tcl::mathfunc::max {*}$xs] + 0.3}] [expr {$ty + $half}]
+    set low  [expr {[tcl::mathfunc::min {*}$xs] - 0.3}]
+    set high [expr {[tcl::mathfunc::max {*}$xs] + 0.3}]
+    set other [partner $net]
+    if {$other ne "" && $other in $channel($ch)} {
+        twist $ch $net $low $high
+    } else {
+        foreach index [lsearch -all -exact $channel($ch) $net] {
+            track [track_y $ch $net $index] $low $high
+        }
+    }
     if {[info exists riser($net)]} {
-        via2_at $riser($net) $ty
-        lappend levels($net) $ty
+        set indices [lsearch -all -exact $channel($ch) $net]
+        if {$other ne "" && $other in $channel($ch)} {
+            set levels_here [list [track_at $ch $net $riser($net)]]
+        } else {
+            set levels_here {}
+            foreach index $indices {
+                lappend levels_here [track_y $ch $net $index]
+            }
+        }
+        foreach ty $levels_here {
+            via2_at $riser($net) $ty
+            lappend levels($net) $ty
+        }
     }
 }
 
