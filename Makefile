@@ -29,14 +29,14 @@ $(NETLIST)/%.spice: cells/%.sch
 # Layout
 # ----------------------------------------------------------------------------
 
-MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
-
-# Magic scripts draw each cell into build/; sign-off only reads them.
+# Magic scripts draw each cell into build/, and sign-off only reads them.
+# Magic exits cleanly after a script error, so the saved cell is checked.
 .PHONY: layout
 layout:
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/latch.tcl > build/layout.log 2>&1 < /dev/null \
-	  || { tail -n 20 build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/latch.tcl > build/layout.log 2>&1 < /dev/null
+	@test -f build/latch.mag || { tail -n 20 build/layout.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Logic

@@ -5,7 +5,6 @@ Vouscan latch decision on a small input difference
 
 .param vcm = 0.7
 .param diff = 5m
-.param held = 0
 
 vsupply VDD 0 {vdd}
 
@@ -13,8 +12,10 @@ vsupply VDD 0 {vdd}
 * Inputs and clock
 * ----------------------------------------------------------------------------
 
-vinp    INP_SRC 0 {vcm + diff / 2}
-vinn    INN_SRC 0 {vcm - diff / 2}
+* The difference reverses while CLK is low, so that each decision must
+* overturn the state that the SR latch holds.
+vinp    INP_SRC 0 pwl(0 {vcm + diff / 2} 15n {vcm + diff / 2} 15.5n {vcm - diff / 2})
+vinn    INN_SRC 0 pwl(0 {vcm - diff / 2} 15n {vcm - diff / 2} 15.5n {vcm + diff / 2})
 rinp    INP_SRC INP 5k
 rinn    INN_SRC INN 5k
 vclk    CLK_SRC 0 pulse(0 {vdd} 2n 200p 200p 10n 20n)
@@ -28,54 +29,25 @@ xlatch  VDD 0 INP INN CLK Q QB latch
 cloadq  Q  0 5f
 cloadqb QB 0 5f
 
-* The SR latch starts holding the opposite of the expected decision.
-.ic v(Q)={held * vdd} v(QB)={(1 - held) * vdd}
+.ic v(Q)=0 v(QB)={vdd}
 .option reltol=1e-4
 
 .control
 set num_threads=1
-set wrong = 0
-set worst = 0
-set failed = 0
+tran 10p 32n
 
-* positive, then negative input difference
-foreach sign 1 -1
-  let difference = $sign * 5m
-  let start = ($sign < 0)
-  alterparam diff = $&difference
-  alterparam held = $&start
-  reset
-  tran 10p 8n
-  let half = v(VDD)[0] / 2
-  let q_end = v(Q)[length(v(Q)) - 1]
-  let delay = -1
-  if $sign > 0
-    let right = q_end > half
-    meas tran delay trig v(CLK) val=$&half rise=1 targ v(Q) val=$&half rise=1
-  else
-    let right = q_end < half
-    meas tran delay trig v(CLK) val=$&half rise=1 targ v(QB) val=$&half rise=1
-  end
-  if right = 0
-    let count = $wrong + 1
-    set wrong = "$&count"
-  end
-  if delay > 0
-    let longest = $worst
-    if delay > longest
-      let longest = delay
-    end
-    set worst = "$&longest"
-  else
-    set failed = 1
-  end
-  destroy all
-end
+let half = v(VDD)[0] / 2
+meas tran q_first  find v(Q) at=11.5n
+meas tran q_second find v(Q) at=31.5n
+meas tran rising  trig v(CLK) val=$&half rise=1 targ v(Q)  val=$&half rise=1
+meas tran falling trig v(CLK) val=$&half rise=2 targ v(QB) val=$&half rise=1
 
-if $failed = 0
-  let delay_ns = $worst * 1e9
-  echo "delay_ns = $&delay_ns"
+let wrong = (q_first lt half) + (q_second gt half)
+let delay_ns = 1e9 * rising
+if falling gt rising
+  let delay_ns = 1e9 * falling
 end
-echo "wrong = $wrong"
+echo "delay_ns = $&delay_ns"
+echo "wrong = $&wrong"
 .endc
 .end
