@@ -15,6 +15,9 @@ GENERATOR = "cells/generators/latch.py"
 # Sizes, W / L in um
 # ----------------------------------------------------------------------------
 
+# The layout draws the input pair as two units of 4 x 4 um fingers per side,
+# the regeneration pairs as two units of 2 x 2 um (PMOS) and 2 x 1 um (NMOS)
+# fingers, and the tail as two 4 um devices.
 SIZES = {
     "inv_p":        (1, 0.15),
     "inv_n":        (0.5, 0.15),
@@ -45,15 +48,19 @@ def latch():
 
     # StrongARM, PMOS input
     devices.append(mos("MTAIL", "pfet_01v8", "TAIL", "CLKB", "VDD", "VDD", SIZES["latch_tail"],
-                       "on while CLK is high"))
+                       "evaluation switch, wide enough that the input pair sets the current"))
     devices.append(mos("MINP", "pfet_01v8_lvt", "XP", "INP", "TAIL", "VDD", SIZES["latch_in"],
-                       "input pair, area sets the latch offset"))
+                       "16 um2 for offset, W/L 64 keeps gm/I up at 0.5 V inputs"))
     devices.append(mos("MINN", "pfet_01v8_lvt", "XN", "INN", "TAIL", "VDD", SIZES["latch_in"],
-                       "input pair, area sets the latch offset"))
-    devices.append(mos("MRPP", "pfet_01v8", "OP", "ON", "XP", "VDD", SIZES["regen_p"], "regeneration"))
-    devices.append(mos("MRPN", "pfet_01v8", "ON", "OP", "XN", "VDD", SIZES["regen_p"], "regeneration"))
-    devices.append(mos("MRNP", "nfet_01v8", "OP", "ON", "VSS", "VSS", SIZES["regen_n"], "regeneration"))
-    devices.append(mos("MRNN", "nfet_01v8", "ON", "OP", "VSS", "VSS", SIZES["regen_n"], "regeneration"))
+                       "16 um2 for offset, W/L 64 keeps gm/I up at 0.5 V inputs"))
+    devices.append(mos("MRPP", "pfet_01v8", "OP", "ON", "XP", "VDD", SIZES["regen_p"],
+                       "regeneration, 2.4 um2 for offset, short for speed"))
+    devices.append(mos("MRPN", "pfet_01v8", "ON", "OP", "XN", "VDD", SIZES["regen_p"],
+                       "regeneration, 2.4 um2 for offset, short for speed"))
+    devices.append(mos("MRNP", "nfet_01v8", "OP", "ON", "VSS", "VSS", SIZES["regen_n"],
+                       "regeneration, 1.2 um2 for offset, short for speed"))
+    devices.append(mos("MRNN", "nfet_01v8", "ON", "OP", "VSS", "VSS", SIZES["regen_n"],
+                       "regeneration, 1.2 um2 for offset, short for speed"))
     for node in ("XP", "XN", "OP", "ON"):
         devices.append(mos(f"MR{node}", "nfet_01v8", node, "CLKB", "VSS", "VSS", SIZES["reset"], "reset low"))
 
