@@ -25,6 +25,10 @@ set track_width 0.38
 set gap         0.6
 set ring_space  0.6
 
+# tallest generated device of each row
+set pmos_height 4.81
+set nmos_height 2.57
+
 # Each pair runs on two neighbouring tracks between two tracks of a supply,
 # so that both nets see the same neighbours.  Depth 0 is the track nearest
 # the row, and the order within a pair alternates from channel to channel.
@@ -92,12 +96,12 @@ set pmos_row {
 set nmos_row {
     MRXP     nfet_01v8      0.42 0.15  1  {VSS XP}                 CLKB
     MROP     nfet_01v8      0.42 0.15  1  {VSS OP}                 CLKB
-    MDRN1    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
-    MRNP1    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
-    MRNN1    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
-    MRNN2    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
-    MRNP2    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
-    MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
+    MDRN1    nfet_01v8      2    0.3   1  {VSS VSS}                VSS
+    MRNP1    nfet_01v8      2    0.3   2  {VSS OP VSS}             ON
+    MRNN1    nfet_01v8      2    0.3   2  {VSS ON VSS}             OP
+    MRNN2    nfet_01v8      2    0.3   2  {VSS ON VSS}             OP
+    MRNP2    nfet_01v8      2    0.3   2  {VSS OP VSS}             ON
+    MDRN2    nfet_01v8      2    0.3   1  {VSS VSS}                VSS
     MRON     nfet_01v8      0.42 0.15  1  {ON VSS}                 CLKB
     MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}                 CLKB
     MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}                OP
@@ -233,13 +237,13 @@ proc ring {diffusion contact x0 y0 x1 y1} {
 set terminals {}
 set base(D) 0.0
 set nring_bottom [expr {([llength $channel(D)] - 1) * $pitch + 0.8}]
-set nedge [expr {$nring_bottom + 0.17 + $ring_space + 1.6}]
+set nedge [expr {$nring_bottom + 0.17 + $ring_space + $nmos_height}]
 set nring_top [expr {$nedge + $ring_space}]
 set base(C) [expr {$nring_top + 0.17 + 0.8}]
 set base(B) [expr {$base(C) + [llength $channel(C)] * $pitch}]
 set pring_bottom [expr {$base(B) + ([llength $channel(B)] - 1) * $pitch + 0.8}]
 set pedge [expr {$pring_bottom + 0.17 + $ring_space}]
-set pring_top [expr {$pedge + 4.81 + $ring_space}]
+set pring_top [expr {$pedge + $pmos_height + $ring_space}]
 set base(A) [expr {$pring_top + 0.17 + 0.8}]
 
 # The regeneration quads nest inside the input quad, and the NMOS row is
