@@ -40,7 +40,9 @@ alines  [sel0_d sel1_d sel2_d sel3_d clamp0_d clamp1_d clamp2_d clamp3_d
 +       line_bridge
 .model line_bridge dac_bridge(out_low=0 out_high={vdd} out_undef=0 input_load=1f t_rise=200p t_fall=200p)
 
-* Bridge outputs reach the column through a digital output's impedance
+* Bridge outputs reach the column through a digital output's impedance. The
+* latch line is named strobe here: signoff takes an instance line that names
+* a drawn cell's name as a net for an instance of that cell.
 rsel0   sel0_a   sel0   200
 rsel1   sel1_a   sel1   200
 rsel2   sel2_a   sel2   200
@@ -57,7 +59,7 @@ rprst   prst_a   prst   200
 raz1    az1_a    az1    200
 raz2    az2_a    az2    200
 rthr    thr_a    thr    200
-rlatch  latch_a  latch  200
+rlatch  latch_a  strobe 200
 
 * ============================================================================
 * Threshold levels
@@ -84,7 +86,7 @@ dsense3 0 sense3 sense_diode
 * ============================================================================
 
 xcol vdd 0 sense0 sense1 sense2 sense3 sel0 sel1 sel2 sel3
-+    clamp0 clamp1 clamp2 clamp3 rst0 rst1 rst2 rst3 prst az1 az2 thr latch
++    clamp0 clamp1 clamp2 clamp3 rst0 rst1 rst2 rst3 prst az1 az2 thr strobe
 +    thrh thrl hit column
 chit hit 0 5f
 
