@@ -27,7 +27,7 @@ SIZES = {
     "clamp_out":    ((0.42, 0.15), "lvt, minimum charge on the latch inputs"),
     "pair1":        ((8, 0.5),    "weak inversion, two 4 um fingers, small Miller load on CIN"),
     "load1":        ((1, 2),      "gm/I near 4 for a stage gain near 5"),
-    "pair2":        ((4, 0.5),    "weak inversion, small gate for the CC1 division"),
+    "pair2":        ((4, 0.5),    "weak inversion, two 2 um fingers, small gate for the CC1 division"),
     "load2":        ((1, 2),      "gm/I near 4, faster recovery at the larger current"),
     "tail":         ((4, 1),      "2.5 uA unit, wide for a low V_DSAT"),
     "tail_mirror":  ((1, 4),      "a quarter of the 5 uA VBP reference"),
@@ -94,7 +94,7 @@ def preamp():
         for side in "AB":
             gate, drain = f"G{stage}{side}", f"D{stage}{side}"
             devices.append(mos(f"MN{stage}{side}", "nfet_01v8_lvt", drain, gate, tail, "VSS",
-                               size(f"pair{stage}"), reason(f"pair{stage}")))
+                               size(f"pair{stage}"), reason(f"pair{stage}"), fingers=2))
             devices.append(mos(f"ML{stage}{side}", "pfet_01v8_lvt", drain, drain, "VDD", "VDD",
                                size(f"load{stage}"), reason(f"load{stage}")))
             devices.append(mos(f"MZ{stage}{side}", "nfet_03v3_nvt", gate, f"AZ{stage}", f"VL{stage}", "VSS",
