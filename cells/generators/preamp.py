@@ -18,8 +18,8 @@ GENERATOR = "cells/generators/preamp.py"
 SIZES = {
     "thr_switch_n": ((1, 0.15),   "lvt, conducts at mid-rail at 1.62 V"),
     "thr_switch_p": ((2, 0.35),   "lvt, conducts at mid-rail at 1.62 V"),
-    "c_in":         ((11, 11),    "249 fF, input division near 0.85 and 2kT/C of both near 3.5 e-"),
-    "c_couple":     ((7, 7),      "about 100 fF, division near 0.9 against the stage 2 gate"),
+    "c_in":         ((11, 11),    "249 fF, input division near 0.94, 2kT/C of both near 3 e-"),
+    "c_couple":     ((7, 7),      "about 100 fF, division near 0.86 against the stage 2 gate"),
     "c_out":        ((8, 8),      "about 130 fF, division near 0.8 against a latch pair of 16 um2, fast recovery"),
     "c_level":      ((20, 20),    "about 0.8 pF, holds the level through a clamp release"),
     "c_tail":       ((10, 10),    "about 0.2 pF, keeps the tail gate quiet"),

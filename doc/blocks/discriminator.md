@@ -2,15 +2,17 @@
 
 ## 1 Design
 
-The discriminator is an auto-zeroed three-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). The input capacitor CIN couples the column line IN to the gate G1A of the first stage. The reference capacitor CREF couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. Every stage is a pfet_01v8_lvt differential pair in weak inversion, with its bulk at VDD, a tail of 5 uA copies of VBP and res_high_po loads to VSS. Coupling capacitors link each stage to the next and the last stage to the latch inputs. The schematics are written by cells/generators/preamp.py and cells/generators/latch.py, which share the writer in cells/generators/schematic.py.
+The discriminator is an auto-zeroed two-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). Each preamplifier stage is an nfet_01v8_lvt differential pair in weak inversion over two diode-connected pfet_01v8_lvt loads, with an nfet_01v8 tail. The gain of a stage is the ratio of the pair's transconductance to the load's, about 22 /V against 4 /V, so about 5 at every corner. The schematics are written by cells/generators/preamp.py and cells/generators/latch.py, which share the writer in cells/generators/schematic.py.
 
-The load resistors drop about 0.5 V at the branch current, so the gain of a stage is close to that drop divided by n Ut, about 8 for the first stage. The drop is a ratio of resistances times a voltage, because VBP comes from a constant-gm reference with a res_high_po resistor, so the gain holds over corners. A resistive load cannot starve, so a stored output offset of tens of millivolts leaves the gain unchanged.
+The input capacitor CIN couples the column line IN to the gate G1A of the first stage. The reference capacitor CREF couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. The first stage drives the second stage's gates G2A and G2B through CC1A and CC1B, and the second stage drives the latch inputs OUTP and OUTN through CC2A and CC2B. Both stages invert, so D2B drives OUTP.
 
-While AZ is high, G1A and G1B are clamped to VCM, and the inner gates G2A to G3B and the latch inputs (OUTP, OUTN) are clamped to VCL. Each stage output offset is then stored on the capacitor that follows it, and no stage is closed in feedback. When AZ falls, all eight clamps open together. At the latch instant, G1A has moved by the fall of IN and G1B by THRL - THRH, so OUTP rises above OUTN exactly when the fall of IN exceeds THRH - THRL.
+While AZ1 is high, G1A and G1B are clamped to VL1. While AZ2 is high, G2A and G2B are clamped to VL2 and OUTP and OUTN to VCM. Each stage's output offset is then stored on the capacitor after it, and no stage is closed in feedback. AZ1 falls first, at the read (37.5 ns into the row), and AZ2 one phase later (50 ns), so the inner clamps store the first stage's release step. At the latch instant, G1A has moved by the fall of IN and G1B by THRL - THRH, so OUTP rises above OUTN when the fall of IN exceeds THRH - THRL.
 
-VCL is a local level near VCM, made by a 2.5 uA copy of VBP into a diode-connected nfet_01v8_lvt. The inner clamps return to it so that the recovery current of the stages after a full-scale row never flows into VCM. Through CIN, any motion of VCM at the end of auto-zero appears at IN behind the column line's source resistance and is stored as a false input (see discriminator-vcm-recovery.md).
+VL1 and VL2 are local levels, each a pfet_01v8 copy of VBP at about 1.4 uA into a diode-connected nfet_01v8_lvt at high current density, decoupled by 0.8 pF. The level is one pair V_GS plus the tail's headroom, and it tracks the pair's threshold over the corners (0.86 V at ss_cold, 0.81 V at tt, 0.76 V at ff_hot). The first- and second-stage clamps are native nfet_03v3_nvt devices, because an lvt clamp is in weak inversion at 0.86 V with its gate at 1.62 V (doc/notes/discriminator-clamp-weak-inversion.md). The latch inputs are clamped to VCM (about 0.5 V) from the bias block, which is therefore the latch's input common mode. The tails are units of about 2.75 uA mirrored from a quarter copy of VBP, three in the first stage and four in the second.
 
-The latch has PMOS inputs, because its inputs sit near 0.55 V. It evaluates while CLK is high and resets its internal nodes to VSS while CLK is low. Its two outputs are buffered by inverters before a NAND SR latch, so the state held in Q never loads the regeneration nodes. Q = 1 marks a hit and is held until the next rising edge of CLK.
+The arrangement was chosen between the two that fit at 1.62 V (Vouscan column read-out channel: architecture, section 5). A first stage of the PMOS arrangement, a pfet_01v8_lvt pair over nfet_01v8_lvt diodes with its gates at 0.7 V, reached a gain of at most 3.4 in a scratch deck, because a longer diode pushes the pair out of saturation (doc/notes/discriminator-round3.md). Two such stages give less than 10 after the coupling divisions. The nfet_01v8_lvt pair over PMOS diodes gives 4.9 to 5.3 a stage, and a net gain after both coupling divisions of about 18, which leaves room for a latch input pair of 16 um^2 behind CC2.
+
+The latch has PMOS inputs, because its inputs sit near 0.5 V. It evaluates while CLK is high and resets its internal nodes to VSS while CLK is low. Its two outputs are buffered by inverters before a NAND SR latch, so the state held in Q never loads the regeneration nodes. Q = 1 marks a hit and is held until the next rising edge of CLK.
 
 ## 2 Ports
 
@@ -21,11 +23,12 @@ The preamplifier ports are listed below in subcircuit order.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | input | column line, 10 to 20 kOhm source |
 | THRH, THRL | input | threshold levels, threshold = THRH - THRL |
-| AZ, AZB | input | auto-zero, clamps closed while AZ is high (AZB is not used) |
+| AZ1 | input | first-stage clamps closed while high, falls at the read (37.5 ns) |
+| AZ2 | input | inner and latch-input clamps closed while high, falls one phase later (50 ns) |
 | THR, THRB | input | REF follows THRH while THR is high, THRL while THRB is high |
-| OUTP, OUTN | output | to latch INP, INN |
-| VBP | input | gate of the bias block's 5 uA PMOS reference (W = 2 um, L = 2 um) |
-| VCM | input | 0.5 V clamp level of the first stage |
+| OUTP, OUTN | output | to latch INP, INN, clamped to VCM during AZ2 |
+| VBP | input | gate of the bias block's 5 uA PMOS reference (W 2 um, L 2 um) |
+| VCM | input | shunt-regulated level of about 0.5 V, latch input common mode |
 
 The latch ports are listed below in subcircuit order.
 
@@ -44,59 +47,91 @@ The preamplifier devices are listed below. Every matched device is its own insta
 
 | device | type | W / L (um) | reason |
 |---|---|---|---|
-| CIN, CREF | cap_mim_m3_1 | 11 / 11 (249 fF) | 2kT/C of both is about 3.5 e- rms at 70 C and 55 uV/e- |
-| CC1A to CC2B | cap_mim_m3_1 | 4.5 / 4.5 (40 fF) | division about 0.8 against the next gate, short recovery |
-| CC3A, CC3B | cap_mim_m3_1 | 3 / 3 (18 fF) | division about 0.9 against the latch input |
-| MT1A, MT1B | pfet_01v8 | 2 / 2 | stage 1 tail, 10 uA, sets its input noise |
-| MT2A, MT3A | pfet_01v8 | 2 / 2 | stage 2 and 3 tails, 5 uA each |
-| MP1A, MP1B | pfet_01v8_lvt | 40 / 0.5 | weak inversion for gm/I, gate loads CIN by about 15% |
-| MP2A to MP3B | pfet_01v8_lvt | 8 / 0.5 | small gate for the coupling division |
-| RL1A, RL1B | res_high_po | 0.35 / 100 | about 100 kOhm, 0.5 V at 5 uA |
-| RL2A to RL3B | res_high_po | 0.35 / 200 | about 200 kOhm, 0.5 V at 2.5 uA |
-| MLP | pfet_01v8 | 1 / 2 | VCL current, about 2.5 uA |
-| MLN | nfet_01v8_lvt | 2 / 1 | VCL diode, 0.53 to 0.61 V |
-| MZ1A to MZOB | nfet_01v8 | 0.42 / 0.15 | auto-zero clamps, minimum charge |
+| CIN, CREF | cap_mim_m3_1 | 11 / 11 (249 fF) | input division near 0.94, 2kT/C of both near 3 e- |
+| CC1A, CC1B | cap_mim_m3_1 | 7 / 7 (about 100 fF) | division near 0.86 against the second stage's gate |
+| CC2A, CC2B | cap_mim_m3_1 | 8 / 8 (about 130 fF) | division near 0.82 against a latch pair of 16 um^2, recovery within AZ2 |
+| CL1, CL2 | cap_mim_m3_1 | 20 / 20 (about 0.8 pF) | hold VL1 and VL2 through a clamp release |
+| CBN | cap_mim_m3_1 | 10 / 10 | keeps the tail gate quiet |
+| MN1A, MN1B | nfet_01v8_lvt | 8 / 0.5, 2 fingers | weak inversion, small Miller load on CIN |
+| MN2A, MN2B | nfet_01v8_lvt | 4 / 0.5, 2 fingers | weak inversion, small gate for the CC1 division |
+| ML1A to ML2B | pfet_01v8_lvt | 1 / 2 | diode loads, gm/I near 4 |
+| MT1A to MT1C | nfet_01v8 | 4 / 1 | first-stage tail, three units |
+| MT2A to MT2D | nfet_01v8 | 4 / 1 | second-stage tail, four units |
+| MBP | pfet_01v8 | 1 / 4 | a quarter copy of VBP for the tail diode |
+| MBN | nfet_01v8 | 2 / 1 | tail diode, half a unit |
+| MLP1, MLP2 | pfet_01v8 | 1 / 4 | a quarter copy of VBP for each level |
+| MLN1, MLN2 | nfet_01v8_lvt | 0.42 / 4 | level diodes, one pair V_GS plus the tail headroom |
+| MZ1A to MZ2B | nfet_03v3_nvt | 0.42 / 0.5 | first- and second-stage clamps, conduct at 0.86 V and 1.62 V |
+| MZOA, MZOB | nfet_01v8_lvt | 0.42 / 0.15 | latch-input clamps to VCM, minimum charge |
 | MTHN, MTLN | nfet_01v8_lvt | 1 / 0.15 | threshold switch |
 | MTHP, MTLP | pfet_01v8_lvt | 2 / 0.35 | threshold switch, conducts at mid-rail at 1.62 V |
 
-The latch devices are listed below.
+The latch devices are those of cells/generators/latch.py (input pair pfet_01v8_lvt 4 / 1 um in the figures below).
 
-| device | type | W / L (um) | reason |
-|---|---|---|---|
-| MINP, MINN | pfet_01v8_lvt | 4 / 1 | input pair, 4 um^2 each for offset |
-| MTAIL | pfet_01v8 | 2 / 0.15 | evaluation switch |
-| MRPP, MRPN | pfet_01v8 | 2 / 0.3 | regeneration, doubled area for offset |
-| MRNP, MRNN | nfet_01v8 | 1 / 0.3 | regeneration, doubled area for offset |
-| MRXP to MRON | nfet_01v8 | 0.42 / 0.15 | reset to VSS |
-| MCP, MCN | pfet / nfet_01v8 | 1 / 0.15, 0.5 / 0.15 | CLK inverter |
-| MBOPP to MBONN | pfet / nfet_01v8 | 0.84 / 0.15, 0.42 / 0.15 | output buffers |
-| MSQ1 to MSQB4 | pfet / nfet_01v8 | 0.84 / 0.15 | NAND SR latch |
+## 4 Operating point
 
-## 4 Testbenches
+The autozero bench prints the preamplifier's operating point with every clamp closed before its bisection. The table below gives it at ss_cold and ff_hot (schematic, `signoff sim signoff/vouscan.toml autozero --corner ss_cold` and `--corner ff_hot`). The margin is V_DS minus V_DSAT, and the A devices stand for their B halves.
 
-Both testbenches use benches/discriminator_drive.inc. IN is driven through 15 kOhm with 30 fF of column wire, and the phase lines are pulse sources with 200 ps edges through 300 Ohm. A 5 uA diode-connected pfet_01v8 (W = 2 um, L = 2 um) makes VBP, and VCM is 0.5 V through 5 kOhm with 2 pF of decoupling. The latch drives 5 fF on Q and QB, and OUTP, OUTN carry 5 fF of wire.
+| device | role | ss_cold I_D (uA) | ss_cold V_DS (V) | ss_cold V_DSAT (V) | ss_cold margin (V) | ff_hot I_D (uA) | ff_hot V_DS (V) | ff_hot V_DSAT (V) | ff_hot margin (V) |
+|---|---|---|---|---|---|---|---|---|---|
+| MT1A | first-stage tail unit | 2.92 | 0.261 | 0.079 | 0.182 | 2.49 | 0.262 | 0.090 | 0.173 |
+| MT2A | second-stage tail unit | 2.89 | 0.214 | 0.079 | 0.136 | 2.46 | 0.214 | 0.090 | 0.124 |
+| MN1A | first-stage pair | 4.39 | 0.235 | 0.060 | 0.175 | 3.74 | 0.850 | 0.067 | 0.782 |
+| MN2A | second-stage pair | 5.78 | 0.206 | 0.082 | 0.124 | 4.92 | 0.821 | 0.088 | 0.732 |
+| ML1A | first-stage diode load | 4.39 | 1.120 | 0.448 | 0.671 | 3.74 | 0.863 | 0.513 | 0.350 |
+| ML2A | second-stage diode load | 5.78 | 1.193 | 0.505 | 0.688 | 4.92 | 0.940 | 0.573 | 0.367 |
 
-benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-10 mV in 13 one-row transients (2.4 uV resolution). A run counts only when Q and QB end within 10% of opposite rails, and it prints residual_mv only when both outcomes were seen. benches/autozero.sp repeats the bisection in the second of two rows (14 steps), once after an empty first row and once after a 200 mV fall, and prints the difference as memory_mv.
+The node voltages of the same runs are listed below.
 
-## 5 Results
+| node | ss_cold (V) | ff_hot (V) |
+|---|---|---|
+| VL1, VL2 | 0.864 | 0.756 |
+| VCM | 0.519 | 0.466 |
+| D1A | 0.496 | 1.113 |
+| D2A | 0.421 | 1.035 |
+| S1 | 0.261 | 0.263 |
+| S2 | 0.215 | 0.214 |
 
-The results below come from the schematic netlists in a scratch folder, with `signoff sim` on a scratch configuration BENCH --corner CORNER` for offset (30 samples) and autozero, and `signoff sim signoff/vouscan.toml noise|column` for the noise and column figures. Gain, current and delay come from a scratch deck and probe_ac.sp on the same testbench, with the ideal 5 uA VBP source. The bias block's VBP gives 4.3 to 6.0 uA a copy over the corners, so the preamplifier draws about 19 to 27 uA in the column.
+The preamplifier draws 23.3 uA at tt, 24.6 uA at ss_cold and 21.3 uA at ff_hot (op_preamp_ua of the same bench).
 
-| figure | tt | ss_cold | ff_hot | limit |
-|---|---|---|---|---|
-| offset sigma, 30 samples (mV) | 0.267 | 0.104 | 0.546 | 1.5 (stretch 0.5) |
-| auto-zero memory (mV) | 0.038 | 0.012 | 0.021 | 0.15 |
-| preamplifier gain at 70 C, noise bench | 51.4 | 64.1 | 38.1 | 25 (design target) |
-| preamplifier gain at the corner's temperature, transient | 59.5 | 93.2 | 34.0 | |
-| enc_preamplifier_e (noise bench) | 4.03 | 3.74 | 4.82 | |
-| enc_discriminator_ktc_e (noise bench) | 0.22 | 0.19 | 0.31 | |
-| decision delay after CLK, 2 mV step (ns) | 1.12 | 1.78 | 0.86 | 25 (CLK at 175 ns) |
-| preamplifier current (uA) | 22.8 | 22.4 | 23.0 | about 20 |
-| column decisions wrong, column bench | 0 | | 0 | 0 |
-| column decision time (ns) | 175.9 | | 175.8 | 200 |
+## 5 Testbenches
 
-## 6 Limitations
+Every testbench drives the discriminator from benches/discriminator_drive.inc on the bias block (cells/bias.sch), which gives VBP and VCM. IN is driven through 15 kOhm with 30 fF of column wire. THRH and THRL each come through 1 kOhm with 1 pF to ground, as in the column bench. The phase lines are pulse sources with 200 ps edges through 300 Ohm: AZ1 falls at 37.5 ns, AZ2 at 50 ns, THR falls and THRB rises at 62.5 ns, and CLK is high from 175 to 200 ns. The latch drives 5 fF on Q and QB, and OUTP and OUTN carry 5 fF of wire.
 
-The preamplifier noise is about 4 to 5 e- against a design budget of 2 e- for the preamplifier and latch. The noise bandwidth (about 45 MHz at the latch input) is set by the recovery that auto-zero needs after a full-scale row, and lowering it would cost auto-zero memory. More stage 1 current would lower it further.
+benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-10 mV in 13 one-row transients (2.4 uV resolution). A run counts only when Q and QB end within 10% of opposite rails, and it prints residual_mv only when both outcomes were seen. benches/autozero.sp repeats the bisection in the second of two rows (14 steps, 1.2 uV), once after an empty first row and once after a 200 mV fall, and prints the difference as memory_mv.
 
-The noise bench's enc_discriminator_ktc_e is read at OUTP and OUTN while their clamps are closed. It therefore holds the latch-side clamp noise divided by the gain, and not the kT/C that the first-stage clamps freeze on CIN and CREF, which is about 3 e- rms at 71 uV/e- by hand (2kT over 293 fF, divided by the input division of 0.85).
+benches/noise.py runs .noise at 70 C on the column line with one pixel read and on the discriminator alone in each sampling state. The preamplifier's own devices are weighted by the interval from the inner clamps' release to the latch (125 ns). Each clamp release adds the kT/C that its switches freeze: the first-stage clamps and the threshold switch, read across CIN and CREF, the inner clamps, read at the second stage's gates, and everything at the latch inputs while their clamps conduct. The column line's source resistance stands in for the follower, whose sample at the read the pixel terms count, so it is left out of the discriminator terms. The shot noise counted as such is that of the sensing diode's junction (dsense0). The pixel's forward diode is a MOS device and is counted with the pixel's own devices through its channel noise.
+
+## 6 Results
+
+Every figure below is from the schematic with the bias block, each from the command named with `--corner` set to the column's corner. The offset rows are the sigma of 30 fixed-seed mismatch samples.
+
+The table below gives each figure at the three corners. The gains come from the noise bench's AC run at 70 C in the amplifying state: the preamplifier gain is from the column line to OUTP - OUTN, and the net gain after both coupling divisions is that gain over the input division.
+
+| figure | command | tt | ss_cold | ff_hot | limit |
+|---|---|---|---|---|---|
+| offset sigma, 30 samples (mV) | `signoff sim signoff/vouscan.toml offset --samples 30` | 0.463 | 0.413 | 0.682 | 1.5 (stretch 0.5) |
+| auto-zero memory (mV) | `signoff sim signoff/vouscan.toml autozero` | 0.017 | 0 (below 1.2 uV) | 0.040 | 0.15 |
+| enc_e, whole column at 70 C (e-) | `signoff sim signoff/vouscan.toml noise` | 14.51 | 13.38 | 16.41 | 25 (stretch 15) |
+| enc_preamplifier_e (e-) | same | 6.73 | 6.76 | 7.63 | |
+| enc_input_ktc_e, first-stage clamps (e-) | same | 1.77 | 1.90 | 1.74 | |
+| enc_inner_ktc_e, second-stage clamps (e-) | same | 1.80 | 1.96 | 1.72 | |
+| enc_latch_input_ktc_e (e-) | same | 0.72 | 0.86 | 0.73 | |
+| enc_shot_e, sensing diode junction (e-) | same | 1.78 | 1.67 | 1.17 | |
+| preamplifier gain, column line to latch inputs, 70 C | same | 17.69 | 17.88 | 16.87 | |
+| input division, 70 C | same | 0.943 | 0.949 | 0.935 | |
+| net gain after both coupling divisions, 70 C | same | 18.8 | 18.8 | 18.0 | 10 (design target) |
+| tail margin, second stage (V) | `signoff sim signoff/vouscan.toml autozero` | 0.130 | 0.136 | 0.124 | 0.1 (design target) |
+| preamplifier current (uA) | same | 23.3 | 24.6 | 21.3 | about 25 |
+
+The column bench, which gives the decision time and the column's power, and the gain bench have not been run on this preamplifier, because the column netlist still has the former preamplifier's ports. In a scratch deck on the discriminator testbench, the difference at the latch inputs reaches 99% of its final value 11 to 12 ns after a 1 mV step at 62.5 ns at every corner, so the preamplifier has settled more than 100 ns before CLK rises at 175 ns.
+
+The latch redesigned with an input pair of 8 / 2 um will load OUTP and OUTN more. With that pair in a scratch copy of the latch netlist, the division behind CC2 falls from 0.91 to 0.81 to 0.83, the net gain from the first-stage gates to the latch inputs is 18.7 at tt, 18.7 at ss_cold and 17.0 at ff_hot (scratch deck), and the autozero bench gives 0.029, 0.004 and 0.052 mV at tt, ss_cold and ff_hot (scratch configuration).
+
+## 7 Limitations
+
+The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Most of it is the landed latch's own offset divided by the net gain, and the latch with an 8 / 2 um input pair is expected to reduce it. The noise stretch of 15 e- is missed at ff_hot (16.41 e-), where the pixel's thermal noise alone is 12.8 e- and the preamplifier adds 7.6 e-. The preamplifier term is the first-stage pair's thermal noise over the 125 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
+
+The autozero bench's resolution is 1.2 uV, so at ss_cold both bisections can end on the same point and print 0 mV. A memory that small but not zero is printed in mV and may be refused by the sign-off command as if in another unit (it printed 0.0037 mV at ss_cold with the larger latch), so the bench needs `as_printed = ["memory_mv"]` in its configuration.
+
+The figures are from the schematic. The preamplifier is not drawn yet. Its sizes were chosen to draw well: the input pairs have two fingers of at most 4 um, and every capacitor is a square of cap_mim_m3_1.
