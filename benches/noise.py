@@ -49,7 +49,9 @@ xpix2 vdd 0 sense2 off off off vrst vclamp vload vfb col pixel
 xpix3 vdd 0 sense3 off off off vrst vclamp vload vfb col pixel
 xsink col vbn vbc 0 column_sink
 cw_col col 0 26f
-vthr thr 0 0.6
+vthr thr_source 0 0.6
+rthr thr_source thr 1k
+cthr thr 0 1p
 vhigh high 0 {vdd}
 xpre vdd 0 col thr thr vcm vcm high off outp outn vbp vcm preamp
 xlat vdd 0 outp outn off q qb latch
@@ -75,7 +77,9 @@ DISCRIMINATOR = COMMON + """\
 vin src 0 dc {vin} ac 1
 rin src col 15k
 cw_col col 0 26f
-vthr thr 0 0.6
+vthr thr_source 0 0.6
+rthr thr_source thr 1k
+cthr thr 0 1p
 voff off 0 0
 vhigh high 0 {vdd}
 xpre vdd 0 col thr thr {az1} {az2} high off outp outn vbp vcm preamp
@@ -127,7 +131,7 @@ def pixel_groups():
         "pixel": lambda path: path.startswith("xpix0."),
         "bias": lambda path: path.startswith("xbias."),
         "column": lambda path: path.startswith(("xpix1.", "xpix2.", "xpix3.", "dsense")),
-        "discriminator": lambda path: path.startswith(("xpre.", "xlat.")),
+        "discriminator": lambda path: path.startswith(("xpre.", "xlat.")) or path == "rthr",
     }
 
 

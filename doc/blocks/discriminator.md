@@ -96,7 +96,7 @@ The preamplifier draws 23.3 uA at tt, 24.6 uA at ss_cold and 21.3 uA at ff_hot (
 
 ## 5 Testbenches
 
-Every testbench drives the discriminator from benches/discriminator_drive.inc on the bias block (cells/bias.sch), which gives VBP and VCM. IN is driven through 15 kOhm with 30 fF of column wire. THRH and THRL each come through 1 kOhm with 1 pF to ground, as in the column bench. The phase lines are pulse sources with 200 ps edges through 300 Ohm: AZ1 falls at 37.5 ns, AZ2 at 50 ns, THR falls and THRB rises at 62.5 ns, and CLK is high from 175 to 200 ns. The latch drives 5 fF on Q and QB, and OUTP and OUTN carry 5 fF of wire.
+Every testbench drives the discriminator from benches/discriminator_drive.inc on the bias block (cells/bias.sch), which gives VBP and VCM. IN is driven through 15 kOhm with 30 fF of column wire. THRH and THRL each come through 1 kOhm with 1 pF to ground, as in the column bench, and so does the noise bench's threshold level. The phase lines are pulse sources with 200 ps edges through 300 Ohm: AZ1 falls at 37.5 ns, AZ2 at 50 ns, THR falls and THRB rises at 62.5 ns, and CLK is high from 175 to 200 ns. The latch drives 5 fF on Q and QB, and OUTP and OUTN carry 5 fF of wire.
 
 benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-10 mV in 13 one-row transients (2.4 uV resolution). A run counts only when Q and QB end within 10% of opposite rails, and it prints residual_mv only when both outcomes were seen. benches/autozero.sp repeats the bisection in the second of two rows (14 steps, 1.2 uV), once after an empty first row and once after a 200 mV fall, and prints the difference as memory_mv.
 
@@ -112,9 +112,9 @@ The table below gives each figure at the three corners. The gains come from the 
 |---|---|---|---|---|---|
 | offset sigma, 30 samples (mV) | `signoff sim signoff/vouscan.toml offset --samples 30` | 0.463 | 0.413 | 0.682 | 1.5 (stretch 0.5) |
 | auto-zero memory (mV) | `signoff sim signoff/vouscan.toml autozero` | 0.017 | 0 (below 1.2 uV) | 0.040 | 0.15 |
-| enc_e, whole column at 70 C (e-) | `signoff sim signoff/vouscan.toml noise` | 14.51 | 13.38 | 16.41 | 25 (stretch 15) |
-| enc_preamplifier_e (e-) | same | 6.73 | 6.76 | 7.63 | |
-| enc_input_ktc_e, first-stage clamps (e-) | same | 1.77 | 1.90 | 1.74 | |
+| enc_e, whole column at 70 C (e-) | `signoff sim signoff/vouscan.toml noise` | 14.49 | 13.37 | 16.40 | 25 (stretch 15) |
+| enc_preamplifier_e (e-) | same | 6.72 | 6.75 | 7.62 | |
+| enc_input_ktc_e, first-stage clamps and threshold switch (e-) | same | 1.73 | 1.87 | 1.69 | |
 | enc_inner_ktc_e, second-stage clamps (e-) | same | 1.80 | 1.96 | 1.72 | |
 | enc_latch_input_ktc_e (e-) | same | 0.72 | 0.86 | 0.73 | |
 | enc_shot_e, sensing diode junction (e-) | same | 1.78 | 1.67 | 1.17 | |
@@ -130,7 +130,7 @@ The latch redesigned with an input pair of 8 / 2 um will load OUTP and OUTN more
 
 ## 7 Limitations
 
-The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Multiplied by the net gain, the residual is about 13 mV at the latch inputs, the size of the landed latch's own offset. An 8 / 2 um input pair alone did not reduce it (0.737 mV at ff_hot, scratch configuration with that pair in a copy of the latch netlist), so the latch's regeneration pairs or its kickback set it, and a latch of about 7 mV sigma would bring the residual near 0.4 mV. The noise stretch of 15 e- is missed at ff_hot (16.41 e-), where the pixel's thermal noise alone is 12.8 e- and the preamplifier adds 7.6 e-. The preamplifier term is the first-stage pair's thermal noise over the 125 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
+The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Multiplied by the net gain, the residual is about 13 mV at the latch inputs, the size of the landed latch's own offset. An 8 / 2 um input pair alone did not reduce it (0.737 mV at ff_hot, scratch configuration with that pair in a copy of the latch netlist), so the latch's regeneration pairs or its kickback set it, and a latch of about 7 mV sigma would bring the residual near 0.4 mV. The noise stretch of 15 e- is missed at ff_hot (16.40 e-), where the pixel's thermal noise alone is 12.8 e- and the preamplifier adds 7.6 e-. The preamplifier term is the first-stage pair's thermal noise over the 125 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
 
 The autozero bench's resolution is 1.2 uV, so at ss_cold both bisections can end on the same point and print 0 mV. A memory that small but not zero is printed in mV and may be refused by the sign-off command as if in another unit (it printed 0.0037 mV at ss_cold with the larger latch), so the bench needs `as_printed = ["memory_mv"]` in its configuration.
 

@@ -28,4 +28,4 @@ Each attempt below was judged on the rows it targets, with the corner named. The
 
 ## 4 Open rows
 
-The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV) with the landed latch, whose input pair is 4 / 1 um. Multiplied by the net gain of about 19, the residual is about 13 mV at the latch inputs, which is the size of the latch's own offset. With only the latch's input pair enlarged to 8 / 2 um in a scratch copy of the latch netlist, the sigma at ff_hot was 0.737 mV over 30 samples (scratch configuration, offset bench), so the input pair is not the main share and the regeneration pairs or the kickback are. A latch of about 7 mV sigma would give about 0.4 mV. The noise stretch of 15 e- is missed at tt (14.5 e- meets it narrowly) and at ff_hot (16.4 e-). The pixel's own thermal noise (10.9 to 12.8 e-) dominates, and the preamplifier adds 6.7 to 7.6 e-, mostly the thermal noise of the first-stage pair over the 125 ns from the inner clamps' release to the latch.
+The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV) with the landed latch, whose input pair is 4 / 1 um. Multiplied by the net gain of about 19, the residual is about 13 mV at the latch inputs, which is the size of the latch's own offset. With only the latch's input pair enlarged to 8 / 2 um in a scratch copy of the latch netlist, the sigma at ff_hot was 0.737 mV over 30 samples (scratch configuration, offset bench), so the input pair is not the main share and the regeneration pairs or the kickback are. A latch of about 7 mV sigma would give about 0.4 mV. The noise stretch of 15 e- is met narrowly at tt (14.5 e-) and missed at ff_hot (16.4 e-). The pixel's own thermal noise (10.9 to 12.8 e-) dominates, and the preamplifier adds 6.7 to 7.6 e-, mostly the thermal noise of the first-stage pair over the 125 ns from the inner clamps' release to the latch.
