@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The second round replaces the cross-coupled loads of the two-stage preamplifier, whose gain fell to 4 to 6 in the noise bench's operating point at 70 C. The preamplifier now has three pfet_01v8_lvt stages in weak inversion with res_high_po loads, each stage output stored on a coupling capacitor. The inner clamps return to a local level VCL instead of VCM. The latch input pair grows from 1.5 / 1 um to 4 / 1 um and the regeneration devices double in area. The block datasheet (doc/blocks/discriminator.md) lists every device and its reason. The schematics are written by cells/generators/discriminator.py, and a scratch deck writes the variants tried below from the same generator.
+The second round replaces the cross-coupled loads of the two-stage preamplifier, whose gain fell to 4 to 6 in the noise bench's operating point at 70 C. The preamplifier now has three pfet_01v8_lvt stages in weak inversion with res_high_po loads, each stage output stored on a coupling capacitor. The inner clamps return to a local level VCL instead of VCM. The latch input pair grows from 1.5 / 1 um to 4 / 1 um and the regeneration devices double in area. The block datasheet (doc/blocks/discriminator.md) lists every device and its reason. The schematics were written by the discriminator generator of that round, and a scratch deck wrote the variants tried below from it.
 
 The preamplifier draws about 23 uA with the ideal 5 uA VBP of the testbench: 10 uA in stage 1, 5 uA in each of stages 2 and 3 and 2.5 uA for VCL.
 
