@@ -25,9 +25,9 @@ set track_width 0.38
 set gap         0.6
 set ring_space  0.6
 
-# tallest generated device of each row
+# tallest generated device of each row, rounded up
 set pmos_height 4.81
-set nmos_height 2.57
+set nmos_height 1.6
 
 # Each pair runs on two neighbouring tracks between two tracks of a supply,
 # so that both nets see the same neighbours.  Depth 0 is the track nearest
@@ -96,12 +96,12 @@ set pmos_row {
 set nmos_row {
     MRXP     nfet_01v8      0.42 0.15  1  {VSS XP}                 CLKB
     MROP     nfet_01v8      0.42 0.15  1  {VSS OP}                 CLKB
-    MDRN1    nfet_01v8      2    0.3   1  {VSS VSS}                VSS
-    MRNP1    nfet_01v8      2    0.3   2  {VSS OP VSS}             ON
-    MRNN1    nfet_01v8      2    0.3   2  {VSS ON VSS}             OP
-    MRNN2    nfet_01v8      2    0.3   2  {VSS ON VSS}             OP
-    MRNP2    nfet_01v8      2    0.3   2  {VSS OP VSS}             ON
-    MDRN2    nfet_01v8      2    0.3   1  {VSS VSS}                VSS
+    MDRN1    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
+    MRNP1    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
+    MRNN1    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
+    MRNN2    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
+    MRNP2    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
+    MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
     MRON     nfet_01v8      0.42 0.15  1  {ON VSS}                 CLKB
     MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}                 CLKB
     MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}                OP

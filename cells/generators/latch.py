@@ -24,7 +24,7 @@ SIZES = {
     "latch_tail":   (8, 0.15),
     "latch_in":     (32, 0.5),
     "regen_p":      (8, 0.3),
-    "regen_n":      (8, 0.3),
+    "regen_n":      (4, 0.3),
     "reset":        (0.42, 0.15),
     "buf_p":        (0.84, 0.15),
     "buf_n":        (0.42, 0.15),
@@ -58,9 +58,9 @@ def latch():
     devices.append(mos("MRPN", "pfet_01v8", "ON", "OP", "XN", "VDD", SIZES["regen_p"],
                        "regeneration, 2.4 um2 for offset, short for speed"))
     devices.append(mos("MRNP", "nfet_01v8", "OP", "ON", "VSS", "VSS", SIZES["regen_n"],
-                       "regeneration, 2.4 um2, sets the offset at ff_hot after wiring"))
+                       "regeneration, 1.2 um2 for offset, short for speed"))
     devices.append(mos("MRNN", "nfet_01v8", "ON", "OP", "VSS", "VSS", SIZES["regen_n"],
-                       "regeneration, 2.4 um2, sets the offset at ff_hot after wiring"))
+                       "regeneration, 1.2 um2 for offset, short for speed"))
     for node in ("XP", "XN", "OP", "ON"):
         devices.append(mos(f"MR{node}", "nfet_01v8", node, "CLKB", "VSS", "VSS", SIZES["reset"], "reset low"))
 
