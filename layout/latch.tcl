@@ -44,6 +44,8 @@ set twisted    {XP XN OP ON INP INN}
 
 # Extra room before a device, at the axis for the track crossings
 set room       {MRPN2 1.4  MRNN2 1.4}
+
+# Pairs whose tracks are drawn to one length
 set pairs      {XP XN OP ON INP INN OPB ONB Q QB}
 
 # Nets that reach more than one channel are joined by a metal3 riser each,
@@ -248,7 +250,7 @@ set base(A) [expr {$pring_top + 0.17 + 0.8}]
 
 # The regeneration quads nest inside the input quad, and the NMOS row is
 # shifted so that all three share one axis.
-set pright [place_row $pmos_row $pedge 0.0]
+place_row $pmos_row $pedge 0.0
 set axis [expr {([lindex [bounds MRPN1] 2] + [lindex [bounds MRPN2] 0]) / 2.0}]
 place_row $nmos_row $nedge 0.0
 set shift [expr {$axis - ([lindex [bounds MRNN1] 2] + [lindex [bounds MRNN2] 0]) / 2.0}]
@@ -257,6 +259,7 @@ foreach {name model w l nf stripes gate} $nmos_row {
     lassign [bounds $name] x0 y0 x1 y1
     move to [expr {$x0 + $shift}]um ${y0}um
 }
+
 # The logic of both rows starts beyond the right riser zone.
 set logic_start [expr {round((2 * $axis + $logic_room) / 0.01) * 0.01}]
 foreach {row first} [list $pmos_row MBOPP $nmos_row MBOPN] {
