@@ -75,7 +75,7 @@ The decision delay from the extracted latch is listed below (ns), from `signoff 
 | 0.5 V | 2.55 | 6.70 | 1.54 |
 | 0.9 V | 2.57 | 6.07 | 1.67 |
 
-The offset of the latch alone, with its 30 fixed-seed mismatch samples on the schematic and its systematic part on the extracted layout, is listed below (mV). All come from the scratch testbench of doc/notes/latch-offset-area.md, bisecting over +-80 mV. The extracted sigma was run at the corner where the schematic's is highest only.
+The offset of the latch alone, with its 30 fixed-seed mismatch samples on the schematic and its systematic part on the extracted layout, is listed below (mV). All come from the scratch testbench of doc/notes/latch-offset-area.md, bisecting over +-80 mV. 
 
 | figure | tt 0.5 V | tt 0.9 V | ss_cold 0.5 V | ss_cold 0.9 V | ff_hot 0.5 V | ff_hot 0.9 V |
 |---|---|---|---|---|---|---|
@@ -83,6 +83,8 @@ The offset of the latch alone, with its 30 fixed-seed mismatch samples on the sc
 | systematic, extracted | -1.9 | +2.1 | -2.6 | +1.3 | +0.3 | +3.4 |
 | sigma, extracted | | | | | 8.34 | |
 
+With the extracted latch in a scratch copy of the column configuration, the autozero bench gives an auto-zero memory of 0.0146 mV at tt, the same as with the schematic latch (`signoff sim runs/latch/vouscan_latch.toml autozero --corner tt -j 1`, with and without --schematic).
+
 ## 6 Limitations
 
-The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.
+The offset sigma of the extracted latch is 8.34 mV at ff_hot with 0.5 V inputs, above the 7 mV target, because the kit's mismatch model gives the narrow fingers of the regeneration pairs more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.

@@ -27,3 +27,19 @@ The first-cut runs at ss_cold read Q at 11.5 ns, which was too early for inputs 
 ## 4 Fix
 
 The input pair is 32 / 0.5 um (16 um2 a side, four times the first cut's gate area, as the preamplifier budget allows), the regeneration pairs are 8 / 0.3 um and 4 / 0.3 um, and the tail is 8 / 0.15 um. The figures of the chosen sizes at every corner are in the layout datasheet (doc/blocks/layout.md), with the same testbench on the extracted layout.
+
+## 5 Offset of the drawn latch
+
+The extracted latch draws every finger as its own device, and the kit's mismatch model gives a 4 um or 2 um finger more spread than its share of one wide device. At ff_hot with 0.5 V inputs, the extracted latch has an offset sigma of 8.34 mV over 30 samples (`signoff sim runs/latch/off_ex.toml lo --corner ff_hot --at vcm=0.5 --samples 30 -j 1`, a scratch copy of signoff/discriminator.toml with the scratch testbench), against 4.62 mV for the schematic with one device a side. The 7 mV target is therefore missed at that corner on the layout.
+
+Scratch copies of the schematic netlist with the devices split as drawn, at ff_hot and 0.5 V with 30 samples unless a count is given, locate the cause.
+
+| netlist | offset sigma (mV) |
+|---|---|
+| one device a side (schematic) | 4.62 |
+| input pair as eight 4 um fingers a side | 5.27 |
+| regeneration pairs as four 2 um fingers a side | 8.19 (17 samples) |
+| every pair as drawn | 7.14 |
+| every pair as drawn, regeneration pairs as two 4 um fingers a side | 6.75 (26 samples) |
+
+The spread therefore comes from the narrow fingers of the regeneration pairs. Two more attempts were drawn and extracted. Doubling the NMOS regeneration pair to 8 / 0.3 um gave 8.77 mV over 30 samples on the extracted latch, and was taken back. Redrawing both regeneration pairs as two 4 um fingers a side left XP and XN 1.6 fF apart and OP and ON 2.5 fF apart, because a single-finger unit has no middle drain, so it was not kept either. The remaining step within the preamplifier's input budget is a longer regeneration pair at 4 um fingers, which attempt b shows costs offset at the schematic level, or a cross-quad layout that keeps 4 um fingers balanced.
