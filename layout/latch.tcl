@@ -25,9 +25,9 @@ set track_width 0.38
 set gap         0.6
 set ring_space  0.6
 
-# tallest generated device of each row
+# tallest generated device of each row, rounded up
 set pmos_height 4.81
-set nmos_height 2.57
+set nmos_height 1.6
 
 # Each pair runs on two neighbouring tracks between two tracks of a supply,
 # so that both nets see the same neighbours.  Depth 0 is the track nearest
@@ -44,6 +44,8 @@ set twisted    {XP XN OP ON INP INN}
 
 # Extra room before a device, at the axis for the track crossings
 set room       {MRPN2 1.4  MRNN2 1.4}
+
+# Pairs whose tracks are drawn to one length
 set pairs      {XP XN OP ON INP INN OPB ONB Q QB}
 
 # Nets that reach more than one channel are joined by a metal3 riser each,
@@ -96,12 +98,12 @@ set pmos_row {
 set nmos_row {
     MRXP     nfet_01v8      0.42 0.15  1  {VSS XP}                 CLKB
     MROP     nfet_01v8      0.42 0.15  1  {VSS OP}                 CLKB
-    MDRN1    nfet_01v8      2    0.3   1  {VSS VSS}                VSS
-    MRNP1    nfet_01v8      2    0.3   2  {VSS OP VSS}             ON
-    MRNN1    nfet_01v8      2    0.3   2  {VSS ON VSS}             OP
-    MRNN2    nfet_01v8      2    0.3   2  {VSS ON VSS}             OP
-    MRNP2    nfet_01v8      2    0.3   2  {VSS OP VSS}             ON
-    MDRN2    nfet_01v8      2    0.3   1  {VSS VSS}                VSS
+    MDRN1    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
+    MRNP1    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
+    MRNN1    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
+    MRNN2    nfet_01v8      1    0.3   2  {VSS ON VSS}             OP
+    MRNP2    nfet_01v8      1    0.3   2  {VSS OP VSS}             ON
+    MDRN2    nfet_01v8      1    0.3   1  {VSS VSS}                VSS
     MRON     nfet_01v8      0.42 0.15  1  {ON VSS}                 CLKB
     MRXN     nfet_01v8      0.42 0.15  1  {XN VSS}                 CLKB
     MBOPN    nfet_01v8      0.42 0.15  1  {VSS OPB}                OP
@@ -248,7 +250,7 @@ set base(A) [expr {$pring_top + 0.17 + 0.8}]
 
 # The regeneration quads nest inside the input quad, and the NMOS row is
 # shifted so that all three share one axis.
-set pright [place_row $pmos_row $pedge 0.0]
+place_row $pmos_row $pedge 0.0
 set axis [expr {([lindex [bounds MRPN1] 2] + [lindex [bounds MRPN2] 0]) / 2.0}]
 place_row $nmos_row $nedge 0.0
 set shift [expr {$axis - ([lindex [bounds MRNN1] 2] + [lindex [bounds MRNN2] 0]) / 2.0}]
@@ -257,6 +259,7 @@ foreach {name model w l nf stripes gate} $nmos_row {
     lassign [bounds $name] x0 y0 x1 y1
     move to [expr {$x0 + $shift}]um ${y0}um
 }
+
 # The logic of both rows starts beyond the right riser zone.
 set logic_start [expr {round((2 * $axis + $logic_room) / 0.01) * 0.01}]
 foreach {row first} [list $pmos_row MBOPP $nmos_row MBOPN] {
