@@ -127,7 +127,7 @@ end
 * Hit train
 * ----------------------------------------------------------------------------
 
-save v(col_a) v(col_b)
+save v(col_a) v(col_b) v(xpixa.follower_drain)
 tran 1n 161u
 
 let read    = 37.5n
@@ -141,6 +141,7 @@ let b_first_read  = unknown
 let b_first_latch = unknown
 let b_last_read   = unknown
 let b_last_latch  = unknown
+let a_first_drain = unknown
 let at_first_read  = 3 * 800n + read
 let at_first_latch = 3 * 800n + latch
 let at_a_read      = 102 * 800n + read
@@ -149,6 +150,7 @@ let at_b_read      = 201 * 800n + read
 let at_b_latch     = 201 * 800n + latch
 meas tran a_first_read  find v(col_a) at=$&at_first_read
 meas tran a_first_latch find v(col_a) at=$&at_first_latch
+meas tran a_first_drain find v(xpixa.follower_drain) at=$&at_first_read
 meas tran a_last_read   find v(col_a) at=$&at_a_read
 meas tran a_last_latch  find v(col_a) at=$&at_a_latch
 meas tran b_first_read  find v(col_b) at=$&at_first_read
@@ -158,7 +160,7 @@ meas tran b_last_latch  find v(col_b) at=$&at_b_latch
 
 * A failed measure keeps the value it had before.
 let failed = 0
-foreach name a_first_read a_first_latch a_last_read a_last_latch b_first_read b_first_latch b_last_read b_last_latch
+foreach name a_first_read a_first_latch a_first_drain a_last_read a_last_latch b_first_read b_first_latch b_last_read b_last_latch
   if $name lt -1
     echo "measure $name failed"
     let failed = 1
@@ -175,7 +177,11 @@ else
   let first_signal_mv = a_first * 1e3
   let signal_ratio    = a_last / a_first
   let alternate_ratio = b_last / b_first
+  let follower_vds_v = a_first_drain - a_first_read
   echo "first_signal_mv = $&first_signal_mv"
+  echo "column_clamp_level_v = $&a_first_latch"
+  echo "column_read_v = $&a_first_read"
+  echo "follower_vds_v = $&follower_vds_v"
   echo "signal_ratio = $&signal_ratio"
   echo "alternate_ratio = $&alternate_ratio"
 end

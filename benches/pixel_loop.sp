@@ -70,6 +70,13 @@ echo "reset_channel_a = $&channel"
 echo "sense_v = $&v(sense1)"
 echo "amplifier_out_v = $&v(x1.amp_out)"
 echo "amplifier_current_a = $&@m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[id]"
+echo "input_vdsat_v = $&@m.x1.xm1.msky130_fd_pr__nfet_01v8_lvt[vdsat]"
+echo "load_gate_v = $&v(x1.load_gate)"
+echo "load_v = $&v(vload)"
+echo "filter_v = $&v(x1.filter)"
+echo "column_v = $&v(col1)"
+let follower_vds = v(x1.follower_drain) - v(col1)
+echo "follower_vds_v = $&follower_vds"
 
 * The forward diode must carry exactly what leaves SENSE: the sensing diode,
 * every junction on SENSE and the reset switch's channel. A transient

@@ -162,12 +162,15 @@ let initial = 0
 
 * Bias lines: within 1 mV (voltages) or 1% (currents) of the settled chain
 * from then on, and already 5 us before rst_n rises.
-let tbias = 0
+let tbias  = 0
+let tready = 0
 foreach line vrst vclamp vload vfb vbn vbc vbp vcm
   let wave    = v($line)
   let steady  = v({$line}_eq)
   let bad     = abs(wave - steady) gt 1m
   let tbias   = max(tbias, time[min(vecmax(bad * index) + 1, last)])
+  let early   = bad[0, start]
+  let tready  = max(tready, time[min(vecmax(early * index[0, start]) + 1, last)])
   let initial = max(initial, abs(wave[0]))
 end
 foreach source vbias vsink vtail
@@ -175,6 +178,8 @@ foreach source vbias vsink vtail
   let steady  = i({$source}_eq)
   let bad     = abs(wave - steady) gt 0.01 * abs(steady)
   let tbias   = max(tbias, time[min(vecmax(bad * index) + 1, last)])
+  let early   = bad[0, start]
+  let tready  = max(tready, time[min(vecmax(early * index[0, start]) + 1, last)])
 end
 
 * Pixel, sampled at each frame's latch: amplifier current within 1%, load
@@ -218,16 +223,16 @@ while k lt frames
   let k = k + 1
 end
 let tall = max(tbias, tpixel)
-echo "bias settled at $&tbias s, pixel at $&tpixel s"
+echo "bias ready at $&tready s, settled at $&tbias s, pixel at $&tpixel s"
 echo "after 120 us: current $&worst_current, load gate $&worst_gate V, filter $&worst_filter V, step $&worst_step"
 
 * A start-up that is not reached by 120 us, so that the last 40 us of the run
-* cannot show it kept, prints the run's length, a lower bound that fails the
-* row.
+* cannot show it kept, or whose bias was not ready 5 us before the release,
+* prints the run's length, a lower bound that fails the row.
 if (tend lt 160.9u) or (initial gt 1m)
   echo "start-up run not valid"
 else
-  if tall gt 120u
+  if (tall gt 120u) or (tready gt 16u)
     echo "start-up not reached within the run"
     let time_us = tend * 1e6
   else

@@ -1,0 +1,28 @@
+# Load gate after start-up rests away from its equilibrium
+
+## 1 First row reset after the preset
+
+The first start-up runs of the row-reset pixel held every row line idle while rst_n was low, as the sequencer's reset state does today. SENSE then floats during the reset, and the amplifier output sits wherever the supply ramp left it. PRST releases the load gate at the end of phase 2, and the first row reset in phase 5 moves the output to its reset level. C1 carries that step onto the released load gate, which has no other path but the femtoampere feed M3. At tt the started pixel's load gate stayed up to 243 mV from that of the settled copy and its amplifier current up to 70% off from 120 us to the end of the run (benches/startup.sp, schematic, `signoff sim signoff/vouscan.toml startup --corner tt`).
+
+The bench now asserts RST while rst_n is low, so that the amplifier rests at its reset level when PRST releases the load gate. RST falls at the release and pulses in phase 5 of the pixel's row from frame 0 on. The sequencer must do the same: its reset state asserts rst[3:0], and PRST keeps its phases.
+
+## 2 Preset against equilibrium
+
+With RST asserted during the reset the started pixel still missed the settled copy at tt, by 35 mV on the load gate and 13% on the amplifier current at 101 us (scratch copy of the bench that writes its waveforms, schematic, tt, M4 at W 1 um). The load gate's only DC path is M3, diode-connected from VLOAD, which carries the junction leakage of the load gate's diffusions. With its source near 1.1 V, M3's threshold rises to 0.83 V at ss_cold, and it carries femtoamperes at 0 C and 27 C, and the load gate's time constant is of the order of seconds at 27 C and hours at 0 C. Whatever PRST leaves on the load gate therefore stays there for the whole run.
+
+The equilibrium and the level after the preset's release were taken from a scratch deck (schematic, `signoff sim` at each corner): one pixel at its operating point with RST held on, and three pixels whose PRST falls at 100 ns, each with another M4. Levels are below VLOAD.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| equilibrium | 13.5 mV | 63.1 mV | 4.7 mV |
+| after the preset, M4 W 1 um L 0.6 um | 47.2 mV | 27.1 mV | 72.7 mV |
+| after the preset, M4 W 0.42 um L 0.6 um (kept) | 21.1 mV | 12.1 mV | 33.1 mV |
+| after the preset, M4 W 0.42 um L 0.5 um | 21.8 mV | 13.6 mV | 32.7 mV |
+
+The amplifier current moves by about 0.37% for each millivolt on the load gate, and the column-line signal by about 0.07%. The narrower M4 halves the release charge, so the largest distance from the equilibrium drops from 68 mV to 51 mV, and at tt from 34 mV to 8 mV. M4 is now W 0.42 um.
+
+## 3 Result and what is left
+
+With the narrower M4 the started pixel still misses the settled copy at the end of the 161 us run at every corner (section 3 of the pixel datasheet). No M4 size can land on the equilibrium at every corner, because the equilibrium moves by 58 mV over the corners while the preset's release charge moves the other way.
+
+A pixel that reaches its operating point within 100 us at every corner needs a load-gate feed that settles within about 20 us and still holds the bootstrap over a frame, or a load-gate refresh to VLOAD in every row while the amplifier sits at its reset level. The first needs a conductance of about 1 nS held within a factor of three over the corners (a subthreshold device on its own replica line, as VFB sets the feedback device). It costs up to 2% of gain for a hit early in the frame. The second moves the load-gate preset from PRST onto a line that pulses in every row, which the present architecture rules out. Neither is built.
