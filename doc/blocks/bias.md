@@ -64,26 +64,19 @@ The figures below come from the schematic, simulated by `signoff sim` at each si
 | VCM impedance at 10 MHz | 2.7 kOhm | 2.3 kOhm | 3.0 kOhm |
 | VCLAMP impedance, up to 1 MHz | 6.4 kOhm | 7.0 kOhm | 6.9 kOhm |
 | VCLAMP impedance at 10 MHz | 2.6 kOhm | 2.2 kOhm | 2.8 kOhm |
-| start-up time (startup.time_us) | 29.1 us | 29.1 us | 65.4 us |
+| start-up time (startup.time_us), not reached | 161 us | 161 us | 161 us |
 
 The line driver is unchanged from the first round. Into 100 fF from an input with 100 ps edges it has a delay of 0.13 and 0.18 ns (falling and rising output) at tt, 0.16 and 0.25 ns at ss_cold and 0.11 and 0.14 ns at ff_hot, with 10 to 90% edges of 0.18 to 0.45 ns.
 
 A clamp charge of 5.4 fC drawn in 20 ns from VCLAMP or VCM moves the line by 0.66, 0.60 and 0.73 mV at tt, ss_cold and ff_hot, and 200 ns later less than 5 uV remains on VCLAMP and less than 10 uV on VCM (scratch deck, plain ngspice with the sign-off corner settings).
 
-The pixel (cells/pixel.sch) biased by this block settles at the operating points below (scratch deck, gmin 1e-18).
-
-| figure | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| amplifier current | 10.2 uA | 8.38 uA | 9.29 uA |
-| amplifier output | 0.686 V | 0.722 V | 0.660 V |
-| feedback device conductance | 4.9 nS | 1.9 nS | 7.2 nS |
-| column line | 0.561 V | 0.472 V | 0.662 V |
+The operating points of the pixel on this block, at its loop equilibrium and under the row timing, are in the pixel datasheet (doc/blocks/pixel.md, section 4).
 
 ## 4 Start-up
 
-benches/startup.sp ramps VDD from 0 in 1 us, holds PRST asserted until rst_n is released at 21 us, and keeps SEL and CLAMP asserted. The start-up time is the latest of the moments after which every bias line stays within 1 mV of its final value, the bias supply, sink and tail currents within 1%, and the pixel output within 50 mV below to 150 mV above its equilibrium with a drift under 89 V/s (1 e- a frame at 71.6 uV/e-). A second bias block and pixel on a steady supply give the equilibrium from the operating point, with nodesets near it. The bench prints nothing when the run is short, the result falls in the last quarter of the 400 us run, the bias is not steady 5 us before the release, the ramp did not start from zero, the equilibrium copy moves by more than 1 mV, or its forward-diode current differs from the sensing-diode leakage by more than 10% (a transient fallback of the operating point).
+benches/startup.sp ramps VDD from 0 in 1 us and releases rst_n at 21 us. A second bias block and pixel on a steady supply start at their operating point and run the same rows, and every bias line of the started block must stay within 1 mV of the second block's (supply, sink and tail currents within 1%) from 5 us before the release to the end of the run. The bench and its judgement of the pixel are described in the pixel datasheet (doc/blocks/pixel.md, section 6).
 
-The bias lines are ready 9 to 14 us after the ramp. After the release the pixel time is set by the forward diode recharging the reset injection on SENSE, which is fastest for a filter preset (VRST) well above the amplifier output, while a VRST too high makes the output drift for longer at tt. The row is met at every corner for RRST between about 230 um and 280 um, and RRST is 255 um.
+The bias lines are within those bounds 10.0 us (ff_hot) to 14.8 us (tt) after the ramp starts, and 18.8 us at the slow and hot crossing (ss, 1.62 V, 70 C), which is 2.2 us before the release and so misses the 5 us margin. The start-up row is missed by the pixel at every corner (pixel datasheet, section 6).
 
 ## 5 Limitations
 
@@ -91,4 +84,4 @@ The bias block draws 35.8 uA at tt against a budget of about 6 uA. The pixel rep
 
 The pixel current still moves by about 10% around 9.3 uA, because the pixel's load gate leakage at ss_cold and the forward-diode offset at ff_hot are not in the replica.
 
-The start-up window for VRST is narrow compared with the threshold mismatch expected between the input replica and a pixel's input device, so a pixel at the edge of the distribution may drift for longer than 100 us after reset. No mismatch run of the start-up bench has been made.
+The pixel's load gate rests 3.7 mV (ff_hot) to 54 mV (ss_cold) below VLOAD at its equilibrium, because its feed carries only the junction leakage, and the replica does not include that offset. No mismatch run of the start-up bench has been made.

@@ -1,0 +1,107 @@
+# Pixel datasheet
+
+## 1 Design
+
+The pixel (cells/pixel.sch, written by cells/generators/pixel.py) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
+
+SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
+
+Between resets a low-frequency loop holds SENSE against the sensing-diode leakage. The subthreshold device M5 (gate at VFB) and C3 form a filter node that follows AMP_OUT with a time constant of about 10 us, and a diode-connected thick-oxide device (M6) forwards current from the filter node into SENSE. With the row reset the loop carries femtoamperes to a picoampere and has no part in the signal.
+
+PRST presets the filter node to VRST (M8) and the load gate to VLOAD (M4) once at start-up, and never follows RST.
+
+## 2 Ports
+
+The ports below are in subcircuit order.
+
+| port | direction | function |
+|---|---|---|
+| VDD | supply | 1.62 to 1.98 V |
+| VSS | supply | ground and substrate |
+| SENSE | inout | sensing diode cathode, amplifier input |
+| RST | input | row reset of SENSE, phase 5 of the pixel's row, and asserted while rst_n is low |
+| RSTB | input | complement of RST, one line-driver delay later, drives the dummy |
+| PRST | input | start-up preset of the filter node and the load gate |
+| CLAMP | input | clamp switch, phases 5 to 11 of the pixel's row |
+| SEL | input | row select of the follower |
+| VRST | input | filter node preset level, from the bias block |
+| VCLAMP | input | clamp level, from the bias block |
+| VLOAD | input | load gate level, from the bias block |
+| VFB | input | gate of the feedback device, from the bias block |
+| COL | output | column line |
+
+## 3 Devices
+
+Every device is a separate instance with its junction areas. The table lists each device and the reason for its size.
+
+| device | type | W / L (um) | connection | reason |
+|---|---|---|---|---|
+| M1 | nfet_01v8_lvt | 1.6 / 0.18 | input | lvt for low flicker noise, 0.29 um2 of gate, gm about 160 uS |
+| M2, M12 | nfet_03v3_nvt | 1 / 0.6 each | load, in series | native bins stop at L 0.8 um, two in series lower the flicker noise and the output conductance |
+| M3 | nfet_01v8_lvt | 0.42 / 0.15 | load gate feed from VLOAD | very high resistance at V_GS near 0, holds the bootstrap over many frames |
+| M4 | nfet_03v3_nvt | 0.42 / 0.6 | load gate preset on PRST | native to pass VLOAD, narrow for a small release charge |
+| M5 | nfet_01v8_lvt | 0.42 / 1 | feedback, gate at VFB | subthreshold, about 5 nS |
+| M6 | nfet_g5v0d10v5 | 0.42 / 0.5 | forward diode, filter node to SENSE | thick oxide for low junction leakage on SENSE |
+| M7 | nfet_01v8 | 0.84 / 0.15 | row reset, AMP_OUT to SENSE | thin oxide conducts at 1.62 V and 0 C, twice the dummy |
+| M13 | nfet_01v8 | 0.42 / 0.15 | dummy on SENSE, gate on RSTB | half of M7, same L, so its two overlaps match M7's on SENSE |
+| M8 | nfet_01v8 | 0.42 / 0.15 | filter preset on PRST | passes VRST at start-up |
+| M9 | nfet_03v3_nvt | 0.42 / 0.6 | clamp switch | native to pass VCLAMP at ss_cold |
+| M10 | nfet_03v3_nvt | 1 / 0.6 | follower | native, L 0.6 um keeps its threshold above 0 |
+| M11 | nfet_01v8 | 2 / 0.15 | row select | wide, so the follower keeps 0.1 V of V_DS at ss_cold |
+| C1 | cap_mim_m3_1 | 3 x 3 | bootstrap | about 20 fF |
+| C2 | cap_mim_m3_1 | 7 x 7 | clamp | about 100 fF |
+| C3 | cap_mim_m3_1 | 5 x 5 | filter | about 50 fF |
+| C4 | cap_mim_m3_1 | 9.8 x 9.8 | band limit | about 200 fF, sets the thermal noise bandwidth |
+
+## 4 Operating points
+
+The table below gives the pixel at its loop equilibrium (RST low, clamp closed, column line on an ideal 6 uA sink), as printed by benches/pixel_loop.sp (`signoff sim signoff/vouscan.toml pixel_loop --corner C`).
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| amplifier current (M1) | 9.89 uA | 8.18 uA | 8.96 uA |
+| SENSE | 0.670 V | 0.710 V | 0.607 V |
+| AMP_OUT | 0.693 V | 0.733 V | 0.666 V |
+| M1 V_DSAT (V_DS is AMP_OUT) | 0.100 V | 0.084 V | 0.114 V |
+| load gate (VLOAD) | 1.102 V (1.112 V) | 1.180 V (1.233 V) | 0.984 V (0.987 V) |
+| filter node | 0.693 V | 0.733 V | 0.666 V |
+| column line, clamp closed | 0.559 V | 0.471 V | 0.655 V |
+| follower V_DS, clamp closed | 0.431 V | 0.297 V | 0.572 V |
+| forward diode current | 5.50 fA | 0.097 fA | 1.27 pA |
+| sensing diode leakage | 3.09 fA | 0.034 fA | 1.00 pA |
+| junction leakage on SENSE | 2.41 fA | 0.063 fA | 0.27 pA |
+| current balance at SENSE (forward over drawn) | 0.9998 | 0.9954 | 1.0000 |
+
+Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connected level instead, which is the bias block replica's own condition. The figures below come from benches/hit_train.sp (`signoff sim signoff/vouscan.toml hit_train --corner C`, column line on the column sink with 300 fF) and from the settled chain of benches/startup.sp (amplifier current at the latch, same command with startup).
+
+ROW_TABLE
+
+## 5 Results
+
+The rows are listed below with the command that gave each figure (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C --out runs/pixel/NAME`).
+
+RESULT_TABLE
+
+benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the frame before. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
+
+benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
+
+The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 49.8 mV (tt), 50.7 mV (ss_cold) and 45.5 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement and 55.6 uV/e- at the first stage input, so the ratio 0.854 gives an estimate of 51.9, 52.8 and 47.3 uV/e-. The lowest corner is then 9% below typical. SENSE carries about 17.4 fF, against about 15.8 fF for the earlier pixel: the dummy, which is on between resets, adds about 0.5 fF and M7's wider diffusion the rest.
+
+## 6 Start-up
+
+benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate or filter node resting at its preset is 10 to 130 mV away and fails.
+
+STARTUP_TABLE
+
+The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). At ss_cold the filter node also takes longer than the run to settle through M5.
+
+## 7 Limitations
+
+The start-up row is missed (section 6). A feed of the load gate that settles within about 20 us, or a refresh of the load gate in every row, is needed to meet it.
+
+The amplifier carries about 10.8 uA in row operation at tt, the replica's current, against 9.3 uA in the earlier pixel at its loop equilibrium, because the row reset holds the amplifier at the replica's own condition. The column's power grows by about 11 uW at tt, from four pixels (estimate from the currents, not simulated with the column).
+
+The conversion gain figures are estimates from the pixel chain. The gain row is taken by the gain bench through the whole column.
+
+The pixel has not been run with mismatch. The release step varies with the mismatch between M7 and M13, and its pixel-to-pixel spread is a pedestal spread that the model must draw.
