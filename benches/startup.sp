@@ -178,6 +178,14 @@ foreach source vbias vsink vtail
   let steady  = i({$source}_eq)
   let bad     = abs(wave - steady) gt 0.01 * abs(steady)
   let tbias   = max(tbias, time[min(vecmax(bad * index) + 1, last)])
+end
+
+* The sink current is left out before the release: with SEL off nothing
+* drives the column line, and the sink's current follows its discharge.
+foreach source vbias vtail
+  let wave    = i($source)
+  let steady  = i({$source}_eq)
+  let bad     = abs(wave - steady) gt 0.01 * abs(steady)
   let early   = bad[0, start]
   let tready  = max(tready, time[min(vecmax(early * index[0, start]) + 1, last)])
 end
@@ -223,6 +231,15 @@ while k lt frames
   let k = k + 1
 end
 let tall = max(tbias, tpixel)
+let final       = latch[frames - 1]
+let end_current = current[final]
+let end_eq_current = current_eq[final]
+let end_gate    = gate[final]
+let end_eq_gate = gate_eq[final]
+let end_filter  = filter[final]
+let end_eq_filter = filter_eq[final]
+echo "last latch, started: amplifier $&end_current A, load gate $&end_gate V, filter $&end_filter V"
+echo "last latch, settled: amplifier $&end_eq_current A, load gate $&end_eq_gate V, filter $&end_eq_filter V"
 echo "bias ready at $&tready s, settled at $&tbias s, pixel at $&tpixel s"
 echo "after 120 us: current $&worst_current, load gate $&worst_gate V, filter $&worst_filter V, step $&worst_step"
 

@@ -74,23 +74,35 @@ The table below gives the pixel at its loop equilibrium (RST low, clamp closed, 
 
 Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connected level instead, which is the bias block replica's own condition. The figures below come from benches/hit_train.sp (`signoff sim signoff/vouscan.toml hit_train --corner C`, column line on the column sink with 300 fF) and from the settled chain of benches/startup.sp (amplifier current at the latch, same command with startup).
 
-ROW_TABLE
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| amplifier current at the latch (startup, settled chain) | 10.94 uA | 8.98 uA | 11.97 uA |
+| column line at the latch (clamp level) | 0.557 V | 0.470 V | 0.656 V |
+| column line at the read of an 820 e- hit | 0.609 V | 0.522 V | 0.703 V |
+| follower V_DS at that read | 0.383 V | 0.247 V | 0.528 V |
+| column-line signal for 820 e- | 51.4 mV | 52.7 mV | 46.9 mV |
+| AMP_OUT step left by the reset release (scratch deck) | +8.7 mV | +11.0 mV | -20.0 mV |
 
 ## 5 Results
 
 The rows are listed below with the command that gave each figure (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C --out runs/pixel/NAME`).
 
-RESULT_TABLE
+| row | figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|---|
+| hit_train | hit_train.signal_ratio | at least 0.85 | 0.99992 | 0.99964 | 1.0061 | hit_train |
+| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99983 | 1.0085 | hit_train |
+| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 104.9 | 111.2 | pixel_loop |
+| startup | startup.time_us | at most 100 us | 161, not reached | 161, not reached | 161, not reached | startup |
 
 benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the frame before. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
 
 benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
 
-The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 49.8 mV (tt), 50.7 mV (ss_cold) and 45.5 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement and 55.6 uV/e- at the first stage input, so the ratio 0.854 gives an estimate of 51.9, 52.8 and 47.3 uV/e-. The lowest corner is then 9% below typical. SENSE carries about 17.4 fF, against about 15.8 fF for the earlier pixel: the dummy, which is on between resets, adds about 0.5 fF and M7's wider diffusion the rest.
+The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
 
 ## 6 Start-up
 
-benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate or filter node resting at its preset is 10 to 130 mV away and fails.
+benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, and a filter node resting at VRST 116 to 157 mV, so either fails.
 
 STARTUP_TABLE
 
