@@ -76,7 +76,7 @@ The operating points of the pixel on this block, at its loop equilibrium and und
 
 benches/startup.sp ramps VDD from 0 in 1 us and releases rst_n at 21 us. A second bias block and pixel on a steady supply start at their operating point and run the same rows, and every bias line of the started block must stay within 1 mV of the second block's (supply, sink and tail currents within 1%) from 5 us before the release to the end of the run. The bench and its judgement of the pixel are described in the pixel datasheet (doc/blocks/pixel.md, section 6).
 
-The bias lines are within those bounds 10.0 us (ff_hot) to 14.8 us (tt) after the ramp starts, and 18.8 us at the slow and hot crossing (ss, 1.62 V, 70 C), which is 2.2 us before the release and so misses the 5 us margin. The start-up row is missed by the pixel at every corner (pixel datasheet, section 6).
+The bias lines are within those bounds 9.5 us (ff_hot) to 14.4 us (ss_cold) after the ramp starts, and 15.7 us at the slow and hot crossing (ss, 1.62 V, 70 C), so 5.3 us before the release at worst. At ss_cold and at the crossing one of them leaves its bound again for about 0.1 us after the release, while the presets open and the column line comes up. The start-up row is missed by the pixel at every corner (pixel datasheet, section 6).
 
 ## 5 Limitations
 

@@ -100,19 +100,32 @@ benches/pixel_loop.sp breaks the loop at the filter node and gives the phase mar
 
 The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
 
+The row reset leaves a step at AMP_OUT that settles with the clamp closed. With the present timing (clamp release 75 ns after the reset release) at most 0.04 mV of it is left, about 0.5 e-. It would be 0.22 mV (3 e-) 50 ns after the release and 0.76 mV (11 e-) after 37.5 ns (doc/notes/pixel-row-reset-injection.md). Every residual is the same in every frame, so the clamp window can close at the end of phase 9 instead of phase 11, which shortens the dead window by 25 ns.
+
 ## 6 Start-up
 
 benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, and a filter node resting at VRST 116 to 157 mV, so either fails.
 
-STARTUP_TABLE
+The figures below come from `signoff sim signoff/vouscan.toml startup --corner C` and, for the slow and hot crossing (ss, 1.62 V, 70 C), from `signoff sim sweeps/crossings.toml startup --corner ss_hot`. Times are from the start of the supply ramp. The deviations are the largest over the frames from 120 us to the end of the run.
 
-The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). At ss_cold the filter node also takes longer than the run to settle through M5.
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| bias lines ready | 11.6 us | 14.4 us | 9.5 us | 15.7 us |
+| bias lines settled | 14.8 us | 21.1 us | 10.0 us | 21.1 us |
+| amplifier current, started against settled | 4.4% | 16.3% | 4.8% | 41.8% |
+| load gate, started against settled | 11.7 mV | 36.5 mV | 14.1 mV | 95.4 mV |
+| filter node, started against settled | 2.7 mV | 74.5 mV | 3.5 mV | 23.7 mV |
+| output step for 820 e-, started against settled | 0.78% | 2.5% | 0.89% | 6.9% |
+| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.97 uA | 9.62 / 6.79 uA |
+| startup.time_us | 161, not reached | 161, not reached | 161, not reached | 161, not reached |
+
+The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). At ss_cold the filter node also takes longer than the run to settle through M5. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
 
 ## 7 Limitations
 
 The start-up row is missed (section 6). A feed of the load gate that settles within about 20 us, or a refresh of the load gate in every row, is needed to meet it.
 
-The amplifier carries about 10.8 uA in row operation at tt, the replica's current, against 9.3 uA in the earlier pixel at its loop equilibrium, because the row reset holds the amplifier at the replica's own condition. The column's power grows by about 11 uW at tt, from four pixels (estimate from the currents, not simulated with the column).
+The amplifier carries 10.9 uA in row operation at tt (9.0 uA at ss_cold, 12.0 uA at ff_hot), close to the replica's current, against 9.3 uA in the earlier pixel at its loop equilibrium, because the row reset holds the amplifier at the replica's own condition. The column's power grows by about 12 uW at tt from the four pixels, to about 183 uW (estimate from the currents, not simulated with the column).
 
 The conversion gain figures are estimates from the pixel chain. The gain row is taken by the gain bench through the whole column.
 
