@@ -23,6 +23,15 @@ The amplifier current moves by about 0.37% for each millivolt on the load gate, 
 
 ## 3 Result and what is left
 
-With the narrower M4 the started pixel still misses the settled copy at the end of the 161 us run at every corner (section 3 of the pixel datasheet). No M4 size can land on the equilibrium at every corner, because the equilibrium moves by 58 mV over the corners while the preset's release charge moves the other way.
+With the narrower M4 the started pixel still misses the settled copy at the end of the 161 us run at every corner (benches/startup.sp, schematic, `signoff sim signoff/vouscan.toml startup --corner C`, and `signoff sim sweeps/crossings.toml startup --corner ss_hot`). The largest deviations from 120 us on are listed below.
+
+| | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| amplifier current | 4.4% | 16.3% | 4.8% | 41.8% |
+| load gate | 11.7 mV | 36.5 mV | 14.1 mV | 95.4 mV |
+| filter node | 2.7 mV | 74.5 mV | 3.5 mV | 23.7 mV |
+| output step for 820 e- | 0.78% | 2.5% | 0.89% | 6.9% |
+
+The planted fault that reverses the forward diode (tests/faults/forward_diode_reversed.patch) gives 4.45%, 11.8 mV, 2.7 mV and 0.79% at tt, the same as the pixel without it, and the row fails for the load gate in both. With the row reset the forward diode carries femtoamperes and has no part in the start-up, so the bench cannot tell the fault apart. No M4 size can land on the equilibrium at every corner, because the equilibrium moves by 58 mV over the corners while the preset's release charge moves the other way.
 
 A pixel that reaches its operating point within 100 us at every corner needs a load-gate feed that settles within about 20 us and still holds the bootstrap over a frame, or a load-gate refresh to VLOAD in every row while the amplifier sits at its reset level. The first needs a conductance of about 1 nS held within a factor of three over the corners (a subthreshold device on its own replica line, as VFB sets the feedback device). It costs up to 2% of gain for a hit early in the frame. The second moves the load-gate preset from PRST onto a line that pulses in every row, which the present architecture rules out. Neither is built.
