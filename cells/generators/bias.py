@@ -73,7 +73,7 @@ CELLS = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 P = dict(
     unit_w=2, unit_l=4, pu_w=4, pu_l=2, rref_w=0.35, rref_l=120,
     vr_w=16, vr_l=1, rvr_l=500, vp_w=4, vp_l=4, rep_load_w=1, rep_in_w=0.8,
-    load_w=22.1, load_bm_w=15.5, vbp_w=10.1, sf_w=3.0, sc_w=2.1, rrst_l=255, rfb_l=200,
+    load_w=22.1, load_bm_w=15.5, vbp_w=10.1, sf_w=3.0, sc_w=2.1, rrst_l=10, rfb_l=200,
     sink_w=0.52, sink_l=6, casc_w=10, casc_l=1,
     vbn_w=0.52, vbn_l=6, vbc_w=0.42, vbc_l=10,
     vclamp_w=0.42, vclamp_l=4, units=6, shn_w=1, shp_w=1, sh_l=0.5, rsh_l=1000, vcmref_w=2, vcmref_l=0.5,
@@ -233,7 +233,7 @@ def bias():
     # reset level and feedback gate
     devices += [
         pmos("MP13", "VRST", "VPG", "VDD", pw, pl, "unit current through RRST"),
-        res("RRST", "VRST", "SREP", 0.35, P["rrst_l"], "VRST 110 to 140 mV above the input replica"),
+        res("RRST", "VRST", "SREP", 0.35, P["rrst_l"], "VRST about 5 mV above the input replica, where the filter node settles under the row reset"),
         cap("CRST", "VRST", "VSS", 30, 30, "decoupling, 1.9 pF"),
         nmos("MN17", "SREP", "SREP", "FBMID", 0.42, 0.6, "native drop, its spread offsets that of MN14", kind="nfet_03v3_nvt"),
         res("RFB", "FBMID", "FBLOW", 0.35, P["rfb_l"], "centres VFB at tt"),
