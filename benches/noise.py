@@ -136,13 +136,24 @@ def pixel_groups():
 
 
 # Devices whose thermal noise each clamp release freezes on a coupling
-# capacitor. The column line's own source is left out here, because the
-# follower term already counts its sample at the read; the bias and level
-# noise is common to both sides and left out too.
-SIGNAL_SWITCHES = ("xpre.xmz1a.",)
-REFERENCE_SWITCHES = ("xpre.xmz1b.", "xpre.xmthn.", "xpre.xmthp.", "xpre.xmtln.", "xpre.xmtlp.")
-INNER_SWITCHES = ("xpre.xmz2a.", "xpre.xmz2b.")
+# capacitor, found by their connections in the preamplifier, whose devices an
+# extracted layout renames. The column line's own source is left out here,
+# because the follower term already counts its sample at the read; the bias
+# and level noise is common to both sides and left out too.
 DISCRIMINATOR_DEVICES = ("xpre.", "xlat.")
+
+
+def preamplifier_switches():
+    netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+
+    def find(gates, channels):
+        return noise.switch_paths(netlist, "preamp", "xpre", gates, channels)
+
+    return {
+        "signal": find(["AZ1"], ["G1A"]),
+        "reference": find(["AZ1"], ["G1B"]) + find(["THR", "THRB"], ["REF"]),
+        "inner": find(["AZ2"], ["G2A", "G2B"]),
+    }
 
 
 def group_spectrum(raw, switches):
@@ -160,6 +171,7 @@ def group_spectrum(raw, switches):
 
 def main():
     vdd = os.environ["SIGNOFF_VDD"]
+    switches = preamplifier_switches()
     read = simulate("pixel_read", PIXEL, clamp=0)
     closed = simulate("pixel_clamp_closed", PIXEL, clamp=vdd)
     amplify = simulate("discriminator_amplify", DISCRIMINATOR, az1="vcm", az2="vcm", vin=0.5,
@@ -214,14 +226,14 @@ def main():
     variance["latch_input_ktc"] = noise.weighted_variance(
         store["frequency"], store["onoise_spectrum"], flat) / gain ** 2
     variance["inner_ktc"] = noise.weighted_variance(
-        inner["frequency"], group_spectrum(inner, INNER_SWITCHES), flat) / amplify["to_stage2"] ** 2
+        inner["frequency"], group_spectrum(inner, switches["inner"]), flat) / amplify["to_stage2"] ** 2
     # The first-stage clamps freeze the charge on CIN and CREF, so the noise
     # is read across each capacitor.
     variance["input_ktc"] = (
         noise.weighted_variance(signal_side["frequency"],
-                                group_spectrum(signal_side, SIGNAL_SWITCHES), flat)
+                                group_spectrum(signal_side, switches["signal"]), flat)
         + noise.weighted_variance(reference_side["frequency"],
-                                  group_spectrum(reference_side, REFERENCE_SWITCHES), flat)
+                                  group_spectrum(reference_side, switches["reference"]), flat)
     ) / amplify["division"] ** 2
     # Only the discriminator's own devices count here: the column line's
     # source stands in for the follower, which the pixel deck counts.

@@ -163,8 +163,13 @@ run that covers it.
        specification's scope names two stages of diode-loaded differential
        pairs.
      - high
-     - FIX_R1
-     - COVER_R1
+     - Two stages, each an nfet_01v8_lvt pair over plain diode-connected
+       pfet_01v8_lvt loads, capacitively coupled with output offset storage,
+       ending in the StrongARM latch; the PMOS arrangement reached a stage
+       gain of at most 3.4 at 1.62 V and was not taken.
+     - the preamplifier schematic itself (cells/preamp.sch, checked by LVS
+       against its drawn layout in ``signoff/discriminator.toml``); rows
+       offset, autozero, enc and decision_time at every corner
    * - R2
      - A pixel hit every other frame loses its signal: each hit lowers SENSE
        by about 8 mV and nothing restores it, so every hit from about the
@@ -221,20 +226,26 @@ run that covers it.
      - low
      - Two auto-zero lines: AZ1 (first-stage clamps) falls at the end of
        phase 2 and AZ2 (inner and latch-input clamps) at the end of phase
-       3, with no edge in phase 4; FIX_R8
+       3, with no edge in phase 4; each clamp level (VL1, VL2) is a local diode level decoupled by
+       0.8 pF, and the latch inputs return to VCM.
      - ``logic`` bench (row logic_bench, phase table with AZ1 and AZ2);
        ``offset`` and ``offset_stretch`` rows
    * - R9
      - The inner stages' tails had 25 mV of V_DS margin at ss_cold.
      - medium
-     - FIX_R9
+     - Tails of W 4 um L 1 um at about 2.75 uA a unit; the second stage's
+       tail keeps 0.124 to 0.136 V of V_DS above V_DSAT.
      - operating-point table of the discriminator datasheet at ss_cold,
-       from the COVER_R9
+       from the ``autozero`` bench's operating-point
+       prints (schematic)
    * - R10
      - The loop bench's validity check compared the forward diode with the
        sensing diode alone, and read 1.0929 against a 1.1 bound at ss_cold.
      - medium
-     - FIX_R10
+     - Two stages, each an nfet_01v8_lvt pair over plain diode-connected
+       pfet_01v8_lvt loads, capacitively coupled with output offset storage,
+       ending in the StrongARM latch; the PMOS arrangement reached a stage
+       gain of at most 3.4 at 1.62 V and was not taken.0
      - ``pixel_loop`` bench (row pixel_loop)
    * - R11
      - The discriminator datasheet quoted a scratch deck with ideal bias,
@@ -251,7 +262,10 @@ run that covers it.
      - low
      - The typed gain lives in one include (benches/column_settings.inc),
        names its run, and the gain bench prints its distance from its own
-       figure. FIX_R12
+       figure. Two stages, each an nfet_01v8_lvt pair over plain diode-connected
+       pfet_01v8_lvt loads, capacitively coupled with output offset storage,
+       ending in the StrongARM latch; the PMOS arrangement reached a stage
+       gain of at most 3.4 at 1.62 V and was not taken.2
      - ``gain`` bench (the project's own row gain_constant, within 1% at
        tt); ``noise`` bench
 
@@ -293,13 +307,18 @@ preamplifier) was read by hand by a reviewer who had no part in it.
      - A bleed beside a diode load cannot recover within the auto-zero
        after a full-scale row (about 47 ns of slewing at a 25% bleed).
      - medium
-     - Plain diode loads, no bleed.
+     - Plain diode loads, no bleed; the last coupling capacitors were cut
+       from 14 x 14 um to 8 x 8 um so that the second stage recovers within
+       the auto-zero.
      - ``autozero`` bench (row autozero)
    * - P4
      - At ss_cold and 1.62 V an NMOS pair's clamp level must sit in a
        window of about 0.55 to 0.82 V, or the pair leaves saturation.
      - medium
-     - FIX_P4
+     - The first and second stages' gates are clamped to local levels of
+       one pair V_GS plus the tail's headroom (0.86 V at ss_cold, 0.81 V at
+       tt, 0.76 V at ff_hot), which track the pair's threshold, with native
+       clamps that conduct fully at that level with 1.62 V on their gate.
      - ``offset``, ``autozero`` and ``column`` (decision_time) at ss_cold;
        crossing runs
    * - P5

@@ -123,3 +123,52 @@ def test_a_device_in_no_group_fails():
 def test_spectrum_without_devices_fails():
     with pytest.raises(MeasurementError):
         noise.device_spectra({"onoise_spectrum": np.ones(3), "inoise_spectrum": np.ones(3)})
+
+
+# ----------------------------------------------------------------------------
+# Devices by connection
+# ----------------------------------------------------------------------------
+
+SCHEMATIC = """\
+.subckt preamp VDD VSS G1A AZ1 VL1 REF THR
+XMZ1A G1A AZ1 VL1 VSS sky130_fd_pr__nfet_03v3_nvt L=0.5
++ W=0.42
+XMN1A D1A G1A S1 VSS sky130_fd_pr__nfet_01v8_lvt L=0.5 W=4
+XMTHN REF THR THRH VSS sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1
+XC1 G1A IN sky130_fd_pr__cap_mim_m3_1 W=11 L=11
+.ends
+.subckt other A AZ1 G1A
+XMZ9 G1A AZ1 A A sky130_fd_pr__nfet_01v8 L=0.15 W=0.42
+.ends
+"""
+
+EXTRACTED = """\
+.subckt preamp VDD VSS g1a AZ1 vl1
+X0 vl1 AZ1 g1a VSS sky130_fd_pr__nfet_03v3_nvt ad=0.1 pd=1 as=0.1 ps=1 w=0.42 l=0.5
+X1 d1a g1a s1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5
+.ends
+"""
+
+
+def test_switches_are_found_by_their_connections():
+    assert noise.switch_paths(SCHEMATIC, "preamp", "xpre", ["AZ1"], ["G1A"]) == ("xpre.xmz1a.",)
+    assert noise.switch_paths(SCHEMATIC, "preamp", "xpre", ["THR"], ["REF"]) == ("xpre.xmthn.",)
+
+
+def test_an_extracted_switch_is_found_with_drain_and_source_swapped():
+    assert noise.switch_paths(EXTRACTED, "PREAMP", "xpre", ["az1"], ["G1A"]) == ("xpre.x0.",)
+
+
+def test_other_subcircuits_are_not_searched():
+    paths = noise.switch_paths(SCHEMATIC, "preamp", "xpre", ["AZ1"], ["G1A", "A"])
+    assert paths == ("xpre.xmz1a.",)
+
+
+@pytest.mark.parametrize("cell, gates, channels", [
+    ("missing", ["AZ1"], ["G1A"]),     # no such subcircuit
+    ("preamp", ["AZ2"], ["G1A"]),      # no transistor on that gate
+    ("preamp", ["AZ1"], ["G2A"]),      # nor on that channel
+])
+def test_a_switch_that_is_not_there_raises(cell, gates, channels):
+    with pytest.raises(MeasurementError):
+        noise.switch_paths(SCHEMATIC, cell, "xpre", gates, channels)

@@ -101,3 +101,42 @@ def group_spectra(devices, groups):
         power[group][0] = power[group][0] + np.maximum(total ** 2 - flicker ** 2, 0.0)
         power[group][1] = power[group][1] + flicker ** 2
     return {name: (np.sqrt(thermal), np.sqrt(flicker)) for name, (thermal, flicker) in power.items()}
+
+
+# ----------------------------------------------------------------------------
+# Devices by connection
+# ----------------------------------------------------------------------------
+
+def switch_paths(netlist, cell, instance, gates, channels):
+    """Noise paths (INSTANCE.DEVICE.) of the transistors of subcircuit `cell`
+    whose gate is on one of `gates` and whose drain or source is on one of
+    `channels`. Devices are found by their connections, because an extracted
+    layout renames them."""
+    lines = []
+    for line in netlist.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    gates = {net.lower() for net in gates}
+    channels = {net.lower() for net in channels}
+    inside, seen, found = False, False, []
+    for line in lines:
+        words = line.split()
+        if not words:
+            continue
+        keyword = words[0].lower()
+        if keyword == ".subckt":
+            inside = len(words) > 1 and words[1].lower() == cell.lower()
+            seen = seen or inside
+        elif keyword == ".ends":
+            inside = False
+        elif inside and keyword.startswith("x") and len(words) >= 6 and "fet" in words[5].lower():
+            drain, gate, source = (net.lower() for net in words[1:4])
+            if gate in gates and (drain in channels or source in channels):
+                found.append(f"{instance}.{keyword}.")
+    if not seen:
+        raise MeasurementError(f"no subcircuit {cell} in the netlist")
+    if not found:
+        raise MeasurementError(f"no transistor of {cell} switches {', '.join(sorted(channels))}")
+    return tuple(found)
