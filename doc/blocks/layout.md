@@ -81,10 +81,11 @@ The offset of the latch alone, with its 30 fixed-seed mismatch samples on the sc
 |---|---|---|---|---|---|---|
 | sigma, schematic | 4.75 | 2.63 | 4.06 | 3.41 | 4.62 | 2.25 |
 | systematic, extracted | -1.9 | +2.1 | -2.6 | +1.3 | +0.3 | +3.4 |
-| sigma, extracted | | | | | 8.34 | |
+| sigma, extracted | 9.73 | 3.61 | 9.68 | 3.25 | 8.34 | 4.11 |
+| mean, extracted | +1.65 | +3.71 | +0.89 | +2.46 | +3.73 | +5.39 |
 
 With the extracted latch in a scratch copy of the column configuration, the autozero bench gives an auto-zero memory of 0.0146 mV at tt, the same as with the schematic latch (`signoff sim runs/latch/vouscan_latch.toml autozero --corner tt -j 1`, with and without --schematic).
 
 ## 6 Limitations
 
-The offset sigma of the extracted latch is 8.34 mV at ff_hot with 0.5 V inputs, above the 7 mV target, because the kit's mismatch model gives the narrow fingers of the regeneration pairs more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.
+The offset sigma of the extracted latch is 8.3 to 9.7 mV with 0.5 V inputs, above the 7 mV target, while it is 3.3 to 4.1 mV with 0.9 V inputs. At 0.5 V the high overdrive of the input pair lets the mismatch of the regeneration pairs through, and the kit's mismatch model gives their narrow fingers more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.

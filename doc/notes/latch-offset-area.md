@@ -30,16 +30,23 @@ The input pair is 32 / 0.5 um (16 um2 a side, four times the first cut's gate ar
 
 ## 5 Offset of the drawn latch
 
-The extracted latch draws every finger as its own device, and the kit's mismatch model gives a 4 um or 2 um finger more spread than its share of one wide device. At ff_hot with 0.5 V inputs, the extracted latch has an offset sigma of 8.34 mV over 30 samples (`signoff sim runs/latch/off_ex.toml lo --corner ff_hot --at vcm=0.5 --samples 30 -j 1`, a scratch copy of signoff/discriminator.toml with the scratch testbench), against 4.62 mV for the schematic with one device a side. The 7 mV target is therefore missed at that corner on the layout.
+The extracted latch draws every finger as its own device, and the kit's mismatch model gives a 4 um or 2 um finger more spread than its share of one wide device. The offset sigma of the extracted latch over 30 samples is listed below in mV, from `signoff sim runs/latch/off_ex.toml lo --corner CORNER --at vcm=LEVEL --samples 30 -j 2` (a scratch copy of signoff/discriminator.toml with the scratch testbench).
 
-Scratch copies of the schematic netlist with the devices split as drawn, at ff_hot and 0.5 V with 30 samples unless a count is given, locate the cause.
+| input level | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| 0.5 V | 9.73 | 9.68 | 8.34 |
+| 0.9 V | 3.61 | 3.25 | 4.11 |
+
+The schematic with one device a side gave 4.06 to 4.75 mV at 0.5 V. The 7 mV target is therefore missed on the layout with 0.5 V inputs and met with 0.9 V inputs, where the input pair's lower overdrive divides the mismatch of the regeneration pairs.
+
+Scratch copies of the schematic netlist with the NMOS regeneration pair at 8 / 0.3 um and the devices split into separate fingers, at ff_hot and 0.5 V with 30 samples unless a count is given, locate the cause.
 
 | netlist | offset sigma (mV) |
 |---|---|
-| one device a side (schematic) | 4.62 |
+| one device a side, NMOS regeneration pair at 4 / 0.3 um (schematic) | 4.62 |
 | input pair as eight 4 um fingers a side | 5.27 |
 | regeneration pairs as four 2 um fingers a side | 8.19 (17 samples) |
-| every pair as drawn | 7.14 |
-| every pair as drawn, regeneration pairs as two 4 um fingers a side | 6.75 (26 samples) |
+| every pair as four or eight fingers (2 um regeneration, 4 um input) | 7.14 |
+| as above, regeneration pairs as two 4 um fingers a side | 6.75 (26 samples) |
 
 The spread therefore comes from the narrow fingers of the regeneration pairs. Two more attempts were drawn and extracted. Doubling the NMOS regeneration pair to 8 / 0.3 um gave 8.77 mV over 30 samples on the extracted latch, and was taken back. Redrawing both regeneration pairs as two 4 um fingers a side left XP and XN 1.6 fF apart and OP and ON 2.5 fF apart, because a single-finger unit has no middle drain, so it was not kept either. The remaining step within the preamplifier's input budget is a longer regeneration pair at 4 um fingers, which attempt b shows costs offset at the schematic level, or a cross-quad layout that keeps 4 um fingers balanced.
