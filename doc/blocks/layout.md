@@ -75,7 +75,7 @@ The decision delay from the extracted latch is listed below (ns), from `signoff 
 | 0.5 V | 2.55 | 6.70 | 1.54 |
 | 0.9 V | 2.57 | 6.07 | 1.67 |
 
-The offset of the latch alone, with its 30 fixed-seed mismatch samples on the schematic and its systematic part on the extracted layout, is listed below (mV). All come from the scratch testbench of doc/notes/latch-offset-area.md, bisecting over +-80 mV. 
+The offset of the latch alone is listed below (mV). The sigma and mean are taken over 30 fixed-seed mismatch samples, and the systematic offset is the switching point of the extracted layout with no mismatch. All come from the scratch testbench of doc/notes/latch-offset-area.md, bisecting over +-80 mV.
 
 | figure | tt 0.5 V | tt 0.9 V | ss_cold 0.5 V | ss_cold 0.9 V | ff_hot 0.5 V | ff_hot 0.9 V |
 |---|---|---|---|---|---|---|
@@ -84,8 +84,10 @@ The offset of the latch alone, with its 30 fixed-seed mismatch samples on the sc
 | sigma, extracted | 9.73 | 3.61 | 9.68 | 3.25 | 8.34 | 4.11 |
 | mean, extracted | +1.65 | +3.71 | +0.89 | +2.46 | +3.73 | +5.39 |
 
+With 0.7 V inputs the extracted sigma is 5.74 mV at tt, 4.48 mV at ss_cold and 5.85 mV at ff_hot.
+
 With the extracted latch in a scratch copy of the column configuration, the autozero bench gives an auto-zero memory of 0.0146 mV at tt, the same as with the schematic latch (`signoff sim runs/latch/vouscan_latch.toml autozero --corner tt -j 1`, with and without --schematic).
 
 ## 6 Limitations
 
-The offset sigma of the extracted latch is 8.3 to 9.7 mV with 0.5 V inputs, above the 7 mV target, while it is 3.3 to 4.1 mV with 0.9 V inputs. At 0.5 V the high overdrive of the input pair lets the mismatch of the regeneration pairs through, and the kit's mismatch model gives their narrow fingers more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.
+The offset sigma of the extracted latch is 8.3 to 9.7 mV with 0.5 V inputs, above the 7 mV target, while it is 4.5 to 5.9 mV with 0.7 V inputs and 3.3 to 4.1 mV with 0.9 V inputs. A clamp level of at least 0.7 V at the preamplifier output keeps the drawn latch within the target. At 0.5 V the high overdrive of the input pair lets the mismatch of the regeneration pairs through, and the kit's mismatch model gives their narrow fingers more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.

@@ -35,9 +35,10 @@ The extracted latch draws every finger as its own device, and the kit's mismatch
 | input level | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | 0.5 V | 9.73 | 9.68 | 8.34 |
+| 0.7 V | 5.74 | 4.48 | 5.85 |
 | 0.9 V | 3.61 | 3.25 | 4.11 |
 
-The schematic with one device a side gave 4.06 to 4.75 mV at 0.5 V. The 7 mV target is therefore missed on the layout with 0.5 V inputs and met with 0.9 V inputs, where the input pair's lower overdrive divides the mismatch of the regeneration pairs.
+The schematic with one device a side gave 4.06 to 4.75 mV at 0.5 V. The 7 mV target is therefore missed on the layout with 0.5 V inputs and met from 0.7 V up, where the input pair's lower overdrive divides the mismatch of the regeneration pairs. A clamp level of at least 0.7 V at the preamplifier output keeps the drawn latch within the target at every corner.
 
 Scratch copies of the schematic netlist with the NMOS regeneration pair at 8 / 0.3 um and the devices split into separate fingers, at ff_hot and 0.5 V with 30 samples unless a count is given, locate the cause.
 
