@@ -67,7 +67,7 @@ logic: build/rtl/sequencer_tb.vvp
 lock:
 	rsync -rl --exclude pending ../shared/lock/ .
 
-all: netlists rtl
+all: netlists rtl layout
 
 # Main job: the whole column at typical, printing each decision
 column: all
