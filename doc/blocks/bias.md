@@ -16,7 +16,7 @@ The lines are listed below with their sources. Every line has its own decoupling
 | VCM | lvt diode near 0.5 V, buffered by a shunt regulator | 0.498 V |
 | VCLAMP | long nfet_01v8 diode fed from the supply, buffered by a shunt regulator | 0.797 V |
 | VLOAD | pixel amplifier replica held at 11 uA by a current loop | 1.112 V |
-| VRST | input replica level raised through RRST | 0.805 V |
+| VRST | input replica level raised through RRST | 0.689 V |
 | VFB | diode copy of the pixel feedback device at about 50 nA | 1.025 V |
 
 The pixel lines come from a replica of the pixel amplifier. Two native devices in series (MN11A, MN11B, nfet_03v3_nvt W 1 um L 0.6 um), the upper one with its drain at VDD, feed the input copy (MN12A and MN12B, two nfet_01v8_lvt of W 0.8 um and L 0.18 um), whose gate gives SREP, the equilibrium SENSE level. MN15, one half of the input copy, compares half the stack current with MP11 and MP11B and drives the native gates. That node is VLOAD. A half-width native stack (MN16A, MN16B) keeps MN15's drain near SREP, so the comparison is not skewed by the short device's output conductance. MP11 gives 70% of the comparison current from the V_GS over R reference and MP11B 30% from the beta multiplier. The pixel runs below the replica at ss_cold, where its load gate sits up to 60 mV below VLOAD, and at ff_hot, where its output sits 50 mV above SENSE, and the beta multiplier share rises at ff_hot to make up for the second.
@@ -48,7 +48,7 @@ The figures below come from the schematic, simulated by `signoff sim` at each si
 | beta multiplier unit current | 0.477 uA | 0.390 uA | 0.618 uA |
 | V_GS over R reference current | 0.868 uA | 0.874 uA | 0.843 uA |
 | bias block supply current | 35.8 uA | 32.8 uA | 40.2 uA |
-| VRST | 0.805 V | 0.848 V | 0.767 V |
+| VRST | 0.689 V | 0.745 V | 0.632 V |
 | VCLAMP | 0.797 V | 0.771 V | 0.822 V |
 | VLOAD | 1.112 V | 1.233 V | 0.987 V |
 | VFB | 1.025 V | 1.098 V | 0.929 V |
@@ -65,6 +65,8 @@ The figures below come from the schematic, simulated by `signoff sim` at each si
 | VCLAMP impedance, up to 1 MHz | 6.4 kOhm | 7.0 kOhm | 6.9 kOhm |
 | VCLAMP impedance at 10 MHz | 2.6 kOhm | 2.2 kOhm | 2.8 kOhm |
 | start-up time (startup.time_us), not reached | 161 us | 161 us | 161 us |
+
+VRST was taken again from the settled chain's operating point in benches/startup.sp after RRST was shortened from 255 um to 10 um (doc/notes/bias-vrst-row-reset.md).
 
 The line driver is unchanged from the first round. Into 100 fF from an input with 100 ps edges it has a delay of 0.13 and 0.18 ns (falling and rising output) at tt, 0.16 and 0.25 ns at ss_cold and 0.11 and 0.14 ns at ff_hot, with 10 to 90% edges of 0.18 to 0.45 ns.
 

@@ -104,7 +104,7 @@ The row reset leaves a step at AMP_OUT that settles with the clamp closed. With 
 
 ## 6 Start-up
 
-benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, and a filter node resting at VRST 116 to 157 mV, so either fails.
+benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, so a pixel whose slow nodes rest at their presets fails at every corner. A filter node resting at VRST is 8 mV (tt) to 21 mV (ff_hot) from its settled level, so the filter check alone catches it at ss_cold and ff_hot only.
 
 The figures below come from `signoff sim signoff/vouscan.toml startup --corner C` and, for the slow and hot crossing (ss, 1.62 V, 70 C), from `signoff sim sweeps/crossings.toml startup --corner ss_hot`. Times are from the start of the supply ramp. The deviations are the largest over the frames from 120 us to the end of the run.
 
@@ -112,14 +112,14 @@ The figures below come from `signoff sim signoff/vouscan.toml startup --corner C
 |---|---|---|---|---|
 | bias lines ready | 11.6 us | 14.4 us | 9.5 us | 15.7 us |
 | bias lines settled | 14.8 us | 21.1 us | 10.0 us | 21.1 us |
-| amplifier current, started against settled | 4.4% | 16.3% | 4.8% | 41.8% |
-| load gate, started against settled | 11.7 mV | 36.5 mV | 14.1 mV | 95.4 mV |
-| filter node, started against settled | 2.7 mV | 74.5 mV | 3.5 mV | 23.7 mV |
+| amplifier current, started against settled | 4.4% | 16.4% | 4.8% | 41.8% |
+| load gate, started against settled | 11.7 mV | 36.6 mV | 14.1 mV | 95.4 mV |
+| filter node, started against settled | 2.7 mV | 9.1 mV | 3.5 mV | 23.6 mV |
 | output step for 820 e-, started against settled | 0.78% | 2.5% | 0.89% | 6.9% |
-| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.97 uA | 9.62 / 6.79 uA |
+| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.96 uA | 9.62 / 6.78 uA |
 | startup.time_us | 161, not reached | 161, not reached | 161, not reached | 161, not reached |
 
-The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). At ss_cold the filter node also takes longer than the run to settle through M5. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
+The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). The filter node is preset about 5 mV above the input replica level (VRST) and settles within 10 mV at the three corners. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
 
 ## 7 Limitations
 
