@@ -71,7 +71,7 @@ C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {filter preset at start-up, VRST above equilibrium drives the forward diode} 1240 340 0 0 0.2 0.2 {}
+T {filter preset at start-up to VRST, near where the filter node settles} 1240 340 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=VRST}
 C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=PRST}
 C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=FILTER}

@@ -31,7 +31,7 @@ TRANSISTORS = [
     ("M7", "nfet_01v8", 0.84, 0.15, "AMP_OUT", "RST", "SENSE",
      "row reset of SENSE to the amplifier output, thin oxide conducts at 1.62 V and 0 C, twice the dummy"),
     ("M8", "nfet_01v8", 0.42, 0.15, "VRST", "PRST", "FILTER",
-     "filter preset at start-up, VRST above equilibrium drives the forward diode"),
+     "filter preset at start-up to VRST, near where the filter node settles"),
     ("M9", "nfet_03v3_nvt", 0.42, 0.6, "VCLAMP", "CLAMP", "CLAMP_NODE",
      "clamp switch, native to pass VCLAMP at ss_cold"),
     ("M10", "nfet_03v3_nvt", 1, 0.6, "FOLLOWER_DRAIN", "CLAMP_NODE", "COL",
