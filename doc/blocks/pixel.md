@@ -59,7 +59,7 @@ The table below gives the pixel at its loop equilibrium (RST low, clamp closed, 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| amplifier current (M1) | 9.89 uA | 8.18 uA | 8.96 uA |
+| amplifier current (M1) | 9.89 uA | 8.17 uA | 8.96 uA |
 | SENSE | 0.670 V | 0.710 V | 0.607 V |
 | AMP_OUT | 0.693 V | 0.733 V | 0.666 V |
 | M1 V_DSAT (V_DS is AMP_OUT) | 0.100 V | 0.084 V | 0.114 V |
@@ -70,7 +70,7 @@ The table below gives the pixel at its loop equilibrium (RST low, clamp closed, 
 | forward diode current | 5.50 fA | 0.097 fA | 1.27 pA |
 | sensing diode leakage | 3.09 fA | 0.034 fA | 1.00 pA |
 | junction leakage on SENSE | 2.41 fA | 0.063 fA | 0.27 pA |
-| current balance at SENSE (forward over drawn) | 0.9998 | 0.9954 | 1.0000 |
+| current balance at SENSE (forward over drawn) | 1.0000 | 0.9978 | 1.0000 |
 
 Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connected level instead, which is the bias block replica's own condition. The figures below come from benches/hit_train.sp (`signoff sim signoff/vouscan.toml hit_train --corner C`, column line on the column sink with 300 fF) and from the settled chain of benches/startup.sp (amplifier current at the latch, same command with startup).
 
@@ -91,10 +91,10 @@ The rows are listed below with the command that gave each figure (schematic, `si
 |---|---|---|---|---|---|---|
 | hit_train | hit_train.signal_ratio | at least 0.85 | 0.99992 | 0.99964 | 1.0061 | hit_train |
 | hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99983 | 1.0085 | hit_train |
-| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 104.9 | 111.2 | pixel_loop |
+| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 105.0 | 111.2 | pixel_loop |
 | startup | startup.time_us | at most 100 us | 161, not reached | 161, not reached | 161, not reached | startup |
 
-benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the frame before. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
+benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the same row, as the discriminator takes them. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
 
 benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
 
