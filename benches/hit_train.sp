@@ -127,7 +127,7 @@ end
 * Hit train
 * ----------------------------------------------------------------------------
 
-save v(col_a) v(col_b) v(xpixa.follower_drain)
+save v(col_a) v(col_b) v(xpixa.follower_drain) v(sense_a) v(xpixa.amp_out)
 tran 1n 161u
 
 let read    = 37.5n
@@ -142,6 +142,8 @@ let b_first_latch = unknown
 let b_last_read   = unknown
 let b_last_latch  = unknown
 let a_first_drain = unknown
+let gap_before    = unknown
+let gap_after     = unknown
 let at_first_read  = 3 * 800n + read
 let at_first_latch = 3 * 800n + latch
 let at_a_read      = 102 * 800n + read
@@ -151,6 +153,14 @@ let at_b_latch     = 201 * 800n + latch
 meas tran a_first_read  find v(col_a) at=$&at_first_read
 meas tran a_first_latch find v(col_a) at=$&at_first_latch
 meas tran a_first_drain find v(xpixa.follower_drain) at=$&at_first_read
+
+* Reset settling: AMP_OUT minus SENSE just before the row reset that follows
+* the first hit and at the end of its phase, before RST starts to fall
+let at_reset_on  = 3 * 800n + 62n
+let at_reset_end = 3 * 800n + 74.8n
+let reset_gap = v(xpixa.amp_out) - v(sense_a) + 1
+meas tran gap_before find reset_gap at=$&at_reset_on
+meas tran gap_after  find reset_gap at=$&at_reset_end
 meas tran a_last_read   find v(col_a) at=$&at_a_read
 meas tran a_last_latch  find v(col_a) at=$&at_a_latch
 meas tran b_first_read  find v(col_b) at=$&at_first_read
@@ -160,7 +170,7 @@ meas tran b_last_latch  find v(col_b) at=$&at_b_latch
 
 * A failed measure keeps the value it had before.
 let failed = 0
-foreach name a_first_read a_first_latch a_first_drain a_last_read a_last_latch b_first_read b_first_latch b_last_read b_last_latch
+foreach name gap_before gap_after a_first_read a_first_latch a_first_drain a_last_read a_last_latch b_first_read b_first_latch b_last_read b_last_latch
   if $name lt -1
     echo "measure $name failed"
     let failed = 1
@@ -181,7 +191,11 @@ else
   echo "first_signal_mv = $&first_signal_mv"
   echo "column_clamp_level_v = $&a_first_latch"
   echo "column_read_v = $&a_first_read"
+  let reset_before_mv = (gap_before - 1) * 1e3
+  let reset_after_mv  = (gap_after - 1) * 1e3
   echo "follower_vds_v = $&follower_vds_v"
+  echo "reset_before_mv = $&reset_before_mv"
+  echo "reset_after_mv = $&reset_after_mv"
   echo "signal_ratio = $&signal_ratio"
   echo "alternate_ratio = $&alternate_ratio"
 end
