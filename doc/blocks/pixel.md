@@ -4,7 +4,7 @@
 
 The pixel (cells/pixel.sch, written by cells/generators/pixel.py) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
 
-SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
+SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. At ss_cold, where AMP_OUT sits 89 mV above SENSE after a hit, the two meet within 0.02 mV by the end of the 12.5 ns reset phase. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
 
 Between resets a low-frequency loop holds SENSE against the sensing-diode leakage. The subthreshold device M5 (gate at VFB) and C3 form a filter node that follows AMP_OUT with a time constant of about 10 us, and a diode-connected thick-oxide device (M6) forwards current from the filter node into SENSE. With the row reset the loop carries femtoamperes to a picoampere and has no part in the signal.
 
@@ -81,6 +81,8 @@ Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connect
 | column line at the read of an 820 e- hit | 0.609 V | 0.522 V | 0.703 V |
 | follower V_DS at that read | 0.383 V | 0.247 V | 0.528 V |
 | column-line signal for 820 e- | 51.4 mV | 52.7 mV | 46.9 mV |
+| AMP_OUT minus SENSE before the reset that follows a hit | 75.2 mV | 89.2 mV | 45.2 mV |
+| AMP_OUT minus SENSE at the end of that reset phase | -0.0003 mV | -0.016 mV | 0.0000 mV |
 | AMP_OUT step left by the reset release (scratch deck) | +8.7 mV | +11.0 mV | -20.0 mV |
 
 ## 5 Results
@@ -90,7 +92,7 @@ The rows are listed below with the command that gave each figure (schematic, `si
 | row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | hit_train | hit_train.signal_ratio | at least 0.85 | 0.99992 | 0.99964 | 1.0061 | hit_train |
-| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99983 | 1.0085 | hit_train |
+| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99984 | 1.0085 | hit_train |
 | pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 105.0 | 111.2 | pixel_loop |
 | startup | startup.time_us | at most 100 us | 161, not reached | 161, not reached | 161, not reached | startup |
 
