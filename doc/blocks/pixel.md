@@ -4,7 +4,7 @@
 
 The pixel (cells/pixel.sch, written by cells/generators/pixel.py) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
 
-SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
+SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. At ss_cold, where AMP_OUT sits 89 mV above SENSE after a hit, the two meet within 0.02 mV by the end of the 12.5 ns reset phase. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
 
 Between resets a low-frequency loop holds SENSE against the sensing-diode leakage. The subthreshold device M5 (gate at VFB) and C3 form a filter node that follows AMP_OUT with a time constant of about 10 us, and a diode-connected thick-oxide device (M6) forwards current from the filter node into SENSE. With the row reset the loop carries femtoamperes to a picoampere and has no part in the signal.
 
@@ -59,7 +59,7 @@ The table below gives the pixel at its loop equilibrium (RST low, clamp closed, 
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| amplifier current (M1) | 9.89 uA | 8.18 uA | 8.96 uA |
+| amplifier current (M1) | 9.89 uA | 8.17 uA | 8.96 uA |
 | SENSE | 0.670 V | 0.710 V | 0.607 V |
 | AMP_OUT | 0.693 V | 0.733 V | 0.666 V |
 | M1 V_DSAT (V_DS is AMP_OUT) | 0.100 V | 0.084 V | 0.114 V |
@@ -70,7 +70,7 @@ The table below gives the pixel at its loop equilibrium (RST low, clamp closed, 
 | forward diode current | 5.50 fA | 0.097 fA | 1.27 pA |
 | sensing diode leakage | 3.09 fA | 0.034 fA | 1.00 pA |
 | junction leakage on SENSE | 2.41 fA | 0.063 fA | 0.27 pA |
-| current balance at SENSE (forward over drawn) | 0.9998 | 0.9954 | 1.0000 |
+| current balance at SENSE (forward over drawn) | 1.0000 | 0.9978 | 1.0000 |
 
 Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connected level instead, which is the bias block replica's own condition. The figures below come from benches/hit_train.sp (`signoff sim signoff/vouscan.toml hit_train --corner C`, column line on the column sink with 300 fF) and from the settled chain of benches/startup.sp (amplifier current at the latch, same command with startup).
 
@@ -81,6 +81,8 @@ Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connect
 | column line at the read of an 820 e- hit | 0.609 V | 0.522 V | 0.703 V |
 | follower V_DS at that read | 0.383 V | 0.247 V | 0.528 V |
 | column-line signal for 820 e- | 51.4 mV | 52.7 mV | 46.9 mV |
+| AMP_OUT minus SENSE before the reset that follows a hit | 75.2 mV | 89.2 mV | 45.2 mV |
+| AMP_OUT minus SENSE at the end of that reset phase | -0.0003 mV | -0.016 mV | 0.0000 mV |
 | AMP_OUT step left by the reset release (scratch deck) | +8.7 mV | +11.0 mV | -20.0 mV |
 
 ## 5 Results
@@ -90,11 +92,11 @@ The rows are listed below with the command that gave each figure (schematic, `si
 | row | figure | limit | tt | ss_cold | ff_hot | bench |
 |---|---|---|---|---|---|---|
 | hit_train | hit_train.signal_ratio | at least 0.85 | 0.99992 | 0.99964 | 1.0061 | hit_train |
-| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99983 | 1.0085 | hit_train |
-| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 104.9 | 111.2 | pixel_loop |
+| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99984 | 1.0085 | hit_train |
+| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 105.0 | 111.2 | pixel_loop |
 | startup | startup.time_us | at most 100 us | 161, not reached | 161, not reached | 161, not reached | startup |
 
-benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the frame before. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
+benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the same row, as the discriminator takes them. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
 
 benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
 
@@ -104,7 +106,7 @@ The row reset leaves a step at AMP_OUT that settles with the clamp closed. With 
 
 ## 6 Start-up
 
-benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, and a filter node resting at VRST 116 to 157 mV, so either fails.
+benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, so a pixel whose slow nodes rest at their presets fails at every corner. A filter node resting at VRST is 8 mV (tt) to 21 mV (ff_hot) from its settled level, so the filter check alone catches it at ss_cold and ff_hot only.
 
 The figures below come from `signoff sim signoff/vouscan.toml startup --corner C` and, for the slow and hot crossing (ss, 1.62 V, 70 C), from `signoff sim sweeps/crossings.toml startup --corner ss_hot`. Times are from the start of the supply ramp. The deviations are the largest over the frames from 120 us to the end of the run.
 
@@ -112,14 +114,14 @@ The figures below come from `signoff sim signoff/vouscan.toml startup --corner C
 |---|---|---|---|---|
 | bias lines ready | 11.6 us | 14.4 us | 9.5 us | 15.7 us |
 | bias lines settled | 14.8 us | 21.1 us | 10.0 us | 21.1 us |
-| amplifier current, started against settled | 4.4% | 16.3% | 4.8% | 41.8% |
-| load gate, started against settled | 11.7 mV | 36.5 mV | 14.1 mV | 95.4 mV |
-| filter node, started against settled | 2.7 mV | 74.5 mV | 3.5 mV | 23.7 mV |
+| amplifier current, started against settled | 4.4% | 16.4% | 4.8% | 41.8% |
+| load gate, started against settled | 11.7 mV | 36.6 mV | 14.1 mV | 95.4 mV |
+| filter node, started against settled | 2.7 mV | 9.1 mV | 3.5 mV | 23.6 mV |
 | output step for 820 e-, started against settled | 0.78% | 2.5% | 0.89% | 6.9% |
-| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.97 uA | 9.62 / 6.79 uA |
+| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.96 uA | 9.62 / 6.78 uA |
 | startup.time_us | 161, not reached | 161, not reached | 161, not reached | 161, not reached |
 
-The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). At ss_cold the filter node also takes longer than the run to settle through M5. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
+The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). The filter node is preset about 5 mV above the input replica level (VRST) and settles within 10 mV at the three corners. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
 
 ## 7 Limitations
 
