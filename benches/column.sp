@@ -16,7 +16,7 @@
 * Hits
 * ============================================================================
 
-* 820 e- (131 aC) each. The hit read in frame f by pixel r arrives 350 ns
+* 820 e- (131 aC) each. The hit read in frame f by pixel r arrives 375 ns
 * after that pixel's clamp release in frame f-1, at t_hit + 800n*(f-1) + 200n*r.
 * Pixel r is hit for frame f when f + r is even.
 .param t_hit = {t_first + 500n}

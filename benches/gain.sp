@@ -20,7 +20,7 @@ vtyped typed 0 {cg_typical}
 * Hit
 * ============================================================================
 
-* 820 e- on pixel 0, 350 ns after its clamp release in frame 1, so that its
+* 820 e- on pixel 0, 375 ns after its clamp release in frame 1, so that its
 * read in frame 2 (row 8 of the run) carries the hit and its read in frame 3
 * (row 12) is empty. Pixel 1 stays empty (rows 9 and 13).
 ihit sense0 0 pulse(0 65.6n {t_first + 1300n} 1n 1n 1n 1)

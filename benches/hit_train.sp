@@ -15,13 +15,13 @@
 vdd     vdd 0 {vdd}
 xbias   vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 
-* The pixels sit in row 0: clamp closed in phases 5 to 11, reset in phase 5,
+* The pixels sit in row 0: clamp closed in phases 5 to 9, reset in phase 5,
 * one row of 16 phases of 12.5 ns in a frame of 800 ns. SEL stays on so that
 * the column line holds its working point between rows.
 .param frame = 800n
 .param phase = 12.5n
 vsel    sel_a   0 {vdd}
-vclamp  clamp_a 0 pulse(0 {vdd} {5*phase} 200p 200p {7*phase-200p} {frame})
+vclamp  clamp_a 0 pulse(0 {vdd} {5*phase} 200p 200p {5*phase-200p} {frame})
 vreset  rst_a   0 pulse(0 {vdd} {5*phase} 200p 200p {phase-200p} {frame})
 vpreset prst_a  0 0
 
@@ -29,7 +29,7 @@ vpreset prst_a  0 0
 * Hits
 * ----------------------------------------------------------------------------
 
-* 820 e- (65.6 nA for 2 ns), 350 ns after the clamp release, from frame 2 on:
+* 820 e- (65.6 nA for 2 ns), 375 ns after the clamp release, from frame 2 on:
 * chain a in every frame, chain b in every other frame.
 ihita   sense_a 0 pulse(0 65.6n {2*frame + 500n} 1n 1n 1n {frame})
 ihitb   sense_b 0 pulse(0 65.6n {2*frame + 500n} 1n 1n 1n {2*frame})

@@ -85,7 +85,7 @@ SWITCHING = """\
 .include $ROOT/benches/sense_diode.inc
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/column_drive.inc
-* Read by pixel 0 in frame 2 (row 8), injected 350 ns after its frame-1 release
+* Read by pixel 0 in frame 2 (row 8), injected 375 ns after its frame-1 release
 ihit sense0 0 pulse(0 {current} {{t_first + 1300n}} 1n 1n 1n 1)
 .option gmin=1e-15 abstol=1e-15 method=gear
 .control

@@ -26,7 +26,9 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {root}/benches/sense_diode.inc
-.option gmin=1e-15 abstol=1e-16
+* The load gate is fed by femtoamperes, so a gmin of 1e-15 S would pull it
+* 160 mV low at ss_cold and starve the pixel.
+.option gmin=1e-18 abstol=1e-18
 vdd vdd 0 {vdd}
 xbias vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 """

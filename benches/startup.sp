@@ -24,7 +24,7 @@
 * branch carries no current stops the transient at this abstol.
 iprst   0 prst_a  pwl(0 0 {ramp} {vdd/1k} {release+3*phase} {vdd/1k} {release+3*phase+200p} 0)
 isel    0 sel_a   pwl(0 0 {release} 0 {release+200p} {vdd/1k})
-iclamp  0 clamp_a pulse(0 {vdd/1k} {release+5*phase} 200p 200p {7*phase-200p} {frame})
+iclamp  0 clamp_a pulse(0 {vdd/1k} {release+5*phase} 200p 200p {5*phase-200p} {frame})
 ihold   0 rst_a   pwl(0 0 {ramp} {vdd/1k} {release} {vdd/1k} {release+200p} 0)
 ireset  0 rst_a   pulse(0 {vdd/1k} {release+5*phase} 200p 200p {phase-200p} {frame})
 rprst   prst_a  0 1k
@@ -32,7 +32,7 @@ rsel    sel_a   0 1k
 rclamp  clamp_a 0 1k
 rreset  rst_a   0 1k
 
-* Test charge of 820 e- every tenth frame, 350 ns after the clamp release,
+* Test charge of 820 e- every tenth frame, 375 ns after the clamp release,
 * read in the next frame
 .param first_test = {release + 9*frame + 500n}
 ihit    sense    0 pulse(0 65.6n {first_test} 1n 1n 1n {10*frame})

@@ -15,7 +15,7 @@ module sequencer (
     localparam int AZ1_END     = 3;
     localparam int AZ2_END     = 4;
     localparam int CLAMP_START = 5;
-    localparam int CLAMP_END   = 12;
+    localparam int CLAMP_END   = 10;
     localparam int RST_START   = 5;
     localparam int RST_END     = 6;
     localparam int THR_END     = 5;

@@ -40,16 +40,16 @@ def test_two_samples_match_the_correlation():
 def test_four_samples_match_the_correlation():
     got = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
                                   noise.four_sample_weight(FREQUENCY))
-    want = sampled_variance([0, 687.5e-9, 800e-9, 825e-9], [-1, 1, 1, -1])
+    want = sampled_variance([0, 712.5e-9, 800e-9, 850e-9], [-1, 1, 1, -1])
     assert got == pytest.approx(want, rel=0.01)
 
 
 def test_release_and_latch_are_not_interchangeable():
-    # Release and latch are 25 ns apart and strongly correlated, so a weight
+    # Release and latch are 50 ns apart and strongly correlated, so a weight
     # with their signs swapped must not give the same variance.
     right = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
                                     noise.four_sample_weight(FREQUENCY))
-    swapped = sampled_variance([0, 687.5e-9, 800e-9, 825e-9], [-1, 1, -1, 1])
+    swapped = sampled_variance([0, 712.5e-9, 800e-9, 850e-9], [-1, 1, -1, 1])
     assert right != pytest.approx(swapped, rel=0.05)
 
 

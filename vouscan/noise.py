@@ -9,10 +9,10 @@ from vouscan.waveforms import MeasurementError
 ELECTRON = 1.602176634e-19
 
 # Sampling instants of one decision, counted from the previous clamp release
-T_READ = 687.5e-9
-T_STORE = 700e-9
+T_READ = 712.5e-9
+T_STORE = 725e-9
 T_RELEASE = 800e-9
-T_LATCH = 825e-9
+T_LATCH = 850e-9
 T_READ_TO_LATCH = T_LATCH - T_READ
 
 # The stage outputs are stored when the inner clamps open, one phase after

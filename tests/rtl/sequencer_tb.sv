@@ -32,7 +32,7 @@ module sequencer_tb;
         int r = (n / 16) % 4;
         int p = n % 16;
         logic [3:0] sel = 4'b0001 << r;
-        logic [3:0] clamp = (p >= 5 && p <= 11) ? sel : 4'b0000;
+        logic [3:0] clamp = (p >= 5 && p <= 9) ? sel : 4'b0000;
         logic [3:0] rst = (p == 5) ? sel : 4'b0000;
         logic prst = (f == 0 && r == 0 && p <= 2);
         logic az1 = (p <= 2);
