@@ -109,3 +109,12 @@ arrival: all
 	  signoff sim sweeps/arrival.toml arrival --corner $$corner \
 	    --out build/arrival/$$corner -j 1 | grep "^arrival"; \
 	done
+
+# Preamplifier operating point on the schematic at the sign-off corners; the
+# results are recorded in the discriminator's datasheet.
+.PHONY: operating-points
+operating-points: all
+	@for corner in tt ss_cold ff_hot; do \
+	  signoff sim sweeps/operating_point.toml preamp_op --corner $$corner \
+	    --out build/operating_point/$$corner -j 1 | grep "^preamp_op"; \
+	done

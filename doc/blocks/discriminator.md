@@ -66,11 +66,11 @@ The preamplifier devices are listed below. Every matched device is its own insta
 | MTHN, MTLN | nfet_01v8_lvt | 1 / 0.15 | threshold switch |
 | MTHP, MTLP | pfet_01v8_lvt | 2 / 0.35 | threshold switch, conducts at mid-rail at 1.62 V |
 
-The latch devices are those of cells/generators/latch.py (input pair pfet_01v8_lvt 4 / 1 um in the figures below).
+The latch devices are those of cells/generators/latch.py. The figures of section 6 were taken with the first-cut latch (input pair pfet_01v8_lvt 4 / 1 um); the drawn latch has an input pair of 32 / 0.5 um, regeneration pairs of 8 / 0.3 um (PMOS) and 4 / 0.3 um (NMOS) and a tail of 8 / 0.15 um (doc/blocks/layout.md).
 
 ## 4 Operating point
 
-The autozero bench prints the preamplifier's operating point with every clamp closed before its bisection. The table below gives it at ss_cold and ff_hot (schematic, `signoff sim signoff/vouscan.toml autozero --corner ss_cold` and `--corner ff_hot`). The margin is V_DS minus V_DSAT, and the A devices stand for their B halves.
+The operating-point bench (benches/preamp_op.sp) prints the preamplifier's operating point with every clamp closed. It reads devices by their schematic names, so it runs on the schematic outside CI, by `make operating-points` (sweeps/operating_point.toml). The table below gives it at ss_cold and ff_hot. The margin is V_DS minus V_DSAT, and the A devices stand for their B halves.
 
 | device | role | ss_cold I_D (uA) | ss_cold V_DS (V) | ss_cold V_DSAT (V) | ss_cold margin (V) | ff_hot I_D (uA) | ff_hot V_DS (V) | ff_hot V_DSAT (V) | ff_hot margin (V) |
 |---|---|---|---|---|---|---|---|---|---|
@@ -121,7 +121,7 @@ The table below gives each figure at the three corners. The gains come from the 
 | preamplifier gain, column line to latch inputs, 70 C | same | 17.69 | 17.88 | 16.87 | |
 | input division, 70 C | same | 0.943 | 0.949 | 0.935 | |
 | net gain after both coupling divisions, 70 C | same | 18.8 | 18.8 | 18.0 | 10 (design target) |
-| tail margin, second stage (V) | `signoff sim signoff/vouscan.toml autozero` | 0.130 | 0.136 | 0.124 | 0.1 (design target) |
+| tail margin, second stage (V) | `make operating-points` | 0.130 | 0.136 | 0.124 | 0.1 (design target) |
 | preamplifier current (uA) | same | 23.3 | 24.6 | 21.3 | about 25 |
 
 The column bench, which gives the decision time and the column's power, and the gain bench have not been run on this preamplifier, because the column netlist still has the former preamplifier's ports. In a scratch deck on the discriminator testbench, the difference at the latch inputs reaches 99% of its final value 11 to 12 ns after a 1 mV step at 62.5 ns at every corner, so the preamplifier has settled more than 100 ns before CLK rises at 175 ns.
