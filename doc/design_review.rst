@@ -26,8 +26,8 @@ the bench and row (or the run) that covers it.
        1700 e- of switch injection on SENSE after the clamp has stored its
        level, so empty rows of the first valid frame read as hits.
      - high
-     - One PRST pulse in frame 0, row 0, phases 0 to 3; frame 1 only clamps;
-       decisions are valid from frame 2.
+     - One PRST pulse in frame 0, row 0, phases 0 to 2; frame 1 resets and
+       clamps every pixel; decisions are valid from frame 2.
      - ``column`` bench (rows column_typical, column); ``logic`` bench (row
        logic_bench) with the planted fault ``prst_on_clamp_edge``
    * - 2
@@ -49,8 +49,8 @@ the bench and row (or the run) that covers it.
      - Two-sample weighting of the pixel noise reads about 20% low, because a
        decision takes four samples of the pixel output.
      - medium
-     - Four-sample weighting at the row's own instants (0, 700, 800 and
-       825 ns); budget redone with a 200 fF band limit.
+     - Four-sample weighting at the row's own instants (now 0, 712.5, 800
+       and 850 ns); budget redone with a 200 fF band limit.
      - ``noise`` bench, printing each contribution; weighting unit tests in
        ``tests/test_noise.py``
    * - 5
@@ -58,8 +58,10 @@ the bench and row (or the run) that covers it.
        37.5 ns clamp window, so the gain reads 6 to 20% low and a frame
        carries memory.
      - medium
-     - Seven-phase clamp window (87.5 ns), about 5 uA in the pixel; the gain
-       bench measures under the row timing.
+     - A clamp window long enough to settle (seven phases at first, five
+       since the per-row reset, whose step settles within it to about
+       3 e-), about 9 to 11 uA in the pixel; the gain bench measures under
+       the row timing.
      - ``gain`` bench (gain rows and spread goals); ``column`` bench
    * - 6
      - An lvt follower leaves the column line at 0.1 to 0.3 V at ss_cold,
@@ -77,9 +79,10 @@ the bench and row (or the run) that covers it.
      - "Reached" defined in the bench; VRST below equilibrium by three sigma
        plus injection; slow convergence shown once outside CI.
      - ``startup`` bench (row startup) with the planted fault
-       ``startup_detector_on_wrong_line``; the planted fault
-       ``forward_diode_reversed`` is no longer caught and is listed; the
-       slow convergence run at 0 C and 70 C is not made yet and is listed
+       ``startup_detector_on_wrong_line``; with the row reset the forward
+       diode plays no part in start-up, so the planted fault
+       ``forward_diode_reversed`` is a listed miss; the slow convergence run
+       at 0 C and 70 C is not made yet and is listed
    * - 8
      - ngspice's default gmin of 1e-12 S adds more current at SENSE than the
        real leakage, and a failed operating point silently becomes a
@@ -94,14 +97,17 @@ the bench and row (or the run) that covers it.
        compared with.
      - medium
      - The model bench searches the injected charge on one pixel of the
-       whole column at tt to 0.8 e-.
+       whole column at tt to better than 1 e-.
      - ``model`` bench (row model_agreement)
    * - 10
      - An NMOS first stage adds 3 to 4 e- of flicker noise, and a minimum
        StrongARM behind a net gain of 19 gives about 1 mV of offset.
      - medium
-     - PMOS first stage, both samples counted, gain of 25 after coupling
-       division, latch input devices of at least 0.3 um^2.
+     - Both samples counted, a net gain of about 18 after both coupling
+       divisions, latch input devices of 16 um^2. The first stage is now
+       an nfet_01v8_lvt pair, because a PMOS pair over NMOS diodes reaches
+       a stage gain of only 3.4 at 1.62 V; its flicker term is inside the
+       preamplifier's counted noise.
      - ``offset`` bench (rows offset, offset_stretch); ``noise`` bench
    * - 11
      - The leakage shot noise reaches 25 e- at a 50 us frame, not 30 us.
@@ -116,8 +122,8 @@ the bench and row (or the run) that covers it.
      - high
      - The gain bench measures at the first preamplifier stage's input,
        behind the input capacitor with the preamplifier connected: the
-       change from auto-zero opening to the latch edge, hit run minus empty
-       run.
+       change from the end of phase 4 (every clamp off) to the latch edge,
+       hit row minus empty row.
      - ``gain`` bench (rows gain, gain_typical, gain_highest and the spread
        goals)
    * - 13
@@ -135,11 +141,9 @@ the bench and row (or the run) that covers it.
        against about 1 pA from the forward diode, so SENSE falls over tens of
        frames and hits are missed after the three counted frames.
      - high
-     - Not fixed in this version: a reset of SENSE in every row changes the
-       pixel's reset ports and the sequencer. The case is confirmed: the
-       hundredth hit reads at 1 to 11% of the first.
-     - ``hit_train`` bench (the project's own row hit_train), open and
-       listed in ``signoff/pending``
+     - A reset of SENSE in every row (finding R2 below).
+     - ``hit_train`` bench (the project's own rows hit_train and
+       hit_train_alternate)
 
 2. Review of the landed column
 ==============================
@@ -185,15 +189,24 @@ run that covers it.
      - The start-up row passed on the reset level: the started pixel was
        never judged, only a copy held at equilibrium.
      - high
-     - FIX_R3
+     - The startup bench judges the started pixel against an identical pixel
+       that starts at its operating point and runs the same rows: amplifier
+       current within 1%, load gate within 2 mV, filter node within 10 mV
+       and output step for a test charge within 1%, timed from the supply
+       ramp. The row is now missed at every corner, because the load gate
+       keeps its preset level, and stands in ``signoff/pending`` with its
+       analysis.
      - ``startup`` bench (row startup) at every corner, and the slow and
        hot crossing run of ``make crossings``
    * - R4
      - The thick-oxide reset switch stays in weak inversion (5.7 MOhm) at
        ss_cold, a 100 ns time constant on SENSE.
      - medium
-     - FIX_R4
-     - ``hit_train`` and ``gain`` benches at ss_cold; COVER_R4
+     - The row reset is a thin-oxide nfet_01v8 (W 0.84 um, L 0.15 um), which
+       brings SENSE within 0.02 mV of the amplifier output in the 12.5 ns
+       reset phase at ss_cold.
+     - ``hit_train`` and ``gain`` benches at ss_cold; the hit-train bench's
+       reset-settling figure (reset_after_mv)
    * - R5
      - The gain bench took its open samples while the first-stage clamps
        still conducted, which misplaced the model's pedestal by about 1 mV.
@@ -208,7 +221,9 @@ run that covers it.
      - high
      - The ``arrival`` bench searches both edges of the dead window on one
        pixel of the whole column and prints the live fraction, which the
-       datasheet states with its run. FIX_R6
+       datasheet states with its run. The clamp window is shortened from seven phases to five, the
+       shortest that the reset's settling allows (about 3 e- left at the
+       clamp release).
      - ``arrival`` bench (``make arrival``, outside CI); datasheet
    * - R7
      - The fake-hit figure is a floating-point underflow, and the model
@@ -326,5 +341,9 @@ preamplifier) was read by hand by a reviewer who had no part in it.
        a 100 to 220 mV output step that is still 2.5 to 4.4% away at the
        clamp release.
      - low
-     - FIX_P5
+     - Reset for one phase; a half-size dummy (nfet_01v8, W 0.42 um) on SENSE
+       driven by the complement RSTB, which rises one driver delay after
+       RST falls, cuts the release step at the amplifier output from 120 to
+       300 mV to 9 to 20 mV; what is left at the clamp release (about 3 e-)
+       is a pedestal that the gain bench's empty row hands to the model.
      - ``gain`` and ``hit_train`` benches; model_agreement

@@ -22,7 +22,7 @@ The ports below are in subcircuit order.
 | RST | input | row reset of SENSE, phase 5 of the pixel's row, and asserted while rst_n is low |
 | RSTB | input | complement of RST, one line-driver delay later, drives the dummy |
 | PRST | input | start-up preset of the filter node and the load gate |
-| CLAMP | input | clamp switch, phases 5 to 11 of the pixel's row |
+| CLAMP | input | clamp switch, phases 5 to 9 of the pixel's row |
 | SEL | input | row select of the follower |
 | VRST | input | filter node preset level, from the bias block |
 | VCLAMP | input | clamp level, from the bias block |
@@ -102,7 +102,7 @@ benches/pixel_loop.sp breaks the loop at the filter node and gives the phase mar
 
 The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
 
-The row reset leaves a step at AMP_OUT that settles with the clamp closed. With the present timing (clamp release 75 ns after the reset release) at most 0.04 mV of it is left, about 0.5 e-. It would be 0.22 mV (3 e-) 50 ns after the release and 0.76 mV (11 e-) after 37.5 ns (doc/notes/pixel-row-reset-injection.md). Every residual is the same in every frame, so the clamp window can close at the end of phase 9 instead of phase 11, which shortens the dead window by 25 ns.
+The row reset leaves a step at AMP_OUT that settles with the clamp closed. With the clamp released 75 ns after the reset release, at most 0.04 mV of it was left, about 0.5 e-. It is 0.22 mV (3 e-) 50 ns after the release and 0.76 mV (11 e-) after 37.5 ns (doc/notes/pixel-row-reset-injection.md). Every residual is the same in every frame, so the clamp is now released at the end of phase 9, 50 ns after the reset release, which shortens the dead window by 25 ns. The figures of this datasheet were taken with the release at the end of phase 11; the column's datasheet (doc/datasheet.md) gives those of the present timing.
 
 ## 6 Start-up
 
