@@ -37,6 +37,9 @@ layout:
 	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
 	  layout/latch.tcl > build/layout.log 2>&1 < /dev/null
 	@test -f build/latch.mag || { tail -n 20 build/layout.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/preamp.tcl > build/preamp.log 2>&1 < /dev/null
+	@test -f build/preamp.mag || { tail -n 20 build/preamp.log; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Logic
