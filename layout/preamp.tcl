@@ -332,8 +332,10 @@ terminal A VDD [expr {$pright + $ring_space + 0.085}] [expr {$pring_top - 0.43}]
 # Each plate is reached from below by a metal3 riser: a bottom plate by the
 # riser itself, a top plate through via3 and a metal4 stub.  Unrelated metal3
 # must keep 1.2 um from a bottom plate (capm.2b), so a top plate riser stops
-# 1.25 um short of its own capacitor and stands 1.45 um outside the pair
-# below, and the bottom plate riser 1 um further out.
+# 1.25 um short of its own capacitor.  Above the first pair, the bottom plate
+# riser stands 1.45 um outside the pair below and the top plate riser 1 um
+# further out, so that a gate riser never runs beside the riser of a later
+# stage's output.
 set cap_base [expr {$base(A) + ($depth(A) - 1) * $pitch + $cap_gap}]
 set y $cap_base
 set outer 0.0
@@ -344,9 +346,9 @@ foreach {left w top bottom right w2 top2 bottom2} $stack {
         set top_at [expr {-0.7 - 0.35 * $plate}]
         set bottom_at [expr {-0.7 - 0.75 * $plate}]
     } else {
-        set edge [expr {max($outer + 2.75, 0.7 + $plate)}]
-        set top_at [expr {-$outer - 1.45}]
-        set bottom_at [expr {$top_at - 1.0}]
+        set edge [expr {max($outer + 3.1, 0.7 + $plate)}]
+        set bottom_at [expr {-$outer - 1.45}]
+        set top_at [expr {$bottom_at - 1.0}]
     }
     capacitor $left $w [expr {-$edge}] $y 0
     capacitor $right $w [expr {$edge - $plate}] $y 1

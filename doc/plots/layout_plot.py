@@ -1,11 +1,11 @@
 #!/usr/bin/env python3
 # ============================================================================
-# layout_plot.py   Generates latch_layout.png from the extracted GDS
+# layout_plot.py   Plots the drawn cells from their extracted GDS
 # ============================================================================
 
 # Run with the Python that carries the klayout module, after
-# `signoff extract signoff/discriminator.toml latch`:
-#     $PYTHON_EXE doc/plots/layout_plot.py [build/extracted/latch.gds]
+# `signoff extract signoff/discriminator.toml latch preamp`:
+#     $PYTHON_EXE doc/plots/layout_plot.py [CELL ...]
 
 import sys
 from pathlib import Path
@@ -14,8 +14,9 @@ import klayout.db as db
 import klayout.lay as lay
 
 ROOT = Path(__file__).resolve().parents[2]
-SOURCE = ROOT / "build" / "extracted" / "latch.gds"
-TARGET = Path(__file__).resolve().parent / "latch_layout.png"
+SOURCES = ROOT / "build" / "extracted"
+PLOTS = Path(__file__).resolve().parent
+CELLS = ["latch", "preamp"]
 WIDTH = 900
 
 # ----------------------------------------------------------------------------
@@ -31,10 +32,14 @@ LAYERS = [
     ("met1",   68, 20, 0x1f77b4),
     ("met2",   69, 20, 0xff7f0e),
     ("met3",   70, 20, 0x17becf),
+    ("capm",   89, 44, 0xbcbd22),
+    ("met4",   71, 20, 0xe377c2),
 ]
 
 
-def main(source):
+def plot(cell):
+    source = SOURCES / f"{cell}.gds"
+    target = PLOTS / f"{cell}_layout.png"
     layout = db.Layout()
     layout.read(str(source))
     top = layout.top_cell()
@@ -54,14 +59,15 @@ def main(source):
         props.name = name
         props.fill_color = colour
         props.frame_color = colour
-        props.dither_pattern = 5 if name in ("met2", "met3") else 1
+        props.dither_pattern = 5 if name in ("met2", "met3", "met4") else 1
         props.transparent = True
         view.insert_layer(view.end_layers(), props)
 
     view.zoom_fit()
-    view.save_image(str(TARGET), WIDTH, height)
-    print(f"wrote {TARGET.relative_to(ROOT)} ({TARGET.stat().st_size // 1024} kB)")
+    view.save_image(str(target), WIDTH, height)
+    print(f"wrote {target.relative_to(ROOT)} ({target.stat().st_size // 1024} kB)")
 
 
 if __name__ == "__main__":
-    main(Path(sys.argv[1]) if len(sys.argv) > 1 else SOURCE)
+    for name in sys.argv[1:] or CELLS:
+        plot(name)
