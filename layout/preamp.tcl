@@ -20,7 +20,7 @@ load preamp
 
 # Channels of metal2 tracks, bottom to top: NMOS source and drain (D), NMOS
 # gates (C), PMOS gates (B), PMOS source and drain (A).  The capacitors sit
-# above channel A.
+# below channel D, next to the gate and clamp tracks that most of them serve.
 set pitch       0.7
 set track_width 0.38
 set gap         0.6
@@ -30,7 +30,7 @@ set cap_gap     2.0
 # Depth 0 is the track nearest the row.  An entry "X|Y" is one track cut at
 # the axis, X on the left and Y on the right, for two nets that never cross it.
 set channel(A) {VDD D1A D1B VDD D2A D2B VDD REF THRH|THRL VL1|VL2 VBN}
-set channel(B) {VDD D1A D1B VDD D2A D2B VDD VBP THR THRB}
+set channel(B) {VBP THR THRB}
 set channel(C) {VSS G1A G1B VSS G2A G2B VSS VBN AZ1 AZ2 THR THRB VL1|VL2}
 set channel(D) {VSS D1A D1B VSS D2A D2B VSS S1 S2 G1A|G1B G2A|G2B OUTN|OUTP
                 VL1 VL2 VCM REF THRH|THRL VBN IN}
@@ -102,10 +102,10 @@ set nmos_row {
     MLN2     nfet_01v8_lvt  0.42 4     {VL2 VSS}    VL2
 }
 
-# Capacitors in pairs about the axis, bottom to top: name w (= l) top plate,
-# bottom plate, for the left and then the right side.  Each pair of the
-# centre stack is wider than the one below, so that its plate risers pass
-# outside the lower pair.
+# Capacitors in pairs about the axis, from the rows outwards: name w (= l)
+# top plate, bottom plate, for the left and then the right side.  Each pair
+# of the centre stack is wider than the one before it, so that its plate
+# risers pass outside that pair.
 set stack {
     CC1A 7  G2A  D1A    CC1B 7  G2B  D1B
     CC2A 8  OUTN D2A    CC2B 8  OUTP D2B
@@ -214,11 +214,20 @@ proc connect {name model l stripes gate} {
         }
     }
 
+    # A diode-connected PMOS joins its gate to its drain in place, which keeps
+    # the load nodes out of channel B.
     set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    set drain [lsearch -exact $stripes $gate]
     if {$pmos} {
         set bottom [expr {$y0 + 0.065}]
         rect metal1 [expr {$middle - $half}] $bottom [expr {$middle + $half}] [expr {$bottom + 0.23}]
-        terminal B $gate $middle [expr {$bottom + 0.23}]
+        if {$drain < 0} {
+            terminal B $gate $middle [expr {$bottom + 0.23}]
+        } else {
+            set x [expr {$middle + ($drain - 0.5) * $finger}]
+            rect metal1 [expr {min($x, $middle) - 0.115}] $bottom [expr {max($x, $middle) + 0.115}] [expr {$bottom + 0.23}]
+            rect metal1 [expr {$x - 0.115}] $bottom [expr {$x + 0.115}] [expr {$y0 + 0.6}]
+        }
     } else {
         set top [expr {$y1 - 0.05}]
         rect metal1 [expr {$middle - $half}] [expr {$top - 0.23}] [expr {$middle + $half}] $top
@@ -336,8 +345,7 @@ terminal A VDD [expr {$pright + $ring_space + 0.085}] [expr {$pring_top - 0.43}]
 # riser stands 1.45 um outside the pair below and the top plate riser 1 um
 # further out, so that a gate riser never runs beside the riser of a later
 # stage's output.
-set cap_base [expr {$base(A) + ($depth(A) - 1) * $pitch + $cap_gap}]
-set y $cap_base
+set y [expr {$base(D) - $cap_gap}]
 set outer 0.0
 foreach {left w top bottom right w2 top2 bottom2} $stack {
     set plate [expr {$w + 1.86}]
@@ -350,23 +358,22 @@ foreach {left w top bottom right w2 top2 bottom2} $stack {
         set bottom_at [expr {-$outer - 1.45}]
         set top_at [expr {$bottom_at - 1.0}]
     }
-    capacitor $left $w [expr {-$edge}] $y 0
-    capacitor $right $w [expr {$edge - $plate}] $y 1
+    capacitor $left $w [expr {-$edge}] [expr {$y - $w - 0.4}] 0
+    capacitor $right $w [expr {$edge - $plate}] [expr {$y - $w - 0.4}] 1
     foreach {net x} [list $top $top_at $bottom $bottom_at \
                           $top2 [expr {-$top_at}] $bottom2 [expr {-$bottom_at}]] {
         lappend riser($net) $x
     }
-    set plates($top)     [list top $y]
-    set plates($top2)    [list top $y]
-    set plates($bottom)  [list bottom $y]
-    set plates($bottom2) [list bottom $y]
+    set plates($top)     [list top $y -1]
+    set plates($top2)    [list top $y -1]
+    set plates($bottom)  [list bottom $y -1]
+    set plates($bottom2) [list bottom $y -1]
     set outer $edge
-    set y [expr {$y + $w + 0.4 + $cap_gap}]
+    set y [expr {$y - $w - 0.4 - $cap_gap}]
 }
-set stack_top $y
 
-# The side capacitors stand beyond the stack, the larger ones above.
-set y $cap_base
+# The side capacitors stand beyond the stack, the larger ones further out.
+set y [expr {$base(D) - $cap_gap}]
 set inner [expr {$outer + 2.0}]
 set below 0.0
 foreach {left w top bottom right w2 top2 bottom2} $sides {
@@ -378,27 +385,26 @@ foreach {left w top bottom right w2 top2 bottom2} $sides {
         set top_at [expr {-$inner - $below - 1.45}]
         set bottom_at [expr {$top_at - 1.0}]
     }
-    capacitor $left $w [expr {-$inner - $plate}] $y 0
+    capacitor $left $w [expr {-$inner - $plate}] [expr {$y - $w - 0.4}] 0
     lappend riser($top) $top_at
     lappend riser($bottom) $bottom_at
-    set plates($top) [list top $y]
+    set plates($top) [list top $y -1]
     lappend vss_plates $bottom_at $y
     if {$right ne ""} {
-        capacitor $right $w2 $inner $y 1
+        capacitor $right $w2 $inner [expr {$y - $w - 0.4}] 1
         lappend riser($top2) [expr {-$top_at}]
         lappend riser($bottom2) [expr {-$bottom_at}]
-        set plates($top2) [list top $y]
+        set plates($top2) [list top $y -1]
         lappend vss_plates [expr {-$bottom_at}] $y
     }
     set below $plate
-    set y [expr {$y + $w + 0.4 + $cap_gap}]
+    set y [expr {$y - $w - 0.4 - $cap_gap}]
 }
 
 # ----------------------------------------------------------------------------
 # Risers of nets that end in the channels
 # ----------------------------------------------------------------------------
 
-lappend riser(VDD)  [center DPL] [center DPR]
 lappend riser(VSS)  [center DNL] [center DNR]
 lappend riser(THRH) [expr {[center MTHP] - 0.5}]
 lappend riser(THRL) [expr {[center MTLP] + 0.5}]
@@ -617,19 +623,25 @@ foreach net [array names riser] {
         if {$net eq "VSS"} {
             foreach {vx vy} $vss_plates {
                 if {abs($vx - $x) < 0.01} {
-                    set plate [list bottom $vy]
+                    set plate [list bottom $vy -1]
                 }
             }
         }
+        # A plate at y faces its riser, which comes from above (direction
+        # -1) or from below (+1).
         if {$plate ne ""} {
-            lassign $plate side py
+            lassign $plate side py direction
             if {$side eq "bottom"} {
-                set high [expr {$py + 0.5}]
+                set end [expr {$py + 0.5 * $direction}]
             } else {
-                set high [expr {$py - 1.25}]
-                via3_at $x [expr {$py - 1.5}]
-                rect metal4 [expr {$x - 0.25}] [expr {$py - 1.75}] [expr {$x + 0.25}] [expr {$py + 1.2}]
+                set end [expr {$py - 1.25 * $direction}]
+                via3_at $x [expr {$py - 1.5 * $direction}]
+                set far [expr {$py - 1.75 * $direction}]
+                set near [expr {$py + 1.2 * $direction}]
+                rect metal4 [expr {$x - 0.25}] [expr {min($far, $near)}] [expr {$x + 0.25}] [expr {max($far, $near)}]
             }
+            set low  [expr {min($low, $end)}]
+            set high [expr {max($high, $end)}]
         }
         rect metal3 [expr {$x - 0.22}] $low [expr {$x + 0.22}] $high
     }
