@@ -27,12 +27,14 @@ set gap         0.6
 set ring_space  0.6
 set cap_gap     2.0
 
-# Depth 0 is the track nearest the row.  An entry "X|Y" is one track cut at
+# Depth 0 is the track nearest the row.  A supply track separates the two
+# outputs of a stage, which would otherwise load each other twice over in
+# differential settling.  An entry "X|Y" is one track cut at
 # the axis, X on the left and Y on the right, for two nets that never cross it.
-set channel(A) {VDD D1A D1B VDD D2A D2B VDD REF THRH|THRL VL1|VL2 VBN}
+set channel(A) {VDD D1A VDD D1B VDD D2A VDD D2B VDD REF THRH|THRL VL1|VL2 VBN}
 set channel(B) {VBP THR THRB}
 set channel(C) {VSS G1A G1B VSS G2A G2B VSS VBN AZ1 AZ2 THR THRB VL1|VL2}
-set channel(D) {VSS D1A D1B VSS D2A D2B VSS S1 S2 G1A|G1B G2A|G2B OUTN|OUTP
+set channel(D) {VSS D1A VSS D1B VSS D2A VSS D2B VSS S1 S2 G1A|G1B G2A|G2B OUTN|OUTP
                 VL1 VL2 VCM REF THRH|THRL VBN IN}
 set shields    {VDD VSS}
 
@@ -341,7 +343,9 @@ terminal A VDD [expr {$pright + $ring_space + 0.085}] [expr {$pring_top - 0.43}]
 # Each plate is reached from below by a metal3 riser: a bottom plate by the
 # riser itself, a top plate through via3 and a metal4 stub.  Unrelated metal3
 # must keep 1.2 um from a bottom plate (capm.2b), so a top plate riser stops
-# 1.25 um short of its own capacitor.  Above the first pair, the bottom plate
+# 1.25 um short of its own capacitor.  The first pair's bottom plate riser
+# stands inside the first stage's input quad, so that its tracks stay clear
+# of the second stage.  Beyond the first pair, the bottom plate
 # riser stands 1.45 um outside the pair below and the top plate riser 1 um
 # further out, so that a gate riser never runs beside the riser of a later
 # stage's output.
@@ -352,7 +356,7 @@ foreach {left w top bottom right w2 top2 bottom2} $stack {
     if {$outer == 0.0} {
         set edge [expr {0.7 + $plate}]
         set top_at [expr {-0.7 - 0.35 * $plate}]
-        set bottom_at [expr {-0.7 - 0.75 * $plate}]
+        set bottom_at -1.8
     } else {
         set edge [expr {max($outer + 3.1, 0.7 + $plate)}]
         set bottom_at [expr {-$outer - 1.45}]
@@ -405,6 +409,7 @@ foreach {left w top bottom right w2 top2 bottom2} $sides {
 # Risers of nets that end in the channels
 # ----------------------------------------------------------------------------
 
+lappend riser(VDD)  [center DPL] [center DPR]
 lappend riser(VSS)  [center DNL] [center DNR]
 lappend riser(THRH) [expr {[center MTHP] - 0.5}]
 lappend riser(THRL) [expr {[center MTLP] + 0.5}]
