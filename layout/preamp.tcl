@@ -29,14 +29,17 @@ set cap_gap     2.0
 
 # Depth 0 is the track nearest the row.  A supply track separates the two
 # outputs of a stage, which would otherwise load each other twice over in
-# differential settling.  An entry "X|Y" is one track cut at
-# the axis, X on the left and Y on the right, for two nets that never cross it.
-set channel(A) {VDD D1A VDD D1B VDD D2A VDD D2B VDD REF THRH|THRL VL1|VL2 VBN}
+# differential settling.  An entry "X|Y" is one track cut at the axis, X on
+# the left and Y on the right, for two nets that never cross it.
+set channel(A) {VDD D1A VDD D1B VDD D2A VDD D2B VDD REF THRH|THRL VL1|VL2 VBN IN}
 set channel(B) {VBP THR THRB}
 set channel(C) {VSS G1A G1B VSS G2A G2B VSS VBN AZ1 AZ2 THR THRB VL1|VL2}
 set channel(D) {VSS D1A VSS D1B VSS D2A VSS D2B VSS S1 S2 G1A|G1B G2A|G2B OUTN|OUTP
                 VL1 VL2 VCM REF THRH|THRL VBN IN}
 set shields    {VDD VSS}
+
+# IN has no device, but its riser starts in channel A as that of REF does, so
+# that CIN and CREF see the same riser beside their top plate risers.
 
 # The tracks of these pairs change depth at the axis, so that each net runs
 # half its length on either track.
@@ -340,13 +343,13 @@ terminal A VDD [expr {$pright + $ring_space + 0.085}] [expr {$pring_top - 0.43}]
 # Capacitors
 # ----------------------------------------------------------------------------
 
-# Each plate is reached from below by a metal3 riser: a bottom plate by the
-# riser itself, a top plate through via3 and a metal4 stub.  Unrelated metal3
-# must keep 1.2 um from a bottom plate (capm.2b), so a top plate riser stops
-# 1.25 um short of its own capacitor.  The first pair's bottom plate riser
-# stands inside the first stage's input quad, so that its tracks stay clear
-# of the second stage.  Beyond the first pair, the bottom plate
-# riser stands 1.45 um outside the pair below and the top plate riser 1 um
+# Each plate is reached from the channels by a metal3 riser: a bottom plate
+# by the riser itself, a top plate through via3 and a metal4 stub.  Unrelated
+# metal3 must keep 1.2 um from a bottom plate (capm.2b), so a top plate riser
+# stops 1.25 um short of its own capacitor.  The first pair's bottom plate
+# riser stands inside the first stage's input quad, so that its tracks stay
+# clear of the second stage.  Beyond the first pair, the bottom plate riser
+# stands 1.45 um outside the pair before it and the top plate riser 1 um
 # further out, so that a gate riser never runs beside the riser of a later
 # stage's output.
 set y [expr {$base(D) - $cap_gap}]
