@@ -138,15 +138,15 @@ The offset of the latch alone, with its 30 fixed-seed mismatch samples on the sc
 
 With the extracted latch in a scratch copy of the column configuration, the autozero bench gives an auto-zero memory of 0.0146 mV at tt, the same as with the schematic latch (`signoff sim runs/latch/vouscan_latch.toml autozero --corner tt -j 1`, with and without --schematic).
 
-The auto-zero memory of the extracted preamplifier was measured in a scratch copy of the column configuration that gives the preamplifier its layout key (`signoff sim runs/playout/vouscan_preamp.toml autozero --corner CORNER -j 1`, and `--schematic` for the schematic). Every run of it is reported by the sign-off command as not measured, because the testbench prints the preamplifier's operating point from device instances that the extracted netlist does not have. The memory itself is printed after them and is listed below (mV, limit 0.15).
+The auto-zero memory of the extracted preamplifier was measured in a scratch copy of the column configuration that gives the preamplifier its layout key (`signoff sim runs/playout/vouscan_preamp.toml autozero --corner CORNER -j 1`, and `--schematic` for the schematic). Every run of it is reported by the sign-off command as not measured, because the testbench prints the preamplifier's operating point from device instances that the extracted netlist does not have. The memory itself is printed after them and is listed below (mV, limit 0.15). The ss_cold figure is from attempt 3 of doc/notes/layout-preamp-output-load.md, before the IN track of section 4 was added.
 
 | preamplifier | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| schematic | 0.031 | SS_SCH | 0.057 |
-| extracted | 0.181 | 0.071 | 0.337 |
+| schematic | 0.031 | 0.001 | 0.057 |
+| extracted | 0.187 | 0.071 (attempt 3) | 0.353 |
 
 ## 8 Limitations
 
 The offset sigma of the extracted latch is 8.34 mV at ff_hot with 0.5 V inputs, above the 7 mV target, because the kit's mismatch model gives the narrow fingers of the regeneration pairs more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.
 
-The extracted preamplifier misses the auto-zero memory limit of 0.15 mV at tt and ff_hot (section 7). Wiring on the stage outputs D1A to D2B slows their recovery within the auto-zero window, and the memory grows exponentially with that load. A third of the load comes from the capacitors themselves (bottom plate to substrate and the coupling between plates beyond the MIM model), which the schematic does not carry. doc/notes/layout-preamp-output-load.md records the attempts. The testbenches that name preamplifier devices (the operating point in benches/autozero.sp, the switch lists in benches/noise.py) must name nets instead before they can run on the extracted cell.
+The extracted preamplifier misses the auto-zero memory limit of 0.15 mV at tt and ff_hot (section 7). Wiring on the stage outputs D1A to D2B slows their recovery within the auto-zero window, and the memory grows exponentially with that load. Part of the load comes from the capacitors themselves (6 to 7.5 fF of coupling between the plates beyond the MIM model on each output, and the bottom plate's capacitance to the substrate), which the schematic does not carry. doc/notes/layout-preamp-output-load.md records the attempts. The testbenches name preamplifier devices that the extracted netlist does not have: benches/autozero.sp prints the operating point from them, and benches/noise.py sorts the clamp switches' noise by them. Both must name nets or be changed before they run on the extracted cell.

@@ -17,7 +17,7 @@ Scratch copies of the extracted netlist, each used as the preamplifier's schemat
 | attempt 2, the wiring capacitors on those four nets halved | 0.089 |
 | attempt 2, those capacitors made equal between the A and B sides | 0.222 |
 
-The memory comes wholly from the load on the stage outputs, and from its size, not its imbalance. After a full-scale row each output must settle within the auto-zero window through its diode load, and the residue that the coupling capacitors store grows exponentially with the time constant. About a third of that load comes from the capacitors themselves (bottom plate to substrate, and coupling between the plates beyond the MIM model), since the bottom plates of CC1 and CC2 are the stage outputs.
+The memory comes wholly from the load on the stage outputs, and from its size, not its imbalance. After a full-scale row each output must settle within the auto-zero window through its diode load, and the residue that the coupling capacitors store grows exponentially with the time constant. Part of that load comes from the capacitors themselves, because the bottom plates of CC1 and CC2 are the stage outputs: the coupling between the plates beyond the MIM model is 6.1 fF from D1A to G2A and 7.5 fF from D2A to OUTN in attempt 3, and the bottom plates add their capacitance to the substrate.
 
 ## 3 Attempts
 
@@ -33,4 +33,4 @@ Attempt 2 left the inner VDD tracks of channel A floating, which the extraction 
 
 ## 4 Result
 
-Attempt 3 is the drawn preamplifier. It misses the 0.15 mV limit at tt and ff_hot, and the remaining load on each output is spread over many small parts (plates, supply tracks beside the outputs, stubs and risers). A further halving of the output wiring would be needed at tt, which the channel routing cannot give. The margin must come from the circuit: a longer interval between the clamp closing and AZ2 opening, diode loads with more transconductance, or the plate parasitics added to the schematic so that its sizes are chosen with them.
+Attempt 3 is the drawn preamplifier, with one later change: IN got a track in channel A with no device on it, so that its riser matches that of REF. That left the output loads as they were and gave 0.187 mV at tt and 0.353 mV at ff_hot. Attempt 3 gave 0.071 mV at ss_cold, where the schematic gives 0.001 mV. The drawn preamplifier misses the 0.15 mV limit at tt and ff_hot, and the remaining load on each output is spread over many small parts (plates, supply tracks beside the outputs, stubs and risers). Halving the output wiring of attempt 2 took tt from 0.217 to 0.089 mV in section 2, and ff_hot needs more than that, which this channel routing did not come near. The margin must come from the circuit: a longer interval between the clamp closing and AZ2 opening, diode loads with more transconductance, or the plate parasitics added to the schematic so that its sizes are chosen with them.
