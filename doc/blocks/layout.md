@@ -43,7 +43,7 @@ Both rows of the preamplifier are symmetric about one vertical axis, which runs 
 | PMOS | MBP, MLP1, MTHP, D, ML2A, ML2B, ML1A, ML1B | ML1B, ML1A, ML2B, ML2A, D, MTLP, MLP2 |
 | NMOS | MLN1, MZ1A, MZ2A, MZOB, MTHN, MT1A, MT2A, MT1B, MT2B, D, MN2A, MN2B, MN1A, MN1B | MN1B, MN1A, MN2B, MN2A, D, MT2C, MT1C, MT2D, MBN, MTLN, MZOA, MZ2B, MZ1B, MLN2 |
 
-Each side of each input pair is two units of one finger (MN1A 2 x 4 / 0.5 um, MN2A 2 x 2 / 0.5 um), in ABBA order, with the first stage's quad nested inside the second stage's so that both share the axis. The diode loads are matched the same way. Each 1 / 2 um load of the schematic is drawn as two units of 0.5 / 2 um in parallel, because a common-centroid pair needs two units a side, and LVS merges them back. The split moves the loads into another bin of the kit's model, but the operating point of the extracted preamplifier differs from the schematic's by less than 2 mV (D1A 0.7947 V against 0.7944 V, D2A 0.7211 V against 0.7193 V, autozero bench at tt). Each quad ends in a dummy of 2 / 0.5 um (NMOS) or 0.5 / 2 um (PMOS) with every terminal on its supply, which LVS drops. The tail units of the two stages alternate on either side of the pairs, and the thick-oxide native clamps (MZ1A to MZ2B) stand in pairs near the row ends, with 0.8 um of extra room to the thin-oxide devices.
+Each side of each input pair is two units of one finger (MN1A 2 x 4 / 0.5 um, MN2A 2 x 2 / 0.5 um), in ABBA order, with the first stage's quad nested inside the second stage's so that both share the axis. The diode loads are matched the same way. Each 1 / 2 um load of the schematic is drawn as two units of 0.5 / 2 um in parallel, because a common-centroid pair needs two units a side, and LVS merges them back. The split moves the loads into another bin of the kit's model, but the operating point of the extracted preamplifier differs from the schematic's by less than 2 mV (D1A 0.7947 V against 0.7944 V, D2A 0.7211 V against 0.7193 V, autozero bench at tt). The nested quads end on each side in a dummy of 2 / 0.5 um (NMOS) or 0.5 / 2 um (PMOS) with every terminal on its supply, which LVS drops. The tail units of the two stages alternate on either side of the pairs, and the thick-oxide native clamps (MZ1A to MZ2B) stand in pairs near the row ends, with 0.8 um of extra room to the thin-oxide devices.
 
 The two nets of each pair (D1A and D1B, D2A and D2B, G1A and G1B, G2A and G2B) run on tracks of equal length that change depth at the axis, as in the latch, so each net spends half its length on either track. The two outputs of a stage are separated by a supply track in channels A and D, and the stages by a further one. Each diode load joins its gate to its drain in place, so channel B carries only VBP, THR and THRB. Nets that never cross the axis share one track cut at the axis: G1A and G1B, G2A and G2B, OUTN and OUTP in channel D, THRH and THRL in channels A and D, and VL1 and VL2 in channels A and C.
 

@@ -8,7 +8,7 @@ The first cut also coupled 2.8 fF from D2A to G1A, because the top-plate riser o
 
 ## 2 Cause
 
-Scratch copies of the extracted netlist, each used as the preamplifier's schematic in a copy of the same configuration, separate the causes. The memory at tt is listed below for each copy (mV).
+Scratch copies of the extracted netlist, each used as the preamplifier's schematic in a copy of the same configuration (`signoff sim runs/playout/vouscan_COPY.toml autozero --corner tt -j 1`), separate the causes. The memory at tt is listed below for each copy (mV).
 
 | netlist | memory |
 |---|---|
