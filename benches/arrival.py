@@ -41,10 +41,10 @@ ihit sense0 0 pulse(0 65.6n {{t_first + 800n + {arrival}n}} 1n 1n 1n 1)
 .option gmin=1e-15 abstol=1e-15 method=gear
 .control
 set num_threads=1
-save v(xcol.az1_l) v(half) v(hit)
+save v(xcol.thr_l) v(half) v(hit)
 tran 50p 1850n 0 250p
-meas tran t_frame1 when v(xcol.az1_l)=v(half) rise=5
-meas tran t_frame2 when v(xcol.az1_l)=v(half) rise=9
+meas tran t_frame1 when v(xcol.thr_l)=v(half) rise=5
+meas tran t_frame2 when v(xcol.thr_l)=v(half) rise=9
 let t_read1 = t_frame1 + 199e-9
 let t_read2 = t_frame2 + 199e-9
 meas tran hit1 find v(hit) at=$&t_read1

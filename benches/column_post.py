@@ -12,7 +12,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 from vouscan import bench, column                          # noqa: E402
 from vouscan.waveforms import read_wrdata                  # noqa: E402
 
-NAMES = ["time", "v(xcol.az1_l)", "v(xcol.latch_l)", "split", "v(hit)", "v(xcol.hit_n)", "i(vmeter)"]
+NAMES = ["time", "v(xcol.thr_l)", "v(xcol.latch_l)", "split", "v(hit)", "v(xcol.hit_n)", "i(vmeter)"]
 
 
 def main():
@@ -22,7 +22,7 @@ def main():
     time = waves["time"]
 
     rows_needed = (column.COUNTED_FRAMES[-1] + 1) * column.ROWS
-    starts = column.row_starts(time, waves["v(xcol.az1_l)"], vdd, rows_needed)
+    starts = column.row_starts(time, waves["v(xcol.thr_l)"], vdd, rows_needed)
 
     decisions = column.decide(time, waves["v(hit)"], starts, vdd)
     for frame, row, got, want in decisions:

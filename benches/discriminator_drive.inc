@@ -28,9 +28,10 @@ cthrl   THRL 0 1p
 * ----------------------------------------------------------------------------
 
 * First-stage clamps open at the read, the inner and latch-input clamps
-* one phase later. THRB lags THR by one inverter delay.
-vaz1    AZ1_SRC  0 pulse({vdd} 0 37.5n {edge} {edge} {162.5n - edge} 200n)
-vaz2    AZ2_SRC  0 pulse({vdd} 0 50n {edge} {edge} {150n - edge} 200n)
+* one phase later, and both close again in the last phase of the row.
+* THRB lags THR by one inverter delay.
+vaz1    AZ1_SRC  0 pulse({vdd} 0 37.5n {edge} {edge} {150n - edge} 200n)
+vaz2    AZ2_SRC  0 pulse({vdd} 0 50n {edge} {edge} {137.5n - edge} 200n)
 vthr    THR_SRC  0 pulse({vdd} 0 62.5n {edge} {edge} {137.5n - edge} 200n)
 vthrb   THRB_SRC 0 pulse(0 {vdd} {62.5n + lag} {edge} {edge} {137.5n - edge} 200n)
 vclk    CLK_SRC  0 pulse(0 {vdd} 175n {edge} {edge} {25n - edge} 200n)

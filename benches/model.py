@@ -90,9 +90,9 @@ ihit sense0 0 pulse(0 {current} {{t_first + 1300n}} 1n 1n 1n 1)
 .option gmin=1e-15 abstol=1e-15 method=gear
 .control
 set num_threads=1
-save v(xcol.az1_l) v(half) v(hit)
+save v(xcol.thr_l) v(half) v(hit)
 tran 50p 1850n 0 250p
-meas tran t_row when v(xcol.az1_l)=v(half) rise=9
+meas tran t_row when v(xcol.thr_l)=v(half) rise=9
 let t_sample = t_row + 199e-9
 meas tran hit_level find v(hit) at=$&t_sample
 let decision = hit_level / v(half)[0] / 2

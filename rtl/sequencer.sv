@@ -53,7 +53,9 @@ module sequencer (
     // phases of frame 0 row 0. Their release must never share an edge with a
     // clamp, because the clamp would then miss the release's injection.
     // The first-stage clamps (AZ1) open one phase before the inner ones
-    // (AZ2), and the phase after AZ2 falls carries no edge.
+    // (AZ2), and the phase after AZ2 falls carries no edge. Both close in
+    // the last phase of the row before, once the latch has decided, so that
+    // the stages recover from a full-scale row before the read.
     logic       prst, az1, az2, thr, latch, valid;
     logic [3:0] sel, clamp, rst;
 
@@ -62,8 +64,8 @@ module sequencer (
         clamp = (phase >= CLAMP_START && phase < CLAMP_END) ? sel : 4'b0;
         rst   = (phase >= RST_START && phase < RST_END) ? sel : 4'b0;
         prst  = frame == 2'd0 && row == 2'd0 && phase < PRST_END;
-        az1   = phase < AZ1_END;
-        az2   = phase < AZ2_END;
+        az1   = phase < AZ1_END || phase == 4'd15;
+        az2   = phase < AZ2_END || phase == 4'd15;
         thr   = phase < THR_END;
         latch = phase >= LATCH_START;
         valid = frame == 2'(VALID_FRAME);

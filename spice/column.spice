@@ -91,6 +91,8 @@ xlat VDD VSS outp outn latch_l HIT hit_n latch
 
 * Column line 130 um of metal 2 at about 0.2 fF/um; row lines span one
 * 20 um pitch and the column's phase lines about 60 um of the periphery.
+* The preamplifier and the latch are drawn, so their wiring comes from
+* their extracted layouts.
 cw_col     col     VSS 26f
 cw_sel0    sel0_l  VSS 6f
 cw_sel1    sel1_l  VSS 6f
@@ -114,7 +116,5 @@ cw_az2     az2_l   VSS 12f
 cw_thr     thr_l   VSS 12f
 cw_thrb    thrb_l  VSS 12f
 cw_latch   latch_l VSS 12f
-cw_outp    outp    VSS 4f
-cw_outn    outn    VSS 4f
 
 .ends column

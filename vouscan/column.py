@@ -22,7 +22,8 @@ def expected_hit(frame, row):
 
 def row_starts(time, line, vdd, rows_needed):
     """Row starts, taken from the rising edges of a line that rises once a
-    row (the auto-zero line). Every row must last exactly 16 clocks."""
+    row, at its start (the threshold line). Every row must last exactly 16
+    clocks."""
     starts = crossings(time, line, vdd / 2, +1)
     if len(starts) < rows_needed:
         raise MeasurementError(f"{len(starts)} rows seen, {rows_needed} needed")

@@ -33,17 +33,17 @@ The column makes the complement of each RST line with one more line driver, for 
 
 One row is 16 phases of 12.5 ns. The table gives the state of each line in the row of pixel r; the decision is complete before the row ends.
 
-| phase | 0 to 2 | 3 | 4 | 5 | 6 to 9 | 10 to 13 | 14 to 15 |
-|---|---|---|---|---|---|---|---|
-| SEL[r] | high | high | high | high | high | high | high |
-| AZ1 | high | low | low | low | low | low | low |
-| AZ2 | high | high | low | low | low | low | low |
-| THR | high | high | high | low | low | low | low |
-| CLAMP[r] | low | low | low | high | high | low | low |
-| RST[r] | low | low | low | high | low | low | low |
-| LATCH | low | low | low | low | low | low | high |
+| phase | 0 to 2 | 3 | 4 | 5 | 6 to 9 | 10 to 13 | 14 | 15 |
+|---|---|---|---|---|---|---|---|---|
+| SEL[r] | high | high | high | high | high | high | high | high |
+| AZ1 | high | low | low | low | low | low | low | high |
+| AZ2 | high | high | low | low | low | low | low | high |
+| THR | high | high | high | low | low | low | low | low |
+| CLAMP[r] | low | low | low | high | high | low | low | low |
+| RST[r] | low | low | low | high | low | low | low | low |
+| LATCH | low | low | low | low | low | low | high | high |
 
-The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md). The clamp window was shortened from seven phases to five for this reason.
+The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. Both auto-zero lines rise again in phase 15, once the latch has decided, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md). The clamp window was shortened from seven phases to five for this reason.
 
 Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. LIVE_SENTENCE The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window, as the gain and model benches inject it.
 

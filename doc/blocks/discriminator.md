@@ -23,8 +23,8 @@ The preamplifier ports are listed below in subcircuit order.
 | VDD, VSS | supply | 1.62 to 1.98 V |
 | IN | input | column line, 10 to 20 kOhm source |
 | THRH, THRL | input | threshold levels, threshold = THRH - THRL |
-| AZ1 | input | first-stage clamps closed while high, falls at the read (37.5 ns) |
-| AZ2 | input | inner and latch-input clamps closed while high, falls one phase later (50 ns) |
+| AZ1 | input | first-stage clamps closed while high, falls at the read (37.5 ns), rises at 187.5 ns of the row before |
+| AZ2 | input | inner and latch-input clamps closed while high, falls one phase later (50 ns), rises with AZ1 |
 | THR, THRB | input | REF follows THRH while THR is high, THRL while THRB is high |
 | OUTP, OUTN | output | to latch INP, INN, clamped to VCM during AZ2 |
 | VBP | input | gate of the bias block's 5 uA PMOS reference (W 2 um, L 2 um) |

@@ -34,3 +34,14 @@ Attempt 2 left the inner VDD tracks of channel A floating, which the extraction 
 ## 4 Result
 
 Attempt 3 is the drawn preamplifier, with one later change: IN got a track in channel A with no device on it, so that its riser matches that of REF. That left the output loads as they were and gave 0.187 mV at tt and 0.353 mV at ff_hot. Attempt 3 gave 0.071 mV at ss_cold, where the schematic gives 0.001 mV. The drawn preamplifier misses the 0.15 mV limit at tt and ff_hot, and the remaining load on each output is spread over many small parts (plates, supply tracks beside the outputs, stubs and risers). Halving the output wiring of attempt 2 took tt from 0.217 to 0.089 mV in section 2, and ff_hot needs more than that, which this channel routing did not come near. The margin must come from the circuit: a longer interval between the clamp closing and AZ2 opening, diode loads with more transconductance, or the plate parasitics added to the schematic so that its sizes are chosen with them.
+
+## 4 Fix in the row timing
+
+The stages' recovery needs more time than the layout can give back, so both auto-zero lines now also rise in the last phase of the row before (phase 15), once the latch has decided. The first-stage clamps are then closed for 50 ns before the read instead of 37.5 ns, and the inner clamps for 62.5 ns. The latch decides within 7 ns of its clock at every corner (doc/blocks/layout.md), so the clamps close at least 5 ns after the decision, and the SR latch holds it. The rule of the row timing that AZ1 falls one phase before AZ2, with no other edge in the phase after, is kept.
+
+With the drawn preamplifier and latch (the column's configuration with both layout keys, `signoff sim signoff/vouscan.toml autozero --corner C`), the memory was, in mV:
+
+| auto-zero lines rise at | tt | ff_hot |
+|---|---|---|
+| phase 0 of the row | 0.194 | 0.352 |
+| phase 15 of the row before | 0.109 | 0.062 |
