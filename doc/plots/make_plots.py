@@ -4,9 +4,10 @@
 # ============================================================================
 
 # Writes s_curve.png, noise_frame.png and column_rows.png beside itself.
-# The model plots take the parameters below, typed from the model bench at
-# tt on the schematic (second design round); the column plot reads the
-# waveform table of a column bench run, given as the first argument.
+# The model plots take the parameters below, typed from the noise bench at
+# 70 C in the sign-off run of the third design round (extracted
+# discriminator, schematic pixel); the column plot reads the waveform table
+# of a column bench run, given as the first argument.
 
 import sys
 from pathlib import Path
@@ -21,8 +22,8 @@ from vouscan import model              # noqa: E402
 from vouscan.waveforms import read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-NOISE_E = {"tt": 13.6, "ss_cold": 12.9, "ff_hot": 15.3}     # noise bench, 70 C
-SHOT_E = {"tt": 1.9, "ss_cold": 1.7, "ff_hot": 2.1}
+NOISE_E = {"tt": 12.7, "ss_cold": 12.6, "ff_hot": 13.9}     # noise bench, 70 C
+SHOT_E = {"tt": 1.8, "ss_cold": 1.7, "ff_hot": 1.4}
 SWITCHING_E = 410.0
 
 
@@ -64,7 +65,7 @@ def column_rows(table):
     axis.axvspan(0, time[np.searchsorted(time, 1.64)], color="whitesmoke")
     axis.set_xlabel("time (us)")
     axis.set_ylabel("V")
-    axis.set_title("Column at tt: two start-up frames, then 12 decisions (schematic)")
+    axis.set_title("Column at tt, 12 decisions after two start-up frames")
     axis.legend(fontsize=8, loc="upper left")
     fig.tight_layout()
     fig.savefig(HERE / "column_rows.png")

@@ -30,7 +30,31 @@ datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
-README_RESULTS
+The table gives the main figures, each the worst over the corners tt,
+ss_cold and ff_hot unless a corner is named. They come from the sign-off run
+that .ci/run made on a clean clone of the third design round, with the
+preamplifier and the latch extracted from their Magic layouts and the pixels,
+sink, bias block and line drivers on their schematics; the model's figures
+come from the model on that run's simulations. `doc/datasheet.md` gives every
+corner and the noise contributions.
+
+| figure | limit | result | bench, source |
+|---|---|---|---|
+| wrong decisions of 12, whole column under the sequencer | 0 | 0 at every corner | column, extracted discriminator |
+| decision complete after row start | 200 ns | 178.07 ns | column, extracted discriminator |
+| power per column at tt | 220 uW | 199.9 uW | column, extracted discriminator |
+| conversion gain at the first stage input | 40 uV/e-, within 15% of tt | 49.40 to 58.87 uV/e- (tt 55.02) | gain, extracted discriminator |
+| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 13.9 e- | noise, extracted discriminator |
+| residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.891 mV | offset, extracted discriminator |
+| auto-zero memory | 0.15 mV | 0.135 mV | autozero, extracted discriminator |
+| pixel loop phase margin | 45 deg | 104.9 deg | pixel_loop, schematic |
+| start-up from the supply ramp | 100 us | not reached in 161 us, open | startup, schematic |
+| hundredth hit against the first, hit every frame and every other frame | 0.85 (own rows) | 0.999 | hit_train, schematic |
+| fake-hit probability at 99.5% efficiency | 1e-4 | 0 as printed | model, from extracted-discriminator runs |
+| model against transistors, 50% point at tt | 20 e- | 19.63 e- | model, from extracted-discriminator runs |
+| sequencer bench and reset test | 0 failures | 0 | logic, Icarus |
+| sequencer through the sky130hd flow | routed, no negative slack | 0 violations, worst slack 0.10 ns (hold, fast) | flow, OpenROAD |
+| DRC and LVS of the preamplifier and latch | clean | clean | signoff/discriminator.toml, layout |
 
 Open items, each with its reason, are listed in `signoff/pending`, which CI
 prints.

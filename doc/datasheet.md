@@ -6,7 +6,7 @@ Vouscan is one column of a monolithic pixel sensor in SKY130 for a handheld beta
 
 Correlated double sampling is done twice. Each pixel's SENSE node is reset to its own amplifier's output in every row, and the pixel's clamp capacitor then stores the amplifier output, so the next read, one frame later, carries only the charge collected after the clamp was released. The discriminator's input capacitor stores the read level during auto-zero and then sees the clamp level of the same pixel through the same source follower, so the follower's offset drops out. Each of the two preamplifier stages stores its output offset on the coupling capacitor after it.
 
-Every figure in this datasheet names its source: the schematic (xschem netlists with junction areas and estimated wire loads), the extracted discriminator (Magic extraction with wiring capacitance) or the model. The latch is drawn and extracted in every row of the sign-off run. FIGURE_SOURCE_SENTENCE
+Every figure in this datasheet names its source: the schematic (xschem netlists with junction areas and estimated wire loads), the extracted discriminator (Magic extraction with wiring capacitance) or the model. The preamplifier and the latch are drawn, and every row of the sign-off run simulates them as extracted, with the pixels, the column sink, the bias block and the line drivers on their schematics.
 
 ## 2 Ports
 
@@ -67,21 +67,50 @@ The schematics are written by the generators in cells/generators/, which hold ea
 
 ## 5 Performance
 
-RESULTS_SENTENCE The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
+The results below are from the sign-off run of the third design round, made by .ci/run on a clean clone (`signoff run signoff/vouscan.toml`), with the preamplifier and the latch extracted and the rest of the column on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
 
-RESULTS_TABLE
+The table gives each row at the three corners, with its bench.
 
-The column's decisions at tt are shown below (column bench, COLUMN_PLOT_SOURCE; the first 1.64 us are the two start-up frames).
+| figure | limit | tt | ss_cold | ff_hot | bench |
+|---|---|---|---|---|---|
+| wrong decisions of 12, column under the sequencer | 0 | 0 | 0 | 0 | column |
+| decision complete after row start (ns) | 200 | 176.82 | 178.07 | 176.35 | column |
+| power per column (uW) | 220 at tt | 199.87 | 174.91 | 234.17 (not a row) | column |
+| conversion gain at the first stage input (uV/e-) | 40, within 15% of tt | 55.02 | 58.87 | 49.40 | gain |
+| equivalent noise charge at 70 C (e- rms), estimate from .noise | 25 (stretch 15) | 12.68 | 12.61 | 13.90 | noise |
+| residual offset sigma, 30 samples (mV) | 1.5 (stretch 0.5) | 0.765 | 0.626 | 0.891 | offset |
+| auto-zero memory (mV) | 0.15 | 0.109 | 0.135 | 0.062 | autozero |
+| pixel loop phase margin (deg) | 45 | 106.8 | 104.9 | 111.2 | pixel_loop |
+| start-up from the supply ramp (us) | 100 | not reached in 161 | not reached in 161 | not reached in 161 | startup |
+| hundredth hit against the first, hit every frame | 0.85 (own row) | 0.9997 | 0.9991 | 1.0070 | hit_train |
+| hundredth hit against the first, hit every other frame | 0.85 (own row) | 0.9993 | 0.9998 | 1.0096 | hit_train |
+| typed typical gain against the gain bench (%) | 1 at tt (own row) | 0.11 | | | gain |
+| fake-hit probability per pixel and frame, model | 1e-4 | 0 as printed | 0 as printed | 0 as printed | model |
+| model's 50% point against the transistors (e-), model | 20 at tt | 19.63 | | | model |
+
+The column's decisions at tt are shown below (column bench, extracted discriminator, sign-off run of the third design round; the first 1.64 us are the two start-up frames).
 
 ![Column decisions at tt](plots/column_rows.png)
 
-GAIN_SPREAD_SENTENCE The sequencer passes its self-checking bench and its reset test with no failure and no unknown output, and the stock sky130hd flow routes it with no violation and with FLOW_SENTENCE of slack, with a 5% derate.
+The conversion gain spread is 0.898 to 1.070 of its typical value. The offset stretch of 0.5 mV is missed at every corner with the drawn discriminator (0.63 to 0.89 mV), and the noise stretch of 15 e- is met. The sequencer passes its self-checking bench and its reset test with no failure and no unknown output, and the stock sky130hd flow routes it with no violation and with 8.06 ns (setup) and 0.83 ns (hold) at the slow corner and 9.52 ns and 0.10 ns at the fast corner of slack, with a 5% derate.
 
 ## 6 Noise
 
-The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (NOISE_SOURCE).
+The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, sign-off run of the third design round).
 
-NOISE_TABLE
+| contribution | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| pixel amplifier, thermal | 10.4 | 10.1 | 11.5 |
+| pixel amplifier, flicker | 2.7 | 2.5 | 2.7 |
+| sensing-diode shot noise | 1.8 | 1.7 | 1.4 |
+| bias lines | 1.1 | 1.0 | 0.9 |
+| follower and sink | 3.4 | 3.6 | 3.5 |
+| clamp kT/C, two releases | 1.9 | 2.1 | 1.8 |
+| first-stage clamps and threshold switch, kT/C across CIN and CREF | 1.8 | 2.0 | 1.7 |
+| inner clamps' kT/C | 1.5 | 1.7 | 1.5 |
+| latch-input clamps' kT/C | 0.5 | 0.6 | 0.6 |
+| preamplifier, inner clamps' release to latch | 4.5 | 4.6 | 5.4 |
+| total | 12.7 | 12.6 | 13.9 |
 
 Leakage shot noise grows with the square root of the frame time. With 1 pA at 70 C, a frame of 50 us (250 rows) alone would give 25 e-, so the readout rate sets the noise of a wider array. The plot below gives the model's noise against frame length, from the totals above.
 
@@ -91,7 +120,7 @@ Leakage shot noise grows with the square root of the frame time. With 1 pA at 70
 
 The model (vouscan/model.py) predicts each pixel's S-curve from the gain, the pedestal of an empty row, the noise and the discriminator offset that the same corner's simulations give. Each sample draws a population of 1024 columns of four pixels, one discriminator offset a column, with the sigma of eight mismatch runs of the offset bench. It sets the highest common threshold at which every pixel detects 820 e- with 99.5% efficiency and reports the worst pixel's fake-hit probability. At tt it also bisects the injected charge on one pixel of the whole column, to better than 1 e-, starting within 80 e- of the model's own point, and compares the transistor switching point with the model's 50% point.
 
-MODEL_SENTENCE The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md). The fake-hit probability at the threshold that detects 820 e- with 99.5% efficiency prints as zero at every corner, because that threshold lies more than 50 sigma of noise above zero; a threshold set for an array from the worst corner, with per-pixel spreads, is not built yet and is listed in signoff/pending.
+At tt the model gives a 50% point of 389.98 e- and the transistors switch at 409.61 e- (searched to 0.74 e-), 19.63 e- apart against the 20 e- of the specification (model bench, sign-off run of the third design round, on simulations of the extracted discriminator). The margin is small: most of the gap is the empty row's pedestal at the first stage's inputs (-1.23 mV on the column line), which the second stage and the latch do not see one for one. The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md). The fake-hit probability at the threshold that detects 820 e- with 99.5% efficiency prints as zero at every corner, because that threshold lies more than 50 sigma of noise above zero; a threshold set for an array from the worst corner, with per-pixel spreads, is not built yet and is listed in signoff/pending.
 
 The S-curves at a 410 e- threshold with each corner's noise are shown below (model).
 
@@ -101,9 +130,13 @@ The plots are written by doc/plots/make_plots.py.
 
 ## 8 Layout
 
-The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. signoff/discriminator.toml (kind analog) holds its DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. doc/blocks/layout.md gives the floorplan, the rules and the figures. LAYOUT_SENTENCE
+The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. signoff/discriminator.toml (kind analog) holds its DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. doc/blocks/layout.md gives the floorplan, the rules and the figures. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. Both cells pass DRC and LVS under `signoff run signoff/discriminator.toml` (SIGNOFF PASS in the same CI run). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3).
 
 ![Latch layout](plots/latch_layout.png)
+
+![Preamplifier layout](plots/preamp_layout.png)
+
+The layout plots are written by doc/plots/layout_plot.py from the GDS that sign-off extracts.
 
 ## 9 Start-up
 
@@ -124,10 +157,10 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 | pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped | headroom at 1.62 V, and lower flicker noise and output conductance |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | reset of SENSE | none, the feedback alone holds SENSE | a thin-oxide reset to the amplifier's own output in every row, with a half-size dummy on its complement | without it each hit lowers SENSE until the pixel loses its signal after about twenty hits; a thick-oxide switch stays in weak inversion at 1.62 V and 0 C |
-| conversion gain | 55.8 uV/e- at 20 C | CONVERSION_GAIN_CHANGE | kept near the original |
+| conversion gain | 55.8 uV/e- at 20 C | 55.02 uV/e- at the first stage input, tt (extracted discriminator) | kept near the original |
 | discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V; the second auto-zero line keeps the first stage's release out of the stored offsets |
 | bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners |
 
 ## 12 Open items
 
-The open items are those of signoff/pending. The start-up row is missed (section 9). The preamplifier is OPEN_LAYOUT_SENTENCE The model's per-pixel population, the planted circuit fault that moves a model figure, the supply-rejection bench and the slow-convergence run are not built yet.
+The open items are those of signoff/pending. The start-up row is missed (section 9). The preamplifier is drawn and extracted, but its auto-zero memory keeps only 10% of margin at ss_cold (0.135 mV against 0.15 mV), and the model's agreement only 2% (19.63 e- against 20 e-). The model's per-pixel population, the planted circuit fault that moves a model figure, the supply-rejection bench and the slow-convergence run are not built yet.

@@ -117,7 +117,7 @@ Magic names a net after its label, so the internal nets that testbenches probe a
 | latch_delay_target (stretch, at most 3 ns) | missed at ss_cold | |
 | fault latch_regeneration_gate_crossed | caught by lvs:latch | |
 
-Antenna and density rules are not run. The configuration holds no row on the preamplifier alone. `signoff extract signoff/discriminator.toml preamp` writes build/extracted/preamp.spice with the labelled nets of section 6.
+Antenna and density rules are not run. The configuration holds no row on the preamplifier, because every discriminator bench needs the bias block, which is not drawn; the offset, autozero, noise, gain and column rows run on both extracted cells in signoff/vouscan.toml. `signoff extract signoff/discriminator.toml preamp` writes build/extracted/preamp.spice with the labelled nets of section 6.
 
 The row bench, benches/latch.sp, drives INP and INN through 5 kOhm each at a common mode of 0.5 V and 0.9 V, clocks the latch twice with 200 ps edges through 300 Ohm, and reverses a 5 mV difference between the two decisions, so that each decision must overturn the state that the SR latch holds.
 
@@ -138,15 +138,17 @@ The offset of the latch alone, with its 30 fixed-seed mismatch samples on the sc
 
 With the extracted latch in a scratch copy of the column configuration, the autozero bench gives an auto-zero memory of 0.0146 mV at tt, the same as with the schematic latch (`signoff sim runs/latch/vouscan_latch.toml autozero --corner tt -j 1`, with and without --schematic).
 
-The auto-zero memory of the extracted preamplifier was measured in a scratch copy of the column configuration that gives the preamplifier its layout key (`signoff sim runs/playout/vouscan_preamp.toml autozero --corner CORNER -j 1`, and `--schematic` for the schematic). Every run of it is reported by the sign-off command as not measured, because the testbench prints the preamplifier's operating point from device instances that the extracted netlist does not have. The memory itself is printed after them and is listed below (mV, limit 0.15). The ss_cold figure is from attempt 3 of doc/notes/layout-preamp-output-load.md, before the IN track of section 4 was added.
+The auto-zero memory of the extracted preamplifier was first measured in a scratch copy of the column configuration that gives the preamplifier its layout key, with the auto-zero lines rising at the start of the row. It missed the 0.15 mV limit (mV, the ss_cold figure from attempt 3 of doc/notes/layout-preamp-output-load.md).
 
 | preamplifier | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | schematic | 0.031 | 0.001 | 0.057 |
 | extracted | 0.187 | 0.071 (attempt 3) | 0.353 |
 
+Both auto-zero lines now rise in the last phase of the row before, which gives the stages 12.5 ns more to recover. With that timing the extracted preamplifier and latch give 0.109 mV at tt and 0.062 mV at ff_hot (`signoff sim signoff/vouscan.toml autozero --corner C`, both cells extracted). The operating point moved out of the autozero bench into benches/preamp_op.sp, which runs on the schematic, and the noise bench finds the preamplifier's switches by their connections, so both rows run on the extracted cells.
+
 ## 8 Limitations
 
 The offset sigma of the extracted latch is 8.34 mV at ff_hot with 0.5 V inputs, above the 7 mV target, because the kit's mismatch model gives the narrow fingers of the regeneration pairs more spread than one wide device (doc/notes/latch-offset-area.md, section 5). The wiring triples the load of the regeneration nodes, so the decision at ss_cold takes 6.7 ns against 2.7 ns on the schematic, and the 3 ns target is missed there (doc/notes/latch-extracted-delay.md). The systematic offset of up to 3.4 mV comes mostly from the logic at the right end of the core. A cross-quad input pair in two rows would make the two nets of each pair mirror images and shorten every pair track, which addresses both.
 
-The extracted preamplifier misses the auto-zero memory limit of 0.15 mV at tt and ff_hot (section 7). Wiring on the stage outputs D1A to D2B slows their recovery within the auto-zero window, and the memory grows exponentially with that load. Part of the load comes from the capacitors themselves (6 to 7.5 fF of coupling between the plates beyond the MIM model on each output, and the bottom plate's capacitance to the substrate), which the schematic does not carry. doc/notes/layout-preamp-output-load.md records the attempts. The testbenches name preamplifier devices that the extracted netlist does not have: benches/autozero.sp prints the operating point from them, and benches/noise.py sorts the clamp switches' noise by them. Both must name nets or be changed before they run on the extracted cell.
+Wiring on the preamplifier's stage outputs D1A to D2B slows their recovery within the auto-zero window, and the memory grows exponentially with that load. Part of the load comes from the capacitors themselves (6 to 7.5 fF of coupling between the plates beyond the MIM model on each output, and the bottom plate's capacitance to the substrate), which the schematic does not carry. The longer auto-zero of section 7 meets the limit with this layout; a layout with less load on the outputs would restore the margin (doc/notes/layout-preamp-output-load.md).
