@@ -60,11 +60,19 @@ echo "read2 = $&read2"
 """
 
 
+# The row starts on the threshold line, a bridge and two drivers after the
+# clock edge at 837.5 ns.
+ROW_START_NS = 837.5
+ROW_START_SLACK_NS = 5.0
+row_starts = []
+
+
 def counted(arrival_ns):
     results = bench.run_deck(RUN, ROOT, f"arrival_{arrival_ns:.2f}", DECK.format(arrival=arrival_ns))
     start = figure(results, "row_start_ns", "arrival")
-    if abs(start - 837.5) > 1.0:
-        raise MeasurementError(f"pixel 0's row of frame 1 starts at {start:.2f} ns, not 837.5 ns")
+    if abs(start - ROW_START_NS) > ROW_START_SLACK_NS:
+        raise MeasurementError(f"pixel 0's row of frame 1 starts at {start:.2f} ns, not near {ROW_START_NS} ns")
+    row_starts.append(start)
     return arrival.counted_once(figure(results, "read1", "arrival"), figure(results, "read2", "arrival"))
 
 
@@ -92,8 +100,13 @@ def main():
         start, start_width = start_job.result()
         end, end_width = end_job.result()
 
-    print(f"dead_start_ns = {start:.2f}")
-    print(f"dead_end_ns = {end:.2f}")
+    # Edges counted from the row start as the threshold line shows it
+    delay = max(row_starts) - ROW_START_NS
+    if max(row_starts) - min(row_starts) > 0.1:
+        raise MeasurementError("the row starts at different times in the runs")
+    print(f"row_delay_ns = {delay:.2f}")
+    print(f"dead_start_ns = {start - delay:.2f}")
+    print(f"dead_end_ns = {end - delay:.2f}")
     print(f"search_width_ns = {max(start_width, end_width):.2f}")
     print(f"dead_ns = {end - start:.2f}")
     print(f"live_fraction = {arrival.live_fraction(start * 1e-9, end * 1e-9):.4f}")

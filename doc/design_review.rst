@@ -220,8 +220,8 @@ run that covers it.
        100 ns of every 800 ns frame, and no bench tried other arrival times.
      - high
      - The ``arrival`` bench searches both edges of the dead window on one
-       pixel of the whole column and prints the live fraction, which the
-       datasheet states with its run. The clamp window is shortened from seven phases to five, the
+       pixel of the whole column and prints the live fraction (0.899 at tt,
+       80.9 ns dead), which the datasheet states with its run. The clamp window is shortened from seven phases to five, the
        shortest that the reset's settling allows (about 3 e- left at the
        clamp release).
      - ``arrival`` bench (``make arrival``, outside CI); datasheet
@@ -251,8 +251,8 @@ run that covers it.
      - Tails of W 4 um L 1 um at about 2.75 uA a unit; the second stage's
        tail keeps 0.124 to 0.136 V of V_DS above V_DSAT.
      - operating-point table of the discriminator datasheet at ss_cold,
-       from the ``autozero`` bench's operating-point
-       prints (schematic)
+       from the ``preamp_op`` bench (``make
+       operating-points``, schematic)
    * - R10
      - The loop bench's validity check compared the forward diode with the
        sensing diode alone, and read 1.0929 against a 1.1 bound at ss_cold.
