@@ -220,8 +220,8 @@ run that covers it.
        100 ns of every 800 ns frame, and no bench tried other arrival times.
      - high
      - The ``arrival`` bench searches both edges of the dead window on one
-       pixel of the whole column and prints the live fraction (0.899 at tt,
-       80.9 ns dead), which the datasheet states with its run. The clamp window is shortened from seven phases to five, the
+       pixel of the whole column and prints the live fraction (0.895 to 0.901
+       over the corners, 79 to 84 ns dead), which the datasheet states with its run. The clamp window is shortened from seven phases to five, the
        shortest that the reset's settling allows (about 3 e- left at the
        clamp release).
      - ``arrival`` bench (``make arrival``, outside CI); datasheet

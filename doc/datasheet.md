@@ -45,7 +45,15 @@ One row is 16 phases of 12.5 ns. The table gives the state of each line in the r
 
 The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. Both auto-zero lines rise again in phase 15, once the latch has decided, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md). The clamp window was shortened from seven phases to five for this reason.
 
-Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame and searches both edges of the window in which it is lost. At tt the window runs from 31.7 ns to 112.6 ns after the start of the pixel's row (each edge to 3.1 ns), 80.9 ns of the 800 ns frame, so the live fraction is 0.899, and about 10% of hits arriving at random times are not counted. A hit must arrive about 6 ns before the read to be counted in its frame, and one arriving in the last 12 ns before the clamp release is counted in the next. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window, as the gain and model benches inject it.
+Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame and searches both edges of the window in which it is lost. The results are listed below (each edge to 3.1 ns, counted from the start of the pixel's row).
+
+| corner | window lost | dead time | live fraction |
+|---|---|---|---|
+| tt | 31.7 to 112.6 ns | 80.9 ns | 0.899 |
+| ss_cold | 30.3 to 109.4 ns | 79.1 ns | 0.901 |
+| ff_hot | 31.8 to 115.8 ns | 84.0 ns | 0.895 |
+
+About 10% of hits arriving at random times are therefore not counted. A hit must arrive about 6 ns before the read to be counted in its frame, and one arriving in the last 10 to 15 ns before the clamp release is counted in the next. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window, as the gain and model benches inject it.
 
 PRST is asserted while rst_n is low and in phases 0 to 2 of row 0 of the first frame after its release, and never again. While rst_n is low every RST line is asserted as well, so that each amplifier rests at its reset level when the presets are released. The first frame resets and clamps every pixel, and decisions are valid (valid high) from the third frame on. rst_n must stay low until the bias block has settled, at least 20 us after the supply is up.
 
