@@ -24,9 +24,9 @@ and an offset-compensated discriminator at the foot of the column.
 One row is read every 200 ns in 16 phases of the 80 MHz clock, so a frame of
 four rows lasts 800 ns. Each pixel's SENSE node is reset to its own amplifier
 output in every row. The leaf cells are xschem schematics in `cells/`, the
-latch is also drawn in Magic (`layout/latch.tcl`), the column above them is
-`spice/column.spice`, and the row sequencer is `rtl/sequencer.sv`. The
-datasheet is `doc/datasheet.md`.
+preamplifier and the latch are also drawn in Magic (`layout/`), the column
+above them is `spice/column.spice`, and the row sequencer is
+`rtl/sequencer.sv`. The datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
@@ -72,7 +72,7 @@ SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`.
 | `make test` | the project's own tests (pytest and the sequencer's Icarus bench) |
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make lock` | copies the locked limits from the shared lock |
-| `make layout` | draws the latch in Magic into build/ |
+| `make layout` | draws the preamplifier and the latch in Magic into build/ |
 | `make crossings` | shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make arrival` | live fraction of the frame from hit arrival times, outside CI |
 | `make operating-points` | the preamplifier's operating point on the schematic, outside CI |
