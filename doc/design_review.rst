@@ -78,11 +78,11 @@ the bench and row (or the run) that covers it.
      - high
      - "Reached" defined in the bench; VRST below equilibrium by three sigma
        plus injection; slow convergence shown once outside CI.
-     - ``startup`` bench (row startup) with the planted fault
-       ``startup_detector_on_wrong_line``; with the row reset the forward
-       diode plays no part in start-up, so the planted fault
-       ``forward_diode_reversed`` is a listed miss; the slow convergence run
-       at 0 C and 70 C is not made yet and is listed
+     - ``startup`` bench (row startup, missed at every corner and listed);
+       the planted faults ``startup_detector_on_wrong_line`` and
+       ``forward_diode_reversed`` are listed misses, because the row fails
+       without them; the slow convergence run at 0 C and 70 C is not made
+       yet and is listed
    * - 8
      - ngspice's default gmin of 1e-12 S adds more current at SENSE than the
        real leakage, and a failed operating point silently becomes a
