@@ -29,17 +29,19 @@ $(NETLIST)/%.spice: cells/%.sch
 # Layout
 # ----------------------------------------------------------------------------
 
+LAYOUTS := latch preamp
+
 # Magic scripts draw each cell into build/, and sign-off only reads them.
 # Magic exits cleanly after a script error, so the saved cell is checked.
 .PHONY: layout
 layout:
 	@mkdir -p build
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/latch.tcl > build/layout.log 2>&1 < /dev/null
-	@test -f build/latch.mag || { tail -n 20 build/layout.log; exit 1; }
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
-	  layout/preamp.tcl > build/preamp.log 2>&1 < /dev/null
-	@test -f build/preamp.mag || { tail -n 20 build/preamp.log; exit 1; }
+	@for cell in $(LAYOUTS); do \
+	  echo "magic layout/$$cell.tcl"; \
+	  magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	    layout/$$cell.tcl > build/$$cell.log 2>&1 < /dev/null; \
+	  test -f build/$$cell.mag || { tail -n 20 build/$$cell.log; exit 1; }; \
+	done
 
 # ----------------------------------------------------------------------------
 # Logic
