@@ -123,3 +123,12 @@ operating-points: all
 	  signoff sim sweeps/operating_point.toml preamp_op --corner $$corner \
 	    --out build/operating_point/$$corner -j 1 | grep "^preamp_op"; \
 	done
+
+# Common array threshold from the worst corner, and the datasheet's model
+# plots, from the model runs that the last sign-off run left in build/.
+.PHONY: model-array plots
+model-array:
+	$(PYTHON) benches/model_array.py build/signoff/vouscan
+
+plots:
+	$(PYTHON) doc/plots/make_plots.py --signoff build/signoff/vouscan

@@ -61,17 +61,99 @@ def gain_and_pedestal(seed):
 
 
 def noise_e():
+    """Total equivalent noise charge and its leakage shot-noise part."""
     done = subprocess.run([sys.executable, str(ROOT / "benches/noise.py")], capture_output=True,
                           text=True, timeout=1800)
-    found = re.search(r"^enc_e = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE)
-    if done.returncode or not found:
+    total = re.search(r"^enc_e = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE)
+    shot = re.search(r"^enc_shot_e = ([-+0-9.eE]+)$", done.stdout, re.MULTILINE)
+    if done.returncode or not total or not shot:
         raise MeasurementError(f"noise bench failed: {done.stderr.strip()}")
-    return float(found.group(1))
+    return float(total.group(1)), float(shot.group(1))
 
 
 def offset_mv(tag, seed):
     results = run_deck(f"offset_{tag}", (ROOT / "benches/offset.sp").read_text(), seed)
     return figure(results, "residual_mv", f"offset {tag}")
+
+
+# ----------------------------------------------------------------------------
+# Pixel spreads
+# ----------------------------------------------------------------------------
+
+# Each chain is one pixel with its own sink, column line and line drivers, and
+# the shared bias block, as in the hit-train bench. Frame 3 reads empty and
+# frame 4 reads 820 e- collected 375 ns after frame 3's clamp release. The
+# time step is the hit-train bench's: a 250 ps cap moves every chain's
+# pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
+# the run time.
+CHAINS = 12
+
+SPREAD_HEAD = """\
+* pixel spreads: {chains} pixel chains under one mismatch draw
+.include $ROOT/benches/sense_diode.inc
+.option gmin=1e-18 abstol=1e-18 method=gear
+.param frame = 800n
+.param phase = 12.5n
+vdd     vdd 0 {{vdd}}
+xbias   vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
+vsel    sel_a   0 {{vdd}}
+vclamp  clamp_a 0 pulse(0 {{vdd}} {{5*phase}} 200p 200p {{5*phase-200p}} {{frame}})
+vreset  rst_a   0 pulse(0 {{vdd}} {{5*phase}} 200p 200p {{phase-200p}} {{frame}})
+vpreset prst_a  0 0
+"""
+
+SPREAD_CHAIN = """\
+xdsel1{k} vdd 0 sel_a   sel{k}_n   line_driver
+xdsel2{k} vdd 0 sel{k}_n sel{k}     line_driver
+xdcl1{k}  vdd 0 clamp_a clamp{k}_n line_driver
+xdcl2{k}  vdd 0 clamp{k}_n clamp{k} line_driver
+xdrs1{k}  vdd 0 rst_a   rst{k}_n   line_driver
+xdrs2{k}  vdd 0 rst{k}_n rst{k}     line_driver
+xdrs3{k}  vdd 0 rst{k}  rstb{k}    line_driver
+xdpr1{k}  vdd 0 prst_a  prst{k}_n  line_driver
+xdpr2{k}  vdd 0 prst{k}_n prst{k}   line_driver
+cwsel{k}  sel{k}   0 6f
+cwcl{k}   clamp{k} 0 6f
+cwrs{k}   rst{k}   0 6f
+cwrsb{k}  rstb{k}  0 6f
+xpix{k}   vdd 0 sense{k} rst{k} rstb{k} prst{k} clamp{k} sel{k} vrst vclamp vload vfb col{k} pixel
+dsense{k} 0 sense{k} sense_diode
+ihit{k}   sense{k} 0 pulse(0 65.6n {{3*frame + 500n}} 1n 1n 1n 1)
+xsink{k}  col{k} vbn vbc 0 column_sink
+ccol{k}   col{k} 0 300f
+.nodeset v(sense{k})=0.64 v(xpix{k}.amp_out)=0.66 v(xpix{k}.filter)=0.66 v(xpix{k}.load_gate)=0.85
+"""
+
+SPREAD_MEASURE = """\
+meas tran empty_read{k}  find v(col{k}) at=2.4375u
+meas tran empty_latch{k} find v(col{k}) at=2.575u
+meas tran hit_read{k}    find v(col{k}) at=3.2375u
+meas tran hit_latch{k}   find v(col{k}) at=3.375u
+let pedestal{k} = (empty_read{k} - empty_latch{k}) * 1e3
+let signal{k}   = (hit_read{k} - hit_latch{k}) * 1e3
+echo "pedestal{k}_mv = $&pedestal{k}"
+echo "signal{k}_mv = $&signal{k}"
+"""
+
+
+def spread_deck(chains):
+    chain_lines = "".join(SPREAD_CHAIN.format(k=k) for k in range(chains))
+    measures = "".join(SPREAD_MEASURE.format(k=k) for k in range(chains))
+    saved = " ".join(f"v(col{k})" for k in range(chains))
+    return (SPREAD_HEAD.format(chains=chains) + chain_lines
+            + f".control\nset num_threads=1\nsave {saved}\ntran 1n 3.4u\n{measures}.endc\n.end\n")
+
+
+def pixel_spreads(seed):
+    """Relative gain sigma and pedestal sigma (mV on the column line) over
+    the chains of one mismatch draw."""
+    results = run_deck("spread", spread_deck(CHAINS), seed)
+    pedestals = np.array([figure(results, f"pedestal{k}_mv", "spread") for k in range(CHAINS)])
+    signals = np.array([figure(results, f"signal{k}_mv", "spread") for k in range(CHAINS)])
+    gains = (signals - pedestals) / model.HIT_E
+    if np.any(gains <= 0):
+        raise MeasurementError("a chain shows no signal for its hit")
+    return float(np.std(gains, ddof=1) / np.mean(gains)), float(np.std(pedestals, ddof=1))
 
 
 # ----------------------------------------------------------------------------
@@ -143,26 +225,34 @@ def main():
     with ThreadPoolExecutor(PARALLEL) as pool:
         gain_job = pool.submit(gain_and_pedestal, int(sample) if sample else None)
         noise_job = pool.submit(noise_e)
+        spread_job = pool.submit(pixel_spreads, base + 301)
         nominal_job = pool.submit(offset_mv, "nominal", int(sample) if sample else None)
         offsets = list(pool.map(lambda k: offset_mv(f"seed{k}", base + 101 + k), range(OFFSET_SEEDS)))
         gain, pedestal, threshold_mv = gain_job.result()
-        noise, nominal = noise_job.result(), nominal_job.result()
+        (noise, shot), nominal = noise_job.result(), nominal_job.result()
+        gain_sigma, pedestal_sigma = spread_job.result()
 
     channel = model.Channel(gain_column_uv_per_e=gain, noise_e=noise, offset_mv=nominal,
-                            offset_sigma_mv=float(np.std(offsets, ddof=1)), pedestal_mv=pedestal)
-    population = model.column_offsets_mv(channel, COLUMNS, seed=base + 7)
-    threshold = model.threshold_for_efficiency(channel, population)
-    fake = model.fake_hit_probability(channel, population, threshold)
+                            offset_sigma_mv=float(np.std(offsets, ddof=1)), pedestal_mv=pedestal,
+                            gain_sigma=gain_sigma, pedestal_sigma_mv=pedestal_sigma, shot_e=shot)
+    channel.save(RUN / "channel.json")
+    population = model.draw_population(channel, COLUMNS, seed=base + 7)
+    threshold = model.threshold_for_efficiency(population)
+    fake_log10 = model.fake_hit_log10(population, threshold)
 
     print(f"gain_column_uv_per_e = {gain:.4f}")
     print(f"noise_e = {noise:.3f}")
     print(f"offset_mv = {nominal:.4f}")
     print(f"offset_sigma_mv = {channel.offset_sigma_mv:.4f}")
     print(f"pedestal_mv = {pedestal:.4f}")
+    print(f"gain_sigma_pct = {100 * gain_sigma:.3f}")
+    print(f"pedestal_sigma_mv = {pedestal_sigma:.4f}")
+    print(f"threshold_mv = {threshold:.4f}")
     print(f"threshold_e = {threshold * 1e3 / gain:.2f}")
     print(f"gain_run_threshold_mv = {threshold_mv:.3f}")
-    print(f"efficiency = {model.efficiency_at(channel, population, threshold):.6f}")
-    print(f"fake_hit_probability = {fake:.4e}")
+    print(f"efficiency = {model.efficiency_at(population, threshold):.6f}")
+    print(f"fake_hit_probability = {model.probability_text(fake_log10)}")
+    print(f"fake_hit_log10 = {fake_log10:.3f}")
 
     # Agreement with the transistors, at the typical corner without mismatch
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not sample:

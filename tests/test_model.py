@@ -34,41 +34,118 @@ def test_s_curve_is_half_at_the_switching_point_and_rises():
     assert model.s_curve(385.0, 410.0, 25.0) == pytest.approx(0.158655, abs=1e-6)
 
 
+def population(gains=(50.0,), pedestals=(0.0,), offsets=(0.0,), noise=25.0):
+    return model.Population(gain_uv_per_e=np.array(gains, dtype=float),
+                            pedestal_mv=np.array(pedestals, dtype=float),
+                            offset_mv=np.array(offsets, dtype=float), noise_e=noise)
+
+
 def test_threshold_meets_the_efficiency_exactly():
-    ch = channel()
-    offsets = np.zeros(8)
-    threshold = model.threshold_for_efficiency(ch, offsets)
+    pixels = population(gains=[50.0] * 8, pedestals=[0.0] * 8, offsets=[0.0] * 8)
+    threshold = model.threshold_for_efficiency(pixels)
     assert threshold == pytest.approx((820 - 2.5758293 * 25) * 0.05, rel=1e-6)
-    assert model.efficiency_at(ch, offsets, threshold) == pytest.approx(0.995, abs=1e-9)
+    assert model.efficiency_at(pixels, threshold) == pytest.approx(0.995, abs=1e-9)
 
 
 def test_fake_hit_of_a_known_threshold():
-    ch = channel()
     # 410 e- at 25 e- rms is 16.4 sigma
-    assert model.fake_hit_probability(ch, np.zeros(4), 20.5) == pytest.approx(
-        0.5 * math.erfc(16.4 / math.sqrt(2)), rel=1e-6)
+    log10 = model.fake_hit_log10(population(), 20.5)
+    assert 10 ** log10 == pytest.approx(0.5 * math.erfc(16.4 / math.sqrt(2)), rel=1e-6)
 
 
-@pytest.mark.parametrize("offsets", [[5.0, -5.0, 0.0, 0.0], [-5.0, 0.0, 0.0, 5.0]])
-def test_worst_pixels_are_taken_in_either_order(offsets):
-    ch = channel()
-    offsets = np.array(offsets)
-    threshold = model.threshold_for_efficiency(ch, offsets)
-    # the pixel with +5 mV sets the threshold, the one with -5 mV the fake hits
+def test_fake_hit_far_below_the_smallest_double():
+    # 820 e- at 10 e- rms is 82 sigma: erfc underflows, the log does not
+    log10 = model.fake_hit_log10(population(noise=10.0), 41.0)
+    assert math.erfc(82 / math.sqrt(2)) == 0.0
+    # asymptotic tail: exp(-x^2/2) / (x sqrt(2 pi)) * (1 - 1/x^2)
+    expected = (-82 ** 2 / 2 - math.log(82 * math.sqrt(2 * math.pi)) + math.log(1 - 82 ** -2)) / math.log(10)
+    assert log10 == pytest.approx(expected, abs=1e-3)
+    assert model.probability_text(log10).endswith("e-1463")
+
+
+def test_probability_text_of_known_logarithms():
+    assert model.probability_text(-4.0) == "1.0000e-4"
+    assert model.probability_text(math.log10(3.2e-7)) == "3.2000e-7"
+    assert model.probability_text(-600.5) == "3.1623e-601"
+
+
+@pytest.mark.parametrize("name, values, setter", [
+    ("offset", [5.0, -5.0, 0.0, 0.0], "offsets"),
+    ("offset", [-5.0, 0.0, 0.0, 5.0], "offsets"),
+    ("pedestal", [5.0, -5.0, 0.0, 0.0], "pedestals"),
+    ("pedestal", [0.0, 5.0, -5.0, 0.0], "pedestals"),
+])
+def test_worst_pixels_are_taken_in_either_order(name, values, setter):
+    pixels = population(**{"gains": [50.0] * 4, "pedestals": [0.0] * 4, "offsets": [0.0] * 4,
+                           setter: values})
+    threshold = model.threshold_for_efficiency(pixels)
+    # the pixel at +5 mV sets the threshold, the one at -5 mV the fake hits
     assert threshold == pytest.approx((820 - 2.5758293 * 25) * 0.05 - 5.0, rel=1e-6)
-    assert model.fake_hit_probability(ch, offsets, threshold) == pytest.approx(
-        model.fake_hit_probability(ch, np.array([-5.0]), threshold))
-    assert model.efficiency_at(ch, offsets, threshold) == pytest.approx(0.995, abs=1e-9)
+    assert model.fake_hit_log10(pixels, threshold) == pytest.approx(
+        model.fake_hit_log10(population(**{setter: [-5.0]}), threshold))
+    assert model.efficiency_at(pixels, threshold) == pytest.approx(0.995, abs=1e-9)
+
+
+@pytest.mark.parametrize("gains", [[40.0, 60.0], [60.0, 40.0]])
+def test_lowest_gain_sets_the_threshold_and_highest_the_fake_hits(gains):
+    pixels = population(gains=gains, pedestals=[0.0, 0.0], offsets=[0.0, 0.0])
+    threshold = model.threshold_for_efficiency(pixels)
+    assert threshold == pytest.approx((820 - 2.5758293 * 25) * 0.040, rel=1e-6)
+    assert model.fake_hit_log10(pixels, threshold) == pytest.approx(
+        model.fake_hit_log10(population(gains=[60.0]), threshold))
+
+
+@pytest.mark.parametrize("order", [[0, 1, 2], [2, 0, 1], [1, 2, 0]])
+def test_common_threshold_comes_from_the_worst_corner(order):
+    corners = [population(gains=[gain]) for gain in (50.0, 45.0, 55.0)]
+    shuffled = [corners[k] for k in order]
+    threshold, worst = model.common_threshold(shuffled)
+    assert threshold == pytest.approx((820 - 2.5758293 * 25) * 0.045, rel=1e-6)
+    assert order[worst] == 1
+
+
+def test_common_threshold_needs_a_corner():
+    with pytest.raises(MeasurementError):
+        model.common_threshold([])
+
+
+def test_noise_beyond_any_threshold_fails():
+    with pytest.raises(MeasurementError):
+        model.threshold_for_efficiency(population(noise=400.0))
 
 
 def test_population_shares_offsets_within_a_column():
-    offsets = model.column_offsets_mv(channel(offset_mv=0.2, offset_sigma_mv=1.0), 1000, seed=7)
+    ch = channel(offset_mv=0.2, offset_sigma_mv=1.0, gain_sigma=0.02, pedestal_sigma_mv=0.3)
+    pixels = model.draw_population(ch, 1000, seed=7)
+    offsets = pixels.offset_mv
     assert len(offsets) == 4000
     assert np.all(offsets[0:4] == offsets[0])
     assert np.mean(offsets[::4]) == pytest.approx(0.2, abs=0.1)
     assert np.std(offsets[::4]) == pytest.approx(1.0, rel=0.1)
-    again = model.column_offsets_mv(channel(offset_mv=0.2, offset_sigma_mv=1.0), 1000, seed=7)
-    assert np.array_equal(offsets, again)
+    assert np.std(pixels.gain_uv_per_e) / 50.0 == pytest.approx(0.02, rel=0.1)
+    assert np.std(pixels.pedestal_mv) == pytest.approx(0.3, rel=0.1)
+    assert len(set(pixels.gain_uv_per_e[0:4])) == 4
+    again = model.draw_population(ch, 1000, seed=7)
+    assert np.array_equal(pixels.gain_uv_per_e, again.gain_uv_per_e)
+    assert np.array_equal(offsets, again.offset_mv)
+
+
+def test_channel_round_trip(tmp_path):
+    ch = channel(gain_sigma=0.01, pedestal_sigma_mv=0.1)
+    ch.save(tmp_path / "channel.json")
+    assert model.Channel.load(tmp_path / "channel.json") == ch
+
+
+@pytest.mark.parametrize("text", ["", "{", '{"noise_e": 10}', '{"gain_column_uv_per_e": "x"}'])
+def test_garbled_channel_file_fails(tmp_path, text):
+    (tmp_path / "channel.json").write_text(text)
+    with pytest.raises(MeasurementError):
+        model.Channel.load(tmp_path / "channel.json")
+
+
+def test_missing_channel_file_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.Channel.load(tmp_path / "none.json")
 
 
 def test_shot_noise_of_a_picoampere():
@@ -87,6 +164,9 @@ def test_noise_grows_with_the_frame():
     {"noise_e": -1.0},
     {"offset_sigma_mv": -0.1},
     {"pedestal_mv": float("inf")},
+    {"gain_sigma": -0.01},
+    {"gain_sigma": 0.3},
+    {"pedestal_sigma_mv": -1.0},
 ])
 def test_bad_parameters_fail(changes):
     with pytest.raises(MeasurementError):
@@ -95,4 +175,29 @@ def test_bad_parameters_fail(changes):
 
 def test_empty_population_fails():
     with pytest.raises(MeasurementError):
-        model.column_offsets_mv(channel(), 0, seed=1)
+        model.draw_population(channel(), 0, seed=1)
+
+
+def write_run(folder, point, ch):
+    (folder / "spec/model" / point).mkdir(parents=True)
+    ch.save(folder / "spec/model" / point / "channel.json")
+
+
+def test_runs_are_found_by_corner_and_sample(tmp_path):
+    write_run(tmp_path, "tt", channel())
+    write_run(tmp_path, "ss_cold_sample_2", channel(noise_e=12.0))
+    write_run(tmp_path, "ff_hot_sample_1", channel(noise_e=14.0))
+    runs = model.load_runs(tmp_path, ("tt", "ss_cold", "ff_hot"))
+    assert sorted(runs) == [("ff_hot", 1), ("ss_cold", 2), ("tt", 0)]
+    assert runs[("ss_cold", 2)].noise_e == 12.0
+
+
+def test_a_missing_corner_fails(tmp_path):
+    write_run(tmp_path, "tt", channel())
+    with pytest.raises(MeasurementError, match="ss_cold"):
+        model.load_runs(tmp_path, ("tt", "ss_cold"))
+
+
+def test_shot_noise_above_the_total_fails():
+    with pytest.raises(MeasurementError):
+        channel(noise_e=10.0, shot_e=11.0)

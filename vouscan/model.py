@@ -2,7 +2,11 @@
 # model.py   Error and noise model of the column's hit decision
 # ============================================================================
 
-from dataclasses import dataclass
+import json
+import math
+import re
+from dataclasses import asdict, dataclass
+from pathlib import Path
 
 import numpy as np
 from scipy.stats import norm
@@ -23,25 +27,70 @@ class Channel:
     noise_e               equivalent noise charge, e- rms
     offset_mv             residual offset of the discriminator's own run,
                           signed, as the input fall needed to switch
-    offset_sigma_mv       sigma of that offset over mismatch samples
+    offset_sigma_mv       sigma of that offset over discriminator mismatch
     pedestal_mv           systematic rise of the column line in an empty row
+    gain_sigma            relative sigma of the gain over pixel mismatch
+    pedestal_sigma_mv     sigma of the pedestal over pixel mismatch
+    shot_e                leakage shot noise within noise_e, e- rms
     """
     gain_column_uv_per_e: float
     noise_e: float
     offset_mv: float
     offset_sigma_mv: float
     pedestal_mv: float
+    gain_sigma: float = 0.0
+    pedestal_sigma_mv: float = 0.0
+    shot_e: float = 0.0
 
     def __post_init__(self):
-        values = (self.gain_column_uv_per_e, self.noise_e, self.offset_mv,
-                  self.offset_sigma_mv, self.pedestal_mv)
-        if not all(np.isfinite(values)):
-            raise MeasurementError("a channel parameter is not finite")
-        if self.gain_column_uv_per_e <= 0 or self.noise_e <= 0 or self.offset_sigma_mv < 0:
-            raise MeasurementError("gain and noise must be positive, offset sigma not negative")
+        values = tuple(asdict(self).values())
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+            raise MeasurementError("a channel parameter is not a finite number")
+        if self.gain_column_uv_per_e <= 0 or self.noise_e <= 0:
+            raise MeasurementError("gain and noise must be positive")
+        if min(self.offset_sigma_mv, self.gain_sigma, self.pedestal_sigma_mv, self.shot_e) < 0:
+            raise MeasurementError("a sigma is negative")
+        if self.shot_e > self.noise_e:
+            raise MeasurementError("shot noise larger than the total")
+        if self.gain_sigma >= 0.2:
+            raise MeasurementError("gain spread of 20% or more leaves the Gaussian model")
 
     def to_electrons(self, millivolts):
         return millivolts * 1e3 / self.gain_column_uv_per_e
+
+    def save(self, path):
+        path.write_text(json.dumps(asdict(self), indent=1) + "\n")
+
+    @classmethod
+    def load(cls, path):
+        try:
+            values = json.loads(path.read_text())
+            return cls(**{key: float(values[key]) for key in cls.__dataclass_fields__})
+        except (OSError, ValueError, KeyError, TypeError) as error:
+            raise MeasurementError(f"{path}: not a channel ({error})") from None
+
+
+def load_runs(folder, corners):
+    """{(corner, sample): Channel} of the model runs of a sign-off run, each
+    of `corners` at least once; sample 0 is the run without mismatch."""
+    found = {}
+    for path in sorted(Path(folder).glob("spec/model/*/channel.json")):
+        point = re.fullmatch(r"(.+?)(?:_sample_(\d+))?", path.parent.name)
+        found[(point.group(1), int(point.group(2) or 0))] = Channel.load(path)
+    missing = [corner for corner in corners if not any(key[0] == corner for key in found)]
+    if missing:
+        raise MeasurementError(f"no model run under {folder} for {', '.join(missing)}")
+    return found
+
+
+@dataclass(frozen=True)
+class Population:
+    """Pixels of an array, each with its own gain (uV/e- on the column line),
+    pedestal and discriminator offset (mV); the offset is its column's."""
+    gain_uv_per_e: np.ndarray
+    pedestal_mv: np.ndarray
+    offset_mv: np.ndarray
+    noise_e: float
 
 
 # ----------------------------------------------------------------------------
@@ -49,7 +98,7 @@ class Channel:
 # ----------------------------------------------------------------------------
 
 def switching_point_e(channel, threshold_mv):
-    """Charge at which a pixel's decision is a hit half of the time.
+    """Charge at which a nominal pixel's decision is a hit half of the time.
 
     A hit lowers the column line by Q times the gain; the discriminator
     switches when that fall exceeds the threshold plus its offset, and the
@@ -67,33 +116,64 @@ def s_curve(charge_e, switching_e, noise_e):
 # Population
 # ----------------------------------------------------------------------------
 
-def column_offsets_mv(channel, columns, seed):
-    """One discriminator offset a column, shared by its four pixels."""
+def draw_population(channel, columns, seed):
+    """Pixels of `columns` columns of four: per-pixel gain and pedestal,
+    one discriminator offset a column."""
     if columns < 1:
         raise MeasurementError("a population needs at least one column")
-    draw = np.random.default_rng(seed).standard_normal(columns)
-    offsets = channel.offset_mv + channel.offset_sigma_mv * draw
-    return np.repeat(offsets, PIXELS_PER_COLUMN)
+    pixels = columns * PIXELS_PER_COLUMN
+    draw = np.random.default_rng(seed)
+    offsets = channel.offset_mv + channel.offset_sigma_mv * draw.standard_normal(columns)
+    gains = channel.gain_column_uv_per_e * (1 + channel.gain_sigma * draw.standard_normal(pixels))
+    pedestals = channel.pedestal_mv + channel.pedestal_sigma_mv * draw.standard_normal(pixels)
+    return Population(gain_uv_per_e=gains, pedestal_mv=pedestals,
+                      offset_mv=np.repeat(offsets, PIXELS_PER_COLUMN), noise_e=channel.noise_e)
 
 
-def threshold_for_efficiency(channel, offsets_mv, charge_e=HIT_E, efficiency=EFFICIENCY):
+def switching_points_e(population, threshold_mv):
+    """Each pixel's 50% point for a common threshold on the column line."""
+    return (threshold_mv + population.offset_mv + population.pedestal_mv) * 1e3 / population.gain_uv_per_e
+
+
+def threshold_for_efficiency(population, charge_e=HIT_E, efficiency=EFFICIENCY):
     """Highest common threshold (mV on the column line) at which every pixel
     detects `charge_e` with at least `efficiency`."""
-    margin_e = norm.ppf(efficiency) * channel.noise_e
-    worst_mv = float(np.max(offsets_mv))
-    return (charge_e - margin_e) * channel.gain_column_uv_per_e * 1e-3 - worst_mv - channel.pedestal_mv
+    highest_e = charge_e - norm.ppf(efficiency) * population.noise_e
+    if highest_e <= 0:
+        raise MeasurementError("noise too large for any threshold to reach the efficiency")
+    allowed = highest_e * population.gain_uv_per_e * 1e-3 - population.offset_mv - population.pedestal_mv
+    return float(np.min(allowed))
 
 
-def fake_hit_probability(channel, offsets_mv, threshold_mv):
-    """Worst pixel's probability per frame of a hit decision with no charge."""
-    switching_e = channel.to_electrons(threshold_mv + np.min(offsets_mv) + channel.pedestal_mv)
-    return float(norm.sf(switching_e / channel.noise_e))
-
-
-def efficiency_at(channel, offsets_mv, threshold_mv, charge_e=HIT_E):
+def efficiency_at(population, threshold_mv, charge_e=HIT_E):
     """Worst pixel's probability of detecting `charge_e`."""
-    switching_e = channel.to_electrons(threshold_mv + np.max(offsets_mv) + channel.pedestal_mv)
-    return float(s_curve(charge_e, switching_e, channel.noise_e))
+    worst = np.max(switching_points_e(population, threshold_mv))
+    return float(s_curve(charge_e, worst, population.noise_e))
+
+
+def fake_hit_log10(population, threshold_mv):
+    """Base-10 logarithm of the worst pixel's probability per frame of a hit
+    decision with no charge, taken from the log tail so that it never
+    underflows."""
+    lowest = np.min(switching_points_e(population, threshold_mv))
+    return float(norm.logsf(lowest / population.noise_e) / math.log(10))
+
+
+def probability_text(log10):
+    """A probability given by its logarithm, written as mantissa and exponent
+    even where it lies below the smallest double."""
+    exponent = math.floor(log10)
+    return f"{10 ** (log10 - exponent):.4f}e{exponent:+d}"
+
+
+def common_threshold(populations):
+    """Common threshold of one array over several corners: the lowest of the
+    corners' own, and the index of the corner that sets it."""
+    thresholds = [threshold_for_efficiency(population) for population in populations]
+    if not thresholds:
+        raise MeasurementError("no corner to set the threshold from")
+    worst = int(np.argmin(thresholds))
+    return thresholds[worst], worst
 
 
 # ----------------------------------------------------------------------------

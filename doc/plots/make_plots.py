@@ -4,11 +4,12 @@
 # ============================================================================
 
 # Writes s_curve.png, noise_frame.png and column_rows.png beside itself.
-# The model plots take the parameters below, typed from the noise bench at
-# 70 C in the sign-off run of the third design round (extracted
-# discriminator, schematic pixel); the column plot reads the waveform table
-# of a column bench run, given as the first argument.
+# The model plots read the channel that each corner's model run of a sign-off
+# run left (build/signoff/vouscan by default, or the folder given with
+# --signoff); the column plot reads the waveform table of a column bench run,
+# given with --column.
 
+import argparse
 import sys
 from pathlib import Path
 
@@ -17,35 +18,53 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt       # noqa: E402
 import numpy as np                    # noqa: E402
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[2]))
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
 from vouscan import model              # noqa: E402
 from vouscan.waveforms import read_wrdata  # noqa: E402
 
 HERE = Path(__file__).resolve().parent
-NOISE_E = {"tt": 12.7, "ss_cold": 12.6, "ff_hot": 13.9}     # noise bench, 70 C
-SHOT_E = {"tt": 1.8, "ss_cold": 1.7, "ff_hot": 1.4}
-SWITCHING_E = 410.0
+CORNERS = ("tt", "ss_cold", "ff_hot")
+COLUMNS = 1024
+POPULATION_SEED = 7
 
 
-def s_curve():
+def nominal_channels(folder):
+    """Each corner's channel of its first mismatch sample, and the common
+    threshold that the worst of them sets."""
+    runs = model.load_runs(folder, CORNERS)
+    chosen = {corner: min(key for key in runs if key[0] == corner) for corner in CORNERS}
+    populations = {corner: model.draw_population(runs[key], COLUMNS, 1000 * key[1] + POPULATION_SEED)
+                   for corner, key in chosen.items()}
+    threshold, _ = model.common_threshold(list(populations.values()))
+    return {corner: runs[key] for corner, key in chosen.items()}, populations, threshold
+
+
+def s_curve(channels, populations, threshold):
     charge = np.linspace(0, 900, 901)
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, noise in NOISE_E.items():
-        axis.plot(charge, model.s_curve(charge, SWITCHING_E, noise), label=f"{corner}, {noise} e- rms")
+    for corner in CORNERS:
+        points = model.switching_points_e(populations[corner], threshold)
+        noise = channels[corner].noise_e
+        line, = axis.plot(charge, model.s_curve(charge, np.median(points), noise),
+                          label=f"{corner}, {noise:.1f} e- rms")
+        axis.fill_between(charge, model.s_curve(charge, points.max(), noise),
+                          model.s_curve(charge, points.min(), noise), color=line.get_color(), alpha=0.2)
     axis.axvline(820, color="grey", linestyle=":")
-    axis.set_xlabel("collected charge (e-)")
+    axis.set_xlabel("charge collected in the live window (e-)")
     axis.set_ylabel("hit probability")
-    axis.set_title("S-curve at a 410 e- threshold (model)")
-    axis.legend(fontsize=8)
+    axis.set_title(f"S-curves at the common threshold, {threshold:.2f} mV (model)")
+    axis.legend(fontsize=8, loc="upper left")
     fig.tight_layout()
     fig.savefig(HERE / "s_curve.png")
 
 
-def noise_frame():
+def noise_frame(channels):
     frame = np.logspace(np.log10(800e-9), np.log10(200e-6), 200)
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
-    for corner, noise in NOISE_E.items():
-        axis.plot(frame * 1e6, model.noise_for_frame(noise, SHOT_E[corner], frame), label=corner)
+    for corner in CORNERS:
+        channel = channels[corner]
+        axis.plot(frame * 1e6, model.noise_for_frame(channel.noise_e, channel.shot_e, frame), label=corner)
     axis.axhline(25, color="grey", linestyle=":")
     axis.set_xscale("log")
     axis.set_xlabel("frame time (us)")
@@ -72,7 +91,12 @@ def column_rows(table):
 
 
 if __name__ == "__main__":
-    s_curve()
-    noise_frame()
-    if len(sys.argv) > 1:
-        column_rows(sys.argv[1])
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--signoff", type=Path, default=ROOT / "build/signoff/vouscan")
+    parser.add_argument("--column", type=Path)
+    arguments = parser.parse_args()
+    channels, populations, threshold = nominal_channels(arguments.signoff)
+    s_curve(channels, populations, threshold)
+    noise_frame(channels)
+    if arguments.column:
+        column_rows(arguments.column)
