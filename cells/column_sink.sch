@@ -7,7 +7,7 @@ E {}
 T {============================================================
 column_sink.sch   Cascoded 6 uA column current sink
 ============================================================} 60 -200 0 0 0.3 0.3 {}
-T {10 / 1
+T {M2  10 / 1
 cascode, wide for a
 small saturation voltage} 475 38 0 0 0.2 0.2 {}
 T {M1A to M1J  0.52 / 6 each

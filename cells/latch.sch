@@ -7,7 +7,7 @@ E {}
 T {============================================================
 latch.sch   StrongARM latch with SR hold latch
 ============================================================} -600 -640 0 0 0.3 0.3 {}
-T {8 / 0.15
+T {MTAIL  8 / 0.15
 evaluation switch, wide enough
 that the input pair sets the current} 955 -362 0 0 0.2 0.2 {}
 T {MINP, MINN  32 / 0.5 lvt
@@ -21,9 +21,9 @@ regeneration, 1.2 um2
 for offset, short for speed} 1100 70 0 0 0.2 0.2 {}
 T {MRXP, MRXN, MROP, MRON  0.42 / 0.15
 reset low} 200 -40 0 0 0.2 0.2 {}
-T {1 / 0.15
+T {MCP  1 / 0.15
 clock inverter} -185 348 0 0 0.2 0.2 {}
-T {0.5 / 0.15
+T {MCN  0.5 / 0.15
 clock inverter} -185 488 0 0 0.2 0.2 {}
 T {MBOPP, MBONP  0.84 / 0.15
 MBOPN, MBONN  0.42 / 0.15

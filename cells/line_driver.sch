@@ -7,10 +7,10 @@ E {}
 T {============================================================
 line_driver.sch   Inverting driver for one phase line
 ============================================================} 0 -330 0 0 0.3 0.3 {}
-T {4 / 0.15
+T {M1  4 / 0.15
 pull-up, twice M2
 for balanced edges} 475 -112 0 0 0.2 0.2 {}
-T {2 / 0.15
+T {M2  2 / 0.15
 pull-down, 0.24 ns fall
 into 100 fF at ss_cold} 475 68 0 0 0.2 0.2 {}
 N 320 -90 420 -90 {}

@@ -4,153 +4,247 @@ K {}
 V {}
 S {}
 E {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=M1 L=0.18 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {input, lvt for low 1/f, 0.29 um2 gate, gm 160 uS at 9.3 uA} 40 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l1 lab=AMP_OUT}
-C {lab_pin.sym} -20 0 0 0 {name=l2 lab=SENSE}
-C {lab_pin.sym} 20 30 0 0 {name=l3 lab=VSS}
-C {lab_pin.sym} 20 0 0 0 {name=l4 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 0 0 0 {name=M2 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {lower load, native, in series with M12 for 1/f and a low output conductance} 440 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=LOAD_MID}
-C {lab_pin.sym} 380 0 0 0 {name=l6 lab=LOAD_GATE}
-C {lab_pin.sym} 420 30 0 0 {name=l7 lab=AMP_OUT}
-C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {high-R feed of the load gate at VGS 0, tau about 0.5 ms at ff_hot} 840 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VLOAD}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VLOAD}
-C {lab_pin.sym} 820 30 0 0 {name=l11 lab=LOAD_GATE}
-C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=M4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {load gate preset at start-up, native to pass VLOAD, narrow for a small release kick} 1240 40 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 -30 0 0 {name=l13 lab=VLOAD}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 lab=PRST}
-C {lab_pin.sym} 1220 30 0 0 {name=l15 lab=LOAD_GATE}
-C {lab_pin.sym} 1220 0 0 0 {name=l16 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 300 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {feedback, subthreshold, about 5 nS, 10 us with C3} 40 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 270 0 0 {name=l17 lab=AMP_OUT}
-C {lab_pin.sym} -20 300 0 0 {name=l18 lab=VFB}
-C {lab_pin.sym} 20 330 0 0 {name=l19 lab=FILTER}
-C {lab_pin.sym} 20 300 0 0 {name=l20 lab=VSS}
-C {sky130_fd_pr/nfet_g5v0d10v5.sym} 400 300 0 0 {name=M6 L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {forward diode, thick oxide for low junction leakage on SENSE} 440 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 270 0 0 {name=l21 lab=FILTER}
-C {lab_pin.sym} 380 300 0 0 {name=l22 lab=FILTER}
-C {lab_pin.sym} 420 330 0 0 {name=l23 lab=SENSE}
-C {lab_pin.sym} 420 300 0 0 {name=l24 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {row reset of SENSE to the amplifier output, thin oxide conducts at 1.62 V and 0 C, twice the dummy} 840 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 270 0 0 {name=l25 lab=AMP_OUT}
-C {lab_pin.sym} 780 300 0 0 {name=l26 lab=RST}
-C {lab_pin.sym} 820 330 0 0 {name=l27 lab=SENSE}
-C {lab_pin.sym} 820 300 0 0 {name=l28 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {filter preset at start-up to VRST, near where the filter node settles} 1240 340 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 270 0 0 {name=l29 lab=VRST}
-C {lab_pin.sym} 1180 300 0 0 {name=l30 lab=PRST}
-C {lab_pin.sym} 1220 330 0 0 {name=l31 lab=FILTER}
-C {lab_pin.sym} 1220 300 0 0 {name=l32 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 600 0 0 {name=M9 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {clamp switch, native to pass VCLAMP at ss_cold} 40 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 570 0 0 {name=l33 lab=VCLAMP}
-C {lab_pin.sym} -20 600 0 0 {name=l34 lab=CLAMP}
-C {lab_pin.sym} 20 630 0 0 {name=l35 lab=CLAMP_NODE}
-C {lab_pin.sym} 20 600 0 0 {name=l36 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 600 0 0 {name=M10 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {follower, native, L 0.6 keeps VT above 0} 440 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 420 570 0 0 {name=l37 lab=FOLLOWER_DRAIN}
-C {lab_pin.sym} 380 600 0 0 {name=l38 lab=CLAMP_NODE}
-C {lab_pin.sym} 420 630 0 0 {name=l39 lab=COL}
-C {lab_pin.sym} 420 600 0 0 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 800 600 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {row select, wide so follower VDS stays above 0.1 V at ss_cold} 840 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 820 570 0 0 {name=l41 lab=VDD}
-C {lab_pin.sym} 780 600 0 0 {name=l42 lab=SEL}
-C {lab_pin.sym} 820 630 0 0 {name=l43 lab=FOLLOWER_DRAIN}
-C {lab_pin.sym} 820 600 0 0 {name=l44 lab=VSS}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 600 0 0 {name=M12 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {upper load, native bins stop at L 0.8, so two in series give L 1.2} 1240 640 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1220 570 0 0 {name=l45 lab=VDD}
-C {lab_pin.sym} 1180 600 0 0 {name=l46 lab=LOAD_GATE}
-C {lab_pin.sym} 1220 630 0 0 {name=l47 lab=LOAD_MID}
-C {lab_pin.sym} 1220 600 0 0 {name=l48 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 900 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
-ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {dummy, half of M7, takes back the release charge when RSTB rises} 40 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 20 870 0 0 {name=l49 lab=SENSE}
-C {lab_pin.sym} -20 900 0 0 {name=l50 lab=RSTB}
-C {lab_pin.sym} 20 930 0 0 {name=l51 lab=SENSE}
-C {lab_pin.sym} 20 900 0 0 {name=l52 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 900 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
-T {bootstrap, about 20 fF, no larger or the reset step leaves the window} 40 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 0 870 0 0 {name=l53 lab=LOAD_GATE}
-C {lab_pin.sym} 0 930 0 0 {name=l54 lab=AMP_OUT}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 400 900 0 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
-T {clamp, about 100 fF} 440 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 400 870 0 0 {name=l55 lab=AMP_OUT}
-C {lab_pin.sym} 400 930 0 0 {name=l56 lab=CLAMP_NODE}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 900 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {filter, about 50 fF} 840 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 800 870 0 0 {name=l57 lab=FILTER}
-C {lab_pin.sym} 800 930 0 0 {name=l58 lab=VSS}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1200 900 0 0 {name=C4 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
-T {band limit, about 200 fF, sets the thermal noise bandwidth} 1240 940 0 0 0.2 0.2 {}
-C {lab_pin.sym} 1200 870 0 0 {name=l59 lab=AMP_OUT}
-C {lab_pin.sym} 1200 930 0 0 {name=l60 lab=VSS}
-C {iopin.sym} 1800 0 0 0 {name=p1 lab=VDD}
-C {iopin.sym} 1800 20 0 0 {name=p2 lab=VSS}
-C {iopin.sym} 1800 40 0 0 {name=p3 lab=SENSE}
-C {ipin.sym} 1800 60 0 0 {name=p4 lab=RST}
-C {ipin.sym} 1800 80 0 0 {name=p5 lab=RSTB}
-C {ipin.sym} 1800 100 0 0 {name=p6 lab=PRST}
-C {ipin.sym} 1800 120 0 0 {name=p7 lab=CLAMP}
-C {ipin.sym} 1800 140 0 0 {name=p8 lab=SEL}
-C {ipin.sym} 1800 160 0 0 {name=p9 lab=VRST}
-C {ipin.sym} 1800 180 0 0 {name=p10 lab=VCLAMP}
-C {ipin.sym} 1800 200 0 0 {name=p11 lab=VLOAD}
-C {ipin.sym} 1800 220 0 0 {name=p12 lab=VFB}
-C {opin.sym} 1800 240 0 0 {name=p13 lab=COL}
 T {============================================================
 pixel.sch   Self-biased feedback pixel with clamp and follower
-============================================================} 0 -400 0 0 0.4 0.4 {}
-T {generated by cells/generators/pixel.py} 0 -250 0 0 0.3 0.3 {}
+============================================================} -900 -900 0 0 0.3 0.3 {}
+T {M1  1.6 / 0.18 lvt
+input, lvt for low 1/f, 0.29 um2 gate,
+gm 160 uS at 9.3 uA} 575 378 0 0 0.2 0.2 {}
+T {M2  1 / 0.6 native
+lower load, in series with M12
+for 1/f and a low output conductance} 575 -172 0 0 0.2 0.2 {}
+T {M12  1 / 0.6 native
+upper load, native bins stop at L 0.8,
+so two in series give L 1.2} 575 -422 0 0 0.2 0.2 {}
+T {M3  0.42 / 0.15 lvt
+high-R feed of the load gate at VGS 0,
+tau about 0.5 ms at ff_hot} 40 -610 0 0 0.2 0.2 {}
+T {M4  0.42 / 0.6 native
+load gate preset at start-up, passes VLOAD,
+narrow for a small release kick} -500 -610 0 0 0.2 0.2 {}
+T {C1  3 / 3
+bootstrap, about 20 fF, no larger
+or the reset step leaves the window} -140 -230 0 0 0.2 0.2 {}
+T {M5  0.42 / 1 lvt
+feedback, subthreshold,
+about 5 nS, 10 us with C3} -70 70 0 0 0.2 0.2 {}
+T {M6  0.42 / 0.5 thick oxide
+forward diode, low junction
+leakage on SENSE} -70 270 0 0 0.2 0.2 {}
+T {C3  5 / 5
+filter, about 50 fF} -760 290 0 0 0.2 0.2 {}
+T {M8  0.42 / 0.15
+filter preset at start-up to VRST,
+near where the filter node settles} -880 130 0 0 0.2 0.2 {}
+T {M7  0.84 / 0.15
+row reset of SENSE to the amplifier output,
+thin oxide conducts at 1.62 V and 0 C,
+twice the dummy} 130 430 0 0 0.2 0.2 {}
+T {M13  0.42 / 0.15
+dummy, half of M7, takes back
+the release charge when RSTB rises} -60 600 0 0 0.2 0.2 {}
+T {C4  9.8 / 9.8
+band limit, about 200 fF,
+sets the thermal noise bandwidth} 560 200 0 0 0.2 0.2 {}
+T {C2  7 / 7
+clamp, about 100 fF} 800 -200 0 0 0.2 0.2 {}
+T {M9  0.42 / 0.6 native
+clamp switch, native
+to pass VCLAMP at ss_cold} 1000 -330 0 0 0.2 0.2 {}
+T {M10  1 / 0.6 native
+follower, L 0.6 keeps VT above 0} 1475 -42 0 0 0.2 0.2 {}
+T {M11  2 / 0.15
+row select, wide so follower VDS
+stays above 0.1 V at ss_cold} 1475 -242 0 0 0.2 0.2 {}
+N -1100 -150 -1020 -150 {}
+N -1100 -100 -1020 -100 {}
+N -1100 -50 -1020 -50 {}
+N -1100 0 -1020 0 {}
+N -1100 50 -1020 50 {}
+N -1100 100 -1020 100 {}
+N -1100 150 -1020 150 {}
+N -1100 250 -1020 250 {}
+N 420 400 520 400 {}
+N 420 -150 520 -150 {}
+N 420 -400 520 -400 {}
+N 420 -430 420 -700 {}
+N 420 -370 420 -180 {}
+N 420 -120 420 -20 {}
+N 420 -20 420 370 {}
+N 420 430 420 700 {}
+N -1100 -700 420 -700 {}
+N 420 -700 1320 -700 {}
+N -1100 700 420 700 {}
+N 380 -400 300 -400 {}
+N 300 -400 300 -275 {}
+N 300 -275 300 -150 {}
+N 300 -150 380 -150 {}
+N 20 -420 120 -420 {}
+N -280 -420 -180 -420 {}
+N 20 -390 20 -275 {}
+N -280 -390 -280 -275 {}
+N -280 -275 20 -275 {}
+N 20 -275 200 -275 {}
+N 200 -275 300 -275 {}
+N -1100 -520 -280 -520 {}
+N -280 -520 -60 -520 {}
+N -60 -520 20 -520 {}
+N 20 -520 20 -450 {}
+N -280 -450 -280 -520 {}
+N -20 -420 -60 -420 {}
+N -60 -420 -60 -520 {}
+N 200 -230 200 -275 {}
+N 200 -170 200 -20 {}
+N -230 100 -130 100 {}
+N -230 300 -130 300 {}
+N -230 70 -230 -20 {}
+N -230 130 -230 200 {}
+N -230 200 -230 270 {}
+N -270 300 -300 300 {}
+N -300 300 -300 200 {}
+N -230 330 -230 400 {}
+N -450 230 -450 200 {}
+N -450 200 -300 200 {}
+N -300 200 -230 200 {}
+N -450 290 -450 320 {}
+N -580 100 -480 100 {}
+N -580 130 -580 200 {}
+N -580 200 -450 200 {}
+N -580 70 -580 30 {}
+N 120 200 220 200 {}
+N 120 170 120 -20 {}
+N 120 230 120 400 {}
+N -80 520 20 520 {}
+N -80 490 -80 400 {}
+N -80 550 -80 580 {}
+N -1100 400 -230 400 {}
+N -230 400 -80 400 {}
+N -80 400 120 400 {}
+N 120 400 380 400 {}
+N -230 -20 120 -20 {}
+N 120 -20 200 -20 {}
+N 200 -20 420 -20 {}
+N 420 -20 700 -20 {}
+N 700 -20 870 -20 {}
+N 700 70 700 -20 {}
+N 700 130 700 160 {}
+N 1100 -150 1200 -150 {}
+N 930 -20 1100 -20 {}
+N 1100 -20 1280 -20 {}
+N 1100 -120 1100 -20 {}
+N 1100 -180 1100 -220 {}
+N 1100 -20 1100 40 {}
+N 1320 -20 1420 -20 {}
+N 1320 -220 1420 -220 {}
+N 1320 -250 1320 -700 {}
+N 1320 -190 1320 -50 {}
+N 1320 10 1320 100 {}
+N 1320 100 1650 100 {}
+C {iopin.sym} -1100 -700 0 1 {name=p1 lab=VDD}
+C {iopin.sym} -1100 700 0 1 {name=p2 lab=VSS}
+C {iopin.sym} -1100 400 0 1 {name=p3 lab=SENSE}
+C {ipin.sym} -1100 -150 0 0 {name=p4 lab=RST}
+C {ipin.sym} -1100 -100 0 0 {name=p5 lab=RSTB}
+C {ipin.sym} -1100 -50 0 0 {name=p6 lab=PRST}
+C {ipin.sym} -1100 0 0 0 {name=p7 lab=CLAMP}
+C {ipin.sym} -1100 50 0 0 {name=p8 lab=SEL}
+C {ipin.sym} -1100 100 0 0 {name=p9 lab=VRST}
+C {ipin.sym} -1100 150 0 0 {name=p10 lab=VCLAMP}
+C {ipin.sym} -1100 -520 0 0 {name=p11 lab=VLOAD}
+C {ipin.sym} -1100 250 0 0 {name=p12 lab=VFB}
+C {opin.sym} 1650 100 0 0 {name=p13 lab=COL}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M1 L=0.18 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 -150 0 0 {name=M2 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 -400 0 0 {name=M12 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -420 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -300 -420 0 0 {name=M4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} -250 100 0 0 {name=M5 L=1 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_g5v0d10v5.sym} -250 300 0 0 {name=M6 L=0.5 W=0.42 nf=1 mult=1 model=nfet_g5v0d10v5 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -450 260 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} -600 100 0 0 {name=M8 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 100 200 0 0 {name=M7 L=0.15 W=0.84 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} -100 520 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=C4 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -20 3 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1080 -150 0 0 {name=M9 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 1300 -20 0 0 {name=M10 L=0.6 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 -220 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 model=nfet_01v8 spiceprefix=X
+ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
+C {lab_pin.sym} -1020 -150 0 1 {name=l1 lab=RST}
+C {lab_pin.sym} -1020 -100 0 1 {name=l2 lab=RSTB}
+C {lab_pin.sym} -1020 -50 0 1 {name=l3 lab=PRST}
+C {lab_pin.sym} -1020 0 0 1 {name=l4 lab=CLAMP}
+C {lab_pin.sym} -1020 50 0 1 {name=l5 lab=SEL}
+C {lab_pin.sym} -1020 100 0 1 {name=l6 lab=VRST}
+C {lab_pin.sym} -1020 150 0 1 {name=l7 lab=VCLAMP}
+C {lab_pin.sym} -1020 250 0 1 {name=l8 lab=VFB}
+C {lab_pin.sym} 520 400 0 1 {name=l9 lab=VSS}
+C {lab_pin.sym} 520 -150 0 1 {name=l10 lab=VSS}
+C {lab_pin.sym} 520 -400 0 1 {name=l11 lab=VSS}
+C {lab_pin.sym} 420 -275 0 1 {name=l12 lab=LOAD_MID}
+C {lab_pin.sym} 120 -420 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} -180 -420 0 1 {name=l14 lab=VSS}
+C {lab_pin.sym} 50 -275 0 1 {name=l15 lab=LOAD_GATE}
+C {lab_pin.sym} -320 -420 0 0 {name=l16 lab=PRST}
+C {lab_pin.sym} -130 100 0 1 {name=l17 lab=VSS}
+C {lab_pin.sym} -130 300 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} -270 100 0 0 {name=l19 lab=VFB}
+C {lab_pin.sym} -450 320 0 1 {name=l20 lab=VSS}
+C {lab_pin.sym} -480 100 0 1 {name=l21 lab=VSS}
+C {lab_pin.sym} -580 30 0 1 {name=l22 lab=VRST}
+C {lab_pin.sym} -620 100 0 0 {name=l23 lab=PRST}
+C {lab_pin.sym} -380 200 0 1 {name=l24 lab=FILTER}
+C {lab_pin.sym} 220 200 0 1 {name=l25 lab=VSS}
+C {lab_pin.sym} 80 200 0 0 {name=l26 lab=RST}
+C {lab_pin.sym} 20 520 0 1 {name=l27 lab=VSS}
+C {lab_pin.sym} -80 580 0 1 {name=l28 lab=SENSE}
+C {lab_pin.sym} -120 520 0 0 {name=l29 lab=RSTB}
+C {lab_pin.sym} -100 -20 0 0 {name=l30 lab=AMP_OUT}
+C {lab_pin.sym} 700 160 0 1 {name=l31 lab=VSS}
+C {lab_pin.sym} 1200 -150 0 1 {name=l32 lab=VSS}
+C {lab_pin.sym} 1100 -220 0 1 {name=l33 lab=VCLAMP}
+C {lab_pin.sym} 1060 -150 0 0 {name=l34 lab=CLAMP}
+C {lab_pin.sym} 1100 40 0 1 {name=l35 lab=CLAMP_NODE}
+C {lab_pin.sym} 1420 -20 0 1 {name=l36 lab=VSS}
+C {lab_pin.sym} 1420 -220 0 1 {name=l37 lab=VSS}
+C {lab_pin.sym} 1320 -90 0 0 {name=l38 lab=FOLLOWER_DRAIN}
+C {lab_pin.sym} 1280 -220 0 0 {name=l39 lab=SEL}
