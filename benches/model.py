@@ -85,13 +85,15 @@ def offset_mv(tag, seed):
 # frame 4 reads 820 e- collected 375 ns after frame 3's clamp release. The
 # time step is the hit-train bench's: a 250 ps cap moves every chain's
 # pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
-# the run time.
+# the run time. With an abstol of 1e-18 the shared preset line, which
+# carries no current, stops the first time point for some mismatch draws;
+# 1e-16 A stays well below the sensing diode's leakage at 0 C.
 CHAINS = 12
 
 SPREAD_HEAD = """\
 * pixel spreads: {chains} pixel chains under one mismatch draw
 .include $ROOT/benches/sense_diode.inc
-.option gmin=1e-18 abstol=1e-18 method=gear
+.option gmin=1e-18 abstol=1e-16 method=gear
 .param frame = 800n
 .param phase = 12.5n
 vdd     vdd 0 {{vdd}}

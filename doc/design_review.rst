@@ -229,11 +229,18 @@ run that covers it.
      - The fake-hit figure is a floating-point underflow, and the model
        draws one offset a column and nothing per pixel.
      - medium
-     - Not fixed in this version: the model with per-pixel pedestal, gain
-       and offset spreads at a common threshold set from the worst corner
-       is listed in ``signoff/pending``.
-     - ``model`` bench (row model_fake_hit), open item model_population in
-       ``signoff/pending``
+     - The model draws 1024 columns of four pixels, each pixel with its own
+       gain and pedestal (spreads from a mismatch run of twelve pixel
+       chains) and each column with its own offset (eight mismatch runs of
+       the offset bench). The highest threshold at which every pixel detects
+       820 e- with 99.5% efficiency sets the array's threshold, and the
+       worst pixel's fake-hit probability is taken from the logarithm of
+       the Gaussian tail and printed with its base-10 logarithm.
+       ``make model-array`` sets one threshold from the worst corner's runs
+       and gives every corner's figures there. The planted fault
+       band_limit_on_sense moves the model's figures.
+     - ``model`` bench (row model_fake_hit, fault band_limit_on_sense);
+       model tests; ``make model-array``
    * - R8
      - Every auto-zero clamp opened on one edge; the first stage's release
        step froze on the inner stage (0.61 mV referred to the input at
@@ -257,10 +264,9 @@ run that covers it.
      - The loop bench's validity check compared the forward diode with the
        sensing diode alone, and read 1.0929 against a 1.1 bound at ss_cold.
      - medium
-     - Two stages, each an nfet_01v8_lvt pair over plain diode-connected
-       pfet_01v8_lvt loads, capacitively coupled with output offset storage,
-       ending in the StrongARM latch; the PMOS arrangement reached a stage
-       gain of at most 3.4 at 1.62 V and was not taken.0
+     - The bench checks the full current balance at SENSE: the forward
+       diode against the sensing diode, every junction on SENSE and the
+       reset switch's channel, within 3%, and fails otherwise.
      - ``pixel_loop`` bench (row pixel_loop)
    * - R11
      - The discriminator datasheet quoted a scratch deck with ideal bias,
@@ -277,10 +283,9 @@ run that covers it.
      - low
      - The typed gain lives in one include (benches/column_settings.inc),
        names its run, and the gain bench prints its distance from its own
-       figure. Two stages, each an nfet_01v8_lvt pair over plain diode-connected
-       pfet_01v8_lvt loads, capacitively coupled with output offset storage,
-       ending in the StrongARM latch; the PMOS arrangement reached a stage
-       gain of at most 3.4 at 1.62 V and was not taken.2
+       figure. The noise bench counts the sensing diode's junction as shot
+       noise and the forward diode through its channel noise, and prints
+       the inner clamps' kT/C as a contribution of its own.
      - ``gain`` bench (the project's own row gain_constant, within 1% at
        tt); ``noise`` bench
 

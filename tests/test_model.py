@@ -109,9 +109,14 @@ def test_common_threshold_needs_a_corner():
         model.common_threshold([])
 
 
-def test_noise_beyond_any_threshold_fails():
-    with pytest.raises(MeasurementError):
-        model.threshold_for_efficiency(population(noise=400.0))
+def test_noise_beyond_the_signal_gives_fake_hits_above_one_half():
+    # 820 e- at 99.5% with 400 e- rms needs a threshold below zero charge
+    pixels = population(noise=400.0)
+    threshold = model.threshold_for_efficiency(pixels)
+    assert threshold == pytest.approx((820 - 2.5758293 * 400) * 0.05, rel=1e-6)
+    assert 10 ** model.fake_hit_log10(pixels, threshold) == pytest.approx(
+        model.s_curve(0.0, (820 - 2.5758293 * 400), 400.0), rel=1e-6)
+    assert 10 ** model.fake_hit_log10(pixels, threshold) > 0.5
 
 
 def test_population_shares_offsets_within_a_column():
