@@ -76,7 +76,7 @@ P = dict(
     load_w=22.1, load_bm_w=15.5, vbp_w=10.1, sf_w=3.0, sc_w=2.1, rrst_l=10, rfb_l=200,
     sink_w=0.52, sink_l=6, casc_w=10, casc_l=1,
     vbn_w=0.52, vbn_l=6, vbc_w=0.42, vbc_l=10,
-    vclamp_w=0.42, vclamp_l=4, units=6, shn_w=1, shp_w=1, sh_l=0.5, rsh_l=1000, vcmref_w=2, vcmref_l=0.5,
+    vclamp_w=0.42, vclamp_l=12, rcla_l=576, rclb_l=114, divider_units=3, units=6, shn_w=1, shp_w=1, sh_l=0.5, rsh_l=1000, vcmref_w=2, vcmref_l=0.5,
 )
 
 
@@ -155,9 +155,8 @@ def bias():
 
     # clamp level reference
     devices += [
-        pmos("MP6A", "CLMID", "VSS", "VDD", 0.42, 8, "supply-tracking feed, lowers VCLAMP at 1.62 V"),
-        pmos("MP6B", "CLREF", "VSS", "CLMID", 0.42, 8),
-        nmos("MN6", "CLREF", "CLREF", "VSS", P["vclamp_w"], P["vclamp_l"], "long diode, about 0.8 V"),
+        pmos("MP6", "CLREF", "VPG", "VDD", pw, pl, "unit current, falls at ss_cold and holds the reference down there"),
+        nmos("MN6", "CLREF", "CLREF", "VSS", P["vclamp_w"], P["vclamp_l"], "long diode, sets VCLAMP through the divider"),
         cap("CCLR", "CLREF", "VSS", 10, 10, "filters the reference"),
     ]
 
@@ -166,10 +165,12 @@ def bias():
         nmos("MN40A", "CLT", "VNG", "VSS", uw, ul, "pair tail, two units"),
         nmos("MN40B", "CLT", "VNG", "VSS", uw, ul),
         nmos("MN41", "CLX", "CLREF", "CLT", 4, 1, "", kind="nfet_01v8_lvt"),
-        nmos("MN42", "CLD", "VCLAMP", "CLT", 4, 1, "", kind="nfet_01v8_lvt"),
+        nmos("MN42", "CLD", "CLFB", "CLT", 4, 1, "", kind="nfet_01v8_lvt"),
         pmos("MP40", "CLD", "CLD", "VDD", P["shp_w"], P["sh_l"], "mirror diode, one shunt unit", kind="pfet_01v8_lvt"),
         pmos("MP41", "CLX", "CLD", "VDD", P["shp_w"], P["sh_l"], "", kind="pfet_01v8_lvt"),
         res("RCL", "CLX", "CLD", 0.35, P["rsh_l"], "sets the gain so the shunt gate pole stays above the crossover"),
+        res("RCLA", "VDD", "CLFB", 0.35, P["rcla_l"], "feedback divider, VCLAMP falls with VDD as the pixel output does"),
+        res("RCLB", "CLFB", "VCLAMP", 0.35, P["rclb_l"], "RCLB over RCLA sets that slope"),
     ]
     for index in range(P["units"]):
         letter = "ABCDEFGH"[index]
@@ -177,6 +178,9 @@ def bias():
             pmos("MP42" + letter, "VCLAMP", "CLX", "VDD", P["shp_w"], P["sh_l"], "shunt unit, same size as MP40" if index == 0 else "", kind="pfet_01v8_lvt"),
             nmos("MN43" + letter, "VCLAMP", "VNG", "VSS", uw, ul, "pull-down unit, matches one pair half" if index == 0 else ""),
         ]
+    for index in range(P["divider_units"]):
+        devices += [nmos("MN44" + "ABCDEFGH"[index], "VCLAMP", "VNG", "VSS", uw, ul,
+                         "pull-down unit for the divider current, keeps the shunt at its balance" if index == 0 else "")]
     devices += [
         cap("CCL1", "VCLAMP", "VSS", 30, 30, "7.6 pF in all, sets the loop crossover"),
         cap("CCL2", "VCLAMP", "VSS", 30, 30),
@@ -251,7 +255,7 @@ def bias():
 if __name__ == "__main__":
     for setting in sys.argv[1:]:
         key, value = setting.split("=")
-        P[key] = int(value) if key == "units" else float(value)
+        P[key] = int(value) if key in ("units", "divider_units") else float(value)
     line_driver()
     column_sink()
     bias()
