@@ -71,7 +71,7 @@ set num_threads=1
 save v(xcol.thr_l) v(xcol.latch_l) v(xstep.thr_l) v(xstep.latch_l) v(half)
 +    v(xcol.xpre.g1a) v(xstep.xpre.g1a) v(xcol.col) v(xstep.col)
 +    v(xcol.vclamp) v(xstep.vclamp) v(xcol.xpix0.amp_out) v(xstep.xpix0.amp_out)
-+    v(vdd) v(vdd_step)
++    v(vdd) v(vdd_step) v(xcol.xpix1.follower_drain)
 tran 50p 2850n 0 250p
 
 let unknown = -1e3
@@ -110,7 +110,20 @@ foreach column xcol xstep
       let vclamp_{$column}_{$row} = vclamp_latch
       let amp_{$column}_{$row} = amp_open
       let supply_{$row} = supply_open
+      let t_open_{$column}_{$row} = t_open
     end
+  end
+end
+
+* Headroom at the read of the hit, on the steady supply
+if failed eq 0
+  let drain_read = unknown
+  let col_read = unknown
+  meas tran drain_read find v(xcol.xpix1.follower_drain) at=t_open_xcol_9
+  meas tran col_read find v(xcol.col) at=t_open_xcol_9
+  if (drain_read lt -1) or (col_read lt -1)
+    echo "headroom measure failed"
+    let failed = 1
   end
 end
 
@@ -140,6 +153,9 @@ else
   echo "amp_out_up_mv = $&amp_up_mv"
   echo "vclamp_v = $&vclamp_xcol_8"
   echo "column_clamp_level_v = $&col_xcol_8"
+  let follower_vds = drain_read - col_read
+  echo "column_read_v = $&col_read"
+  echo "follower_vds_v = $&follower_vds"
   echo "shift_up_e_per_mv = $&shift_up"
   echo "shift_down_e_per_mv = $&shift_down"
   echo "shift_e_per_mv = $&shift"

@@ -76,7 +76,7 @@ P = dict(
     load_w=22.1, load_bm_w=15.5, vbp_w=10.1, sf_w=3.0, sc_w=2.1, rrst_l=10, rfb_l=200,
     sink_w=0.52, sink_l=6, casc_w=10, casc_l=1,
     vbn_w=0.52, vbn_l=6, vbc_w=0.42, vbc_l=10,
-    vclamp_w=0.42, vclamp_l=12, rcla_l=563, rclb_l=127, divider_units=3, units=6, shn_w=1, shp_w=1, sh_l=0.5, rsh_l=1000, vcmref_w=2, vcmref_l=0.5,
+    vclamp_w=0.42, vclamp_l=12, rcla_l=565, rclb_l=125, divider_units=3, units=6, shn_w=1, shp_w=1, sh_l=0.5, rsh_l=1000, vcmref_w=2, vcmref_l=0.5,
 )
 
 
@@ -155,8 +155,8 @@ def bias():
 
     # clamp level reference
     devices += [
-        pmos("MP6", "CLREF", "VPG", "VDD", pw, pl, "unit current, falls at ss_cold and holds the reference down there"),
-        nmos("MN6", "CLREF", "CLREF", "VSS", P["vclamp_w"], P["vclamp_l"], "long diode, sets VCLAMP through the divider"),
+        pmos("MP6", "CLREF", "VPG", "VDD", pw, pl, "beta multiplier unit, its fall at ss_cold holds CLREF flat over the corners"),
+        nmos("MN6", "CLREF", "CLREF", "VSS", P["vclamp_w"], P["vclamp_l"], "long diode, about 0.91 V, the divider sets VCLAMP 0.2 V below it"),
         cap("CCLR", "CLREF", "VSS", 10, 10, "filters the reference"),
     ]
 

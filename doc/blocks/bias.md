@@ -14,7 +14,7 @@ The lines are listed below with their sources. Every line has its own decoupling
 | VBC | weak nfet_01v8 diode, leaves about 0.2 V across the sink source | 0.871 V |
 | VBP | pfet_01v8 W 2 um L 2 um diode, 5 uA from MN5 on the V_GS over R reference | 0.426 V |
 | VCM | lvt diode near 0.5 V, buffered by a shunt regulator | 0.498 V |
-| VCLAMP | long nfet_01v8 diode fed from the supply, buffered by a shunt regulator | 0.797 V |
+| VCLAMP | long nfet_01v8 diode on a beta multiplier unit, shunt regulator with a divider from VDD in its feedback | 0.716 V |
 | VLOAD | pixel amplifier replica held at 11 uA by a current loop | 1.112 V |
 | VRST | input replica level raised through RRST | 0.689 V |
 | VFB | diode copy of the pixel feedback device at about 50 nA | 1.025 V |
@@ -23,7 +23,9 @@ The pixel lines come from a replica of the pixel amplifier. Two native devices i
 
 VRST is SREP plus the drop of one unit current across RRST. VFB is a diode copy of the pixel feedback device (MN14, nfet_01v8_lvt W 0.42 um L 1 um) on a node taken below SREP by a native diode (MN17) and RFB. The native drop falls with temperature and fast process while the feedback device's gate voltage rises, so the feedback conductance in the pixel stays within 1 to 8 nS.
 
-VCM and VCLAMP each have a shunt regulator. A differential pair compares the line with its reference diode, and its mirror output drives six shunt units, which are copies of the mirror diode, against six pull-up (VCM) or pull-down (VCLAMP) units, which are copies of one half of the pair tail. The shunt gate then sits at the mirror diode's level in balance, and the buffer has no systematic offset at any corner. A res_high_po (RCM, RCL) between the mirror output and the diode sets the loop gain so that the pole at the shunt gates stays above the crossover set by the 7.6 pF on the line. VCM uses a PMOS pair and an NMOS shunt. VCLAMP uses an NMOS pair and a PMOS shunt, because a PMOS pair has no headroom at 0.8 V and 1.62 V. The references of both lines are fed by two series pfet_01v8 (W 0.42 um L 8 um, gate at VSS), whose current grows with VDD and fast process and cancels the threshold drift of the diodes. VCLAMP then moves down at ss_cold, where the clamp switch passes at most about 0.8 V.
+VCM and VCLAMP each have a shunt regulator. A differential pair compares the line with its reference diode, and its mirror output drives six shunt units, which are copies of the mirror diode, against six pull-up (VCM) or pull-down (VCLAMP) units, which are copies of one half of the pair tail. The shunt gate then sits at the mirror diode's level in balance, and the buffer has no systematic offset at any corner. A res_high_po (RCM, RCL) between the mirror output and the diode sets the loop gain so that the pole at the shunt gates stays above the crossover set by the 7.6 pF on the line. VCM uses a PMOS pair and an NMOS shunt. VCLAMP uses an NMOS pair and a PMOS shunt, because a PMOS pair has no headroom at 0.8 V and 1.62 V. The reference of VCM is fed by two series pfet_01v8 (W 0.42 um L 8 um, gate at VSS), whose current grows with VDD and fast process and cancels the threshold drift of its diode.
+
+VCLAMP must fall with the supply as the pixel output does between a clamp release and the next read, because the reading carries the difference of the two moves (doc/notes/bias-supply-rejection.md). The pixel output falls by 0.12 to 0.17 V/V over the corners, mostly through the row lines, which are driven from the same supply. The VCLAMP pair therefore compares CLREF with the tap (CLFB) of a res_high_po divider from VDD to VCLAMP, RCLA (W 0.35 um L 565 um) over RCLB (W 0.35 um L 125 um). VCLAMP then settles about 0.2 V below CLREF and moves by -0.17 V/V. CLREF is a long nfet_01v8 diode (MN6, W 0.42 um L 12 um) on one beta multiplier unit (MP6), whose fall at ss_cold holds CLREF within 15 mV over the corners, so VCLAMP stays below 0.8 V at ss_cold, where the clamp switch must still pass it. The divider carries about 1.4 uA into the line, and three more pull-down units (MN44A to MN44C) take it away, so the shunt units keep their balance.
 
 The column sink (cells/column_sink.sch) is a cascoded nfet_01v8 mirror. Its source is ten separate devices of W 0.52 um and L 6 um, each the size of the VBN diode, so that the ratio does not move with the corner through the narrow-width threshold shift. The long channel keeps its gm and noise low. The cascode is W 10 um L 1 um. The line driver (cells/line_driver.sch) is one inverter with a pfet_01v8 of W 4 um and an nfet_01v8 of W 2 um, both at L 0.15 um.
 
