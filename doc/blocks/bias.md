@@ -51,7 +51,8 @@ The figures below come from the schematic, simulated by `signoff sim` at each si
 | V_GS over R reference current | 0.868 uA | 0.874 uA | 0.843 uA |
 | bias block supply current | 35.8 uA | 32.8 uA | 40.2 uA |
 | VRST | 0.689 V | 0.745 V | 0.632 V |
-| VCLAMP | 0.797 V | 0.771 V | 0.822 V |
+| VCLAMP | 0.716 V | 0.756 V | 0.701 V |
+| VCLAMP slope against VDD | -0.174 V/V | -0.170 V/V | -0.169 V/V |
 | VLOAD | 1.112 V | 1.233 V | 0.987 V |
 | VFB | 1.025 V | 1.098 V | 0.929 V |
 | VBN | 0.813 V | 0.853 V | 0.766 V |
@@ -64,7 +65,7 @@ The figures below come from the schematic, simulated by `signoff sim` at each si
 | sink minimum COL | 0.282 V | 0.276 V | 0.295 V |
 | VCM impedance, up to 1 MHz | 5.4 kOhm | 6.2 kOhm | 5.5 kOhm |
 | VCM impedance at 10 MHz | 2.7 kOhm | 2.3 kOhm | 3.0 kOhm |
-| VCLAMP impedance, up to 1 MHz | 6.4 kOhm | 7.0 kOhm | 6.9 kOhm |
+| VCLAMP impedance, up to 1 MHz | 7.9 kOhm | 8.3 kOhm | 8.9 kOhm |
 | VCLAMP impedance at 10 MHz | 2.6 kOhm | 2.2 kOhm | 2.8 kOhm |
 | start-up time (startup.time_us), not reached | 161 us | 161 us | 161 us |
 
@@ -72,7 +73,9 @@ VRST was taken again from the settled chain's operating point in benches/startup
 
 The line driver is unchanged from the first round. Into 100 fF from an input with 100 ps edges it has a delay of 0.13 and 0.18 ns (falling and rising output) at tt, 0.16 and 0.25 ns at ss_cold and 0.11 and 0.14 ns at ff_hot, with 10 to 90% edges of 0.18 to 0.45 ns.
 
-A clamp charge of 5.4 fC drawn in 20 ns from VCLAMP or VCM moves the line by 0.66, 0.60 and 0.73 mV at tt, ss_cold and ff_hot, and 200 ns later less than 5 uV remains on VCLAMP and less than 10 uV on VCM (scratch deck, plain ngspice with the sign-off corner settings).
+A clamp charge of 5.4 fC drawn in 20 ns from VCM moves the line by 0.66, 0.60 and 0.73 mV at tt, ss_cold and ff_hot, and 200 ns later less than 10 uV remains (scratch deck, plain ngspice with the sign-off corner settings). The same charge moves VCLAMP by 0.71, 0.65 and 0.79 mV, and 200 ns later less than 6 uV remains (scratch deck under `signoff sim`).
+
+A supply step of 50 mV between a pixel's clamp release and its next read shifts the reading by 0.381, 0.361 and 0.302 e-/mV at tt, ss_cold and ff_hot, the worse of a step up and a step down (row supply_rejection, benches/supply.sp, `signoff sim signoff/vouscan.toml supply --corner C`).
 
 The operating points of the pixel on this block, at its loop equilibrium and under the row timing, are in the pixel datasheet (doc/blocks/pixel.md, section 4).
 

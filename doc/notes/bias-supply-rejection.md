@@ -18,9 +18,9 @@ The ss_cold figures come from `signoff sim signoff/vouscan.toml supply --corner 
 
 The reading carries the clamp level stored at the release plus the change of AMP_OUT since, and its second sample is the clamp node reset to VCLAMP. It therefore shifts by the move of VCLAMP less that of AMP_OUT, about 0.69 times that difference at the first stage input. The old reference rose by 0.30 V/V with the supply, because its feed current grows with VDD.
 
-AMP_OUT falls when the supply rises. The row lines are driven from the column's own supply, and the complement of the row reset holds the gate of the dummy switch M13 on SENSE at VDD between resets. A supply step reaches the floating SENSE through that gate, and the amplifier's gain of about 8 turns it into a larger step of the opposite sign. In a scratch copy of the bench whose line drivers stay on the steady supply (schematic, tt), AMP_OUT rises by 6.72 mV for the same step, SENSE moves by 0.19 mV, and the shift is 2.10 e-/mV. The coupling through the lines therefore moves AMP_OUT by about -15.4 mV for a 50 mV step. That slope also depends on the corner (-0.17 V/V at tt, -0.12 V/V at ss_cold and -0.16 V/V at ff_hot), so a clamp level with a fixed slope can match it only within a window.
+AMP_OUT falls when the supply rises. The row lines are driven from the column's own supply, and the only line that reaches SENSE between resets is the complement of the row reset, which holds the gate of the dummy switch M13 at VDD. A supply step then reaches the floating SENSE through that gate, and the amplifier's gain of about 8 turns it into a larger step of the opposite sign. The runs below do not separate M13 from the other lines, so this path is inferred. In a scratch copy of the bench whose line drivers stay on the steady supply (schematic, tt), AMP_OUT rises by 6.72 mV for the same step, SENSE moves by 0.19 mV, and the shift is 2.10 e-/mV. The coupling through the lines therefore moves AMP_OUT by about -15.4 mV for a 50 mV step. That slope also depends on the corner (-0.17 V/V at tt, -0.12 V/V at ss_cold and -0.16 V/V at ff_hot), so a clamp level with a fixed slope can match it only within a window.
 
-A reference taken from the bias block's pixel replica cannot follow this, because the replica has no dummy switch and no floating SENSE, and its loop holds SREP within 5 mV/V of the supply (scratch DC sweep of the bias block, tt).
+A reference taken from the bias block's pixel replica cannot follow this, because the replica has no dummy switch and no floating SENSE, and its loop moves SREP by only 5 mV per volt of supply (scratch DC sweep of the bias block, tt).
 
 ## 3 Fix
 
@@ -28,12 +28,30 @@ VCLAMP now falls with the supply. The regulator compares a supply-independent re
 
 ## 4 Attempts
 
-Each attempt gives the DC slope of VCLAMP from a scratch DC sweep of the bias block and the shift from `signoff sim signoff/vouscan.toml supply --corner C` (schematic).
+Each attempt gives the DC slope of VCLAMP from a scratch DC sweep of the bias block at tt, ss_cold and ff_hot, and the shift from `signoff sim signoff/vouscan.toml supply --corner C` (schematic).
 
-| attempt | divider RCLA / RCLB | VCLAMP slope tt, ss_cold, ff_hot | shift tt | shift ss_cold | shift ff_hot |
+| attempt | RCLA / RCLB | VCLAMP slope | shift tt | shift ss_cold | shift ff_hot |
 |---|---|---|---|---|---|
 | 0 (old reference) | none | +0.30 V/V | 5.91 e-/mV | 4.89 e-/mV | 6.39 e-/mV |
 | 1 | 576 um / 114 um | -0.152, -0.148, -0.148 V/V | 0.647 e-/mV | 0.134 e-/mV | 0.597 e-/mV |
-| 2 | 563 um / 127 um | -0.178, -0.174, -0.173 V/V | 0.332 e-/mV | SS2 | FF2 |
+| 2 | 563 um / 127 um | -0.178, -0.174, -0.173 V/V | 0.332 e-/mV | 0.435 e-/mV | 0.249 e-/mV |
+| 3 (kept) | 565 um / 125 um | -0.174, -0.170, -0.169 V/V | 0.381 e-/mV | 0.361 e-/mV | 0.302 e-/mV |
 
-In attempt 1 VCLAMP moved by -6.74 mV at tt and -6.45 mV at ss_cold against -8.67 and -6.06 mV on AMP_OUT. The step down read 0.7 mV further out than the step up at tt and ff_hot, and the two agreed within 0.07 mV at ss_cold. The divider of attempt 2 centres the window between tt and ss_cold.
+In attempt 1 VCLAMP moved by -6.74 mV at tt and -6.45 mV at ss_cold against -8.67 and -6.06 mV on AMP_OUT, which left tt and ff_hot short. Attempt 2 met the row at every corner, with ss_cold (step up) closest to the limit and tt (step down) next. Attempt 3 sets the divider between the two, where the shift at tt and at ss_cold is the same. Both steps also move the reading down by 0.35 to 0.37 mV at every corner and in every attempt, a part that does not change sign with the step, so no slope brings both steps to zero.
+
+## 5 Result
+
+The table gives the kept design (attempt 3) under the supply bench. The headroom figures are on the steady supply: the column line at the latch edge of an empty row, and the follower's V_DS of pixel 1 at the read of its 820 e- hit.
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VCLAMP | 0.715 V | 0.756 V | 0.701 V |
+| VCLAMP move | -7.82 mV | -7.52 mV | -7.72 mV |
+| AMP_OUT move | -8.67 mV | -6.06 mV | -8.21 mV |
+| reading, step up | +0.33 mV | -1.06 mV | +0.04 mV |
+| reading, step down | -1.05 mV | +0.32 mV | -0.74 mV |
+| shift (worse step) | 0.381 e-/mV | 0.361 e-/mV | 0.302 e-/mV |
+| column line at the latch | 0.493 V | 0.459 V | 0.559 V |
+| follower V_DS at the read of 820 e- | 0.447 V | 0.256 V | 0.624 V |
+
+The rest of the chain was run again on the kept design (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C`, noise with `--at temp=70`). The conversion gain at the first stage input is 55.27 uV/e- at tt, 58.96 uV/e- at ss_cold and 49.56 uV/e- at ff_hot (55.02, 58.87 and 49.40 before), so the spread is 0.897 to 1.067 of typical. The gain on the column line at tt is 62.70 uV/e-, 0.34% from the typed 62.48 uV/e-. The column bench at tt gives no wrong decision, 176.9 ns and 202.1 uW (199.9 uW before, the divider and its pull-down units). The noise at tt and 70 C is 12.67 e-, with 1.06 e- from the bias lines (12.68 and 1.1 e- before). VCLAMP's impedance up to 1 MHz rose from 6.4 to 7.9 kOhm at tt (8.3 and 8.9 kOhm at ss_cold and ff_hot), because the divider takes part of the loop gain (scratch deck under `signoff sim`).
