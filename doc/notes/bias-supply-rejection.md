@@ -55,3 +55,5 @@ The table gives the kept design (attempt 3) under the supply bench. The headroom
 | follower V_DS at the read of 820 e- | 0.447 V | 0.256 V | 0.624 V |
 
 The rest of the chain was run again on the kept design (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C`, noise with `--at temp=70`). The conversion gain at the first stage input is 55.27 uV/e- at tt, 58.96 uV/e- at ss_cold and 49.56 uV/e- at ff_hot (55.02, 58.87 and 49.40 before), so the spread is 0.897 to 1.067 of typical. The gain on the column line at tt is 62.70 uV/e-, 0.34% from the typed 62.48 uV/e-. The column bench at tt gives no wrong decision, 176.9 ns and 202.1 uW (199.9 uW before, the divider and its pull-down units). The noise at tt and 70 C is 12.67 e-, with 1.06 e- from the bias lines (12.68 and 1.1 e- before). VCLAMP's impedance up to 1 MHz rose from 6.4 to 7.9 kOhm at tt (8.3 and 8.9 kOhm at ss_cold and ff_hot), because the divider takes part of the loop gain (scratch deck under `signoff sim`).
+
+In the start-up bench the bias lines are within their bounds 11.5 us (tt) and 14.4 us (ss_cold) after the ramp starts, and the row still misses for the pixel's load gate, with the amplifier current 4.3% and 16.4% from the settled pixel's after 120 us, as before the change (`signoff sim signoff/vouscan.toml startup --corner C`, schematic).
