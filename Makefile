@@ -123,3 +123,16 @@ operating-points: all
 	  signoff sim sweeps/operating_point.toml preamp_op --corner $$corner \
 	    --out build/operating_point/$$corner -j 1 | grep "^preamp_op"; \
 	done
+
+# Convergence of the started pixel's load gate and filter node at 0 C and
+# 70 C; the results are recorded in doc/notes/pixel-slow-convergence.md.
+SLOW_CORNERS := slow_cold slow_hot
+
+.PHONY: slow-convergence
+slow-convergence: all
+	@for corner in $(SLOW_CORNERS); do \
+	  signoff sim sweeps/slow_convergence.toml slow_convergence --corner $$corner \
+	    --out build/slow_convergence/$$corner -j 1 | grep "^slow_convergence"; \
+	  grep -E "^(last latch|load_gate_us|filter_us)" \
+	    build/slow_convergence/$$corner/spec/slow_convergence/$$corner/run.log; \
+	done

@@ -22,13 +22,13 @@ C {lab_pin.sym} 420 -30 0 0 {name=l5 lab=LOAD_MID}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=LOAD_GATE}
 C {lab_pin.sym} 420 30 0 0 {name=l7 lab=AMP_OUT}
 C {lab_pin.sym} 420 0 0 0 {name=l8 lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 0 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=M3 L=0.8 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {high-R feed of the load gate at VGS 0, tau about 0.5 ms at ff_hot} 840 40 0 0 0.2 0.2 {}
+T {load-gate feed, subthreshold, about 1 nS set by its replica on VFEED, native for headroom at ss_cold} 840 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VLOAD}
-C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VLOAD}
+C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VFEED}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=LOAD_GATE}
 C {lab_pin.sym} 820 0 0 0 {name=l12 lab=VSS}
 C {sky130_fd_pr/nfet_03v3_nvt.sym} 1200 0 0 0 {name=M4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
@@ -149,7 +149,8 @@ C {ipin.sym} 1800 160 0 0 {name=p9 lab=VRST}
 C {ipin.sym} 1800 180 0 0 {name=p10 lab=VCLAMP}
 C {ipin.sym} 1800 200 0 0 {name=p11 lab=VLOAD}
 C {ipin.sym} 1800 220 0 0 {name=p12 lab=VFB}
-C {opin.sym} 1800 240 0 0 {name=p13 lab=COL}
+C {ipin.sym} 1800 240 0 0 {name=p13 lab=VFEED}
+C {opin.sym} 1800 260 0 0 {name=p14 lab=COL}
 T {============================================================
 pixel.sch   Self-biased feedback pixel with clamp and follower
 ============================================================} 0 -400 0 0 0.4 0.4 {}

@@ -20,8 +20,8 @@ TRANSISTORS = [
      "input, lvt for low 1/f, 0.29 um2 gate, gm 160 uS at 9.3 uA"),
     ("M2", "nfet_03v3_nvt", 1, 0.6, "LOAD_MID", "LOAD_GATE", "AMP_OUT",
      "lower load, native, in series with M12 for 1/f and a low output conductance"),
-    ("M3", "nfet_01v8_lvt", 0.42, 0.15, "VLOAD", "VLOAD", "LOAD_GATE",
-     "high-R feed of the load gate at VGS 0, tau about 0.5 ms at ff_hot"),
+    ("M3", "nfet_03v3_nvt", 0.42, 0.8, "VLOAD", "VFEED", "LOAD_GATE",
+     "load-gate feed, subthreshold, about 1 nS set by its replica on VFEED, native for headroom at ss_cold"),
     ("M4", "nfet_03v3_nvt", 0.42, 0.6, "VLOAD", "PRST", "LOAD_GATE",
      "load gate preset at start-up, native to pass VLOAD, narrow for a small release kick"),
     ("M5", "nfet_01v8_lvt", 0.42, 1, "AMP_OUT", "VFB", "FILTER",
@@ -58,7 +58,7 @@ CAPACITORS = [
 
 PORTS = [("iopin", "VDD"), ("iopin", "VSS"), ("iopin", "SENSE"), ("ipin", "RST"),
          ("ipin", "RSTB"), ("ipin", "PRST"), ("ipin", "CLAMP"), ("ipin", "SEL"), ("ipin", "VRST"), ("ipin", "VCLAMP"),
-         ("ipin", "VLOAD"), ("ipin", "VFB"), ("opin", "COL")]
+         ("ipin", "VLOAD"), ("ipin", "VFB"), ("ipin", "VFEED"), ("opin", "COL")]
 
 BANNER = ("============================================================\n"
           "pixel.sch   Self-biased feedback pixel with clamp and follower\n"
