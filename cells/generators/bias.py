@@ -244,17 +244,15 @@ def bias():
     ]
 
     # load-gate feed replica
-    feed = dict(div_l=8, diode_w=8, ref_l=20, units=24, zero_l=1075)
-    for key in feed:
-        feed[key] = type(feed[key])(os.environ.get("FEED_" + key.upper(), feed[key]))
     devices += [
-        nmos("MN22", "FDIV", "VNG", "VSS", 0.42, feed["div_l"], "divider sink from the beta multiplier"),
-        pmos("MP14", "FDIV", "FDIV", "VDD", feed["diode_w"], 1, "wide diode, divides the sink down to the replica current"),
-        pmos("MP15", "FSENSE", "FDIV", "VDD", 0.42, feed["ref_l"], "about 1 nA into the replica, 1/40 of MP14"),
+        nmos("MN22", "FDIV", "VNG", "VSS", uw, 4 * ul, "a quarter unit from the beta multiplier, head of the divider"),
+        pmos("MP14", "FDIV", "FDIV", "VDD", 60, 2, "wide diode, W 1 um or more on both sides keeps the ratio over temperature"),
+        pmos("MP15A", "FSERIES", "FDIV", "VDD", 1, 8, "two in series, about 1/110 of MN22 into the replica"),
+        pmos("MP15B", "FSENSE", "FDIV", "FSERIES", 1, 8, ""),
     ]
-    for index in range(feed["units"]):
+    for index in range(24):
         devices.append(nmos("MN23_%d" % (index + 1), "FSENSE", "VFEED", "VLOAD", 0.42, 0.8,
-                            "replica of the pixel feed M3, source at VLOAD as in the pixel" if index == 0 else "",
+                            "24 copies of the pixel feed M3, source at VLOAD, gives 1.4 to 1.9 nS per pixel" if index == 0 else "",
                             kind="nfet_03v3_nvt"))
     devices += [
         nmos("MN24", "FMIR", "FSENSE", "FTAIL", 1, 1, "regular V_th against the lvt side, holds FSENSE above VLOAD"),
@@ -262,7 +260,7 @@ def bias():
         nmos("MN26", "FTAIL", "VNG", "VSS", uw, 4 * ul, "pair tail, a quarter unit, keeps the crossover below the VFEED pole"),
         pmos("MP16", "FMIR", "FMIR", "VDD", 4, 1, "lvt mirror load, keeps MN24 saturated at 1.62 V", kind="pfet_01v8_lvt"),
         pmos("MP17", "VFEED", "FMIR", "VDD", 4, 1, "", kind="pfet_01v8_lvt"),
-        res("RFZ", "VFEED", "FZ", 0.35, feed["zero_l"], "about 1 MOhm, puts the loop zero at a third of its crossover"),
+        res("RFZ", "VFEED", "FZ", 0.35, 1075, "about 1 MOhm, puts the loop zero at a third of its crossover"),
         cap("CFZ", "FZ", "VDD", 15.5, 15.5, "0.5 pF to VDD, so VFEED rises with the ramp and settles from above"),
     ]
 
