@@ -257,11 +257,12 @@ def bias():
     devices += [
         nmos("MN24", "FMIR", "FSENSE", "FTAIL", 1, 1, "regular V_th against the lvt side, holds FSENSE above VLOAD"),
         nmos("MN25", "VFEED", "VLOAD", "FTAIL", 1, 1, "", kind="nfet_01v8_lvt"),
-        nmos("MN26", "FTAIL", "VNG", "VSS", uw, 4 * ul, "pair tail, a quarter unit, keeps the crossover below the VFEED pole"),
+        nmos("MN26", "FTAIL", "VNG", "VSS", uw, ul, "pair tail, one unit, slews VFEED at about 0.5 V/us"),
         pmos("MP16", "FMIR", "FMIR", "VDD", 4, 1, "lvt mirror load, keeps MN24 saturated at 1.62 V", kind="pfet_01v8_lvt"),
         pmos("MP17", "VFEED", "FMIR", "VDD", 4, 1, "", kind="pfet_01v8_lvt"),
-        res("RFZ", "VFEED", "FZ", 0.35, 1075, "about 1 MOhm, puts the loop zero at a third of its crossover"),
-        cap("CFZ", "FZ", "VDD", 15.5, 15.5, "0.5 pF to VDD, so VFEED rises with the ramp and settles from above"),
+        nmos("MN27", "VDD", "VLOAD", "VFEED", 0.42, 4, "clamp from VDD, stops VFEED diving far below VLOAD while VLOAD rises", kind="nfet_01v8_lvt"),
+        res("RFZ", "VFEED", "FZ", 0.35, 540, "about 500 kOhm, loop zero below the crossover, pole of the VFEED gates above it"),
+        cap("CFZ", "FZ", "VDD", 22, 22, "1 pF to VDD, so VFEED rises with the ramp and settles from above"),
     ]
 
     ports = [("iopin", n) for n in ("VDD", "VSS")] + [("opin", n) for n in
