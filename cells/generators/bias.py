@@ -252,17 +252,19 @@ def bias():
     ]
     for index in range(24):
         devices.append(nmos("MN23_%d" % (index + 1), "FSENSE", "VFEED", "VLOAD", 0.42, 0.8,
-                            "24 copies of the pixel feed M3, source at VLOAD, gives 1.4 to 1.9 nS per pixel" if index == 0 else "",
+                            "24 copies of the pixel feed M3, source at VLOAD, gives 1.3 to 2.1 nS per pixel" if index == 0 else "",
                             kind="nfet_03v3_nvt"))
     devices += [
         nmos("MN24", "FMIR", "FSENSE", "FTAIL", 1, 1, "regular V_th against the lvt side, holds FSENSE above VLOAD"),
         nmos("MN25", "VFEED", "VLOAD", "FTAIL", 1, 1, "", kind="nfet_01v8_lvt"),
-        nmos("MN26", "FTAIL", "VNG", "VSS", uw, ul, "pair tail, one unit, slews VFEED at about 0.5 V/us"),
+        nmos("MN26", "FTAIL", "VNG", "VSS", uw, 4 * ul, "pair tail, a quarter unit, keeps the crossover below the VFEED pole at ff_hot"),
         pmos("MP16", "FMIR", "FMIR", "VDD", 4, 1, "lvt mirror load, keeps MN24 saturated at 1.62 V", kind="pfet_01v8_lvt"),
         pmos("MP17", "VFEED", "FMIR", "VDD", 4, 1, "", kind="pfet_01v8_lvt"),
-        nmos("MN27", "VDD", "VLOAD", "VFEED", 0.42, 4, "clamp from VDD, stops VFEED diving far below VLOAD while VLOAD rises", kind="nfet_01v8_lvt"),
-        res("RFZ", "VFEED", "FZ", 0.35, 540, "about 500 kOhm, loop zero below the crossover, pole of the VFEED gates above it"),
-        cap("CFZ", "FZ", "VDD", 22, 22, "1 pF to VDD, so VFEED rises with the ramp and settles from above"),
+        nmos("MN27", "FCLAMP", "VLOAD", "VFEED", 0.42, 4, "start-up clamp, conducts only while VFEED is far below VLOAD", kind="nfet_01v8_lvt"),
+        pmos("MP18", "FCLAMP", "FCLAMP", "VDD", 4, 1, "carries the clamp current"),
+        pmos("MP19", "FSENSE", "FCLAMP", "VDD", 1, 2, "1/8 of the clamp current lifts FSENSE after VLOAD has risen"),
+        res("RFZ", "VFEED", "FZ", 0.35, 1075, "about 1 MOhm, loop zero below the crossover"),
+        cap("CFZ", "FZ", "VDD", 15.5, 15.5, "0.5 pF to VDD, so VFEED rises with the ramp and settles from above"),
     ]
 
     ports = [("iopin", n) for n in ("VDD", "VSS")] + [("opin", n) for n in
