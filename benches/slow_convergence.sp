@@ -134,7 +134,7 @@ if residual gt 0.03
 end
 
 save v(xpix.load_gate) v(xpix_eq.load_gate) v(xpix.filter) v(xpix_eq.filter)
-tran 12.5n 300u 0 2.5n
+tran 12.5n 200u 0 2.5n
 linearize
 
 * Grid of 12.5 ns: sample 1680 is the release and a frame is 64 samples.
