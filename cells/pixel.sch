@@ -26,7 +26,7 @@ C {sky130_fd_pr/nfet_03v3_nvt.sym} 800 0 0 0 {name=M3 L=0.8 W=0.42 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-T {load-gate feed, subthreshold, about 1 nS set by its replica on VFEED, native for headroom at ss_cold} 840 40 0 0 0.2 0.2 {}
+T {load-gate feed, subthreshold, 1.3 to 2.1 nS set by its copies in the bias block through VFEED, native for headroom at ss_cold} 840 40 0 0 0.2 0.2 {}
 C {lab_pin.sym} 820 -30 0 0 {name=l9 lab=VLOAD}
 C {lab_pin.sym} 780 0 0 0 {name=l10 lab=VFEED}
 C {lab_pin.sym} 820 30 0 0 {name=l11 lab=LOAD_GATE}

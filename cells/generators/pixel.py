@@ -21,7 +21,7 @@ TRANSISTORS = [
     ("M2", "nfet_03v3_nvt", 1, 0.6, "LOAD_MID", "LOAD_GATE", "AMP_OUT",
      "lower load, native, in series with M12 for 1/f and a low output conductance"),
     ("M3", "nfet_03v3_nvt", 0.42, 0.8, "VLOAD", "VFEED", "LOAD_GATE",
-     "load-gate feed, subthreshold, about 1 nS set by its replica on VFEED, native for headroom at ss_cold"),
+     "load-gate feed, subthreshold, 1.3 to 2.1 nS set by its copies in the bias block through VFEED, native for headroom at ss_cold"),
     ("M4", "nfet_03v3_nvt", 0.42, 0.6, "VLOAD", "PRST", "LOAD_GATE",
      "load gate preset at start-up, native to pass VLOAD, narrow for a small release kick"),
     ("M5", "nfet_01v8_lvt", 0.42, 1, "AMP_OUT", "VFB", "FILTER",

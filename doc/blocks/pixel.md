@@ -107,26 +107,26 @@ The row reset leaves a step at AMP_OUT that settles with the clamp closed. With 
 
 ## 6 Start-up
 
-benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, so a pixel whose slow nodes rest at their presets fails at every corner. A filter node resting at VRST is 8 mV (tt) to 21 mV (ff_hot) from its settled level, so the filter check alone catches it at ss_cold and ff_hot only.
+benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines, VFEED among them, must match within 1 mV (currents 1%) from 5 us before the release on. The preset's release leaves the load gate 12 to 33 mV below VLOAD (doc/notes/pixel-startup-load-gate.md, section 2), while the settled load gate lies 0.6 to 2.5 mV below VLOAD, so a pixel whose load gate kept its preset level would fail.
 
 The figures below come from `signoff sim signoff/vouscan.toml startup --corner C` and, for the slow and hot crossing (ss, 1.62 V, 70 C), from `signoff sim sweeps/crossings.toml startup --corner ss_hot`. Times are from the start of the supply ramp. The deviations are the largest over the frames from 120 us to the end of the run.
 
 | figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| bias lines ready | 11.6 us | 14.4 us | 9.5 us | 15.7 us |
-| bias lines settled | 14.8 us | 21.1 us | 10.0 us | 21.1 us |
-| amplifier current, started against settled | 4.4% | 16.4% | 4.8% | 41.8% |
-| load gate, started against settled | 11.7 mV | 36.6 mV | 14.1 mV | 95.4 mV |
-| filter node, started against settled | 2.7 mV | 9.1 mV | 3.5 mV | 23.6 mV |
-| output step for 820 e-, started against settled | 0.78% | 2.5% | 0.89% | 6.9% |
-| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.96 uA | 9.62 / 6.78 uA |
-| startup.time_us | 161, not reached | 161, not reached | 161, not reached | 161, not reached |
+| bias lines ready | 11.4 us | 13.7 us | 9.4 us | 15.4 us |
+| bias lines settled | 14.6 us | 21.1 us | 21.1 us | 18.4 us |
+| amplifier current, started against settled | 0.027% | 0.23% | 0.0001% | 0.003% |
+| load gate, started against settled | 0.07 mV | 0.57 mV | 0.0004 mV | 0.009 mV |
+| filter node, started against settled | 0.05 mV | 2.3 mV | 0.0001 mV | 0.02 mV |
+| output step for 820 e-, started against settled | 0.004% | 0.005% | 0.002% | 0.004% |
+| amplifier current at the end, started / settled | 11.214 / 11.215 uA | 10.567 / 10.569 uA | 12.561 / 12.561 uA | 9.768 / 9.768 uA |
+| startup.time_us | 46.6 | 61.8 | 33.8 | 54.6 |
 
-The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). The filter node is preset about 5 mV above the input replica level (VRST) and settles within 10 mV at the three corners. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
+The row is met at every corner and at the crossing. The started pixel meets every tolerance 13 to 41 us after the release. The slowest corner is ss_cold, where the feed is weakest (1.29 nS). doc/notes/pixel-slow-convergence.md follows both nodes to the end of a longer run at 0 C and 70 C.
 
 ## 7 Limitations
 
-The start-up row is missed (section 6). A feed of the load gate that settles within about 20 us, or a refresh of the load gate in every row, is needed to meet it.
+The load-gate feed lets the bootstrap droop during a frame, so a hit early in the frame reads lower than a late one (section 5 and doc/notes/pixel-load-gate-feed.md). A weaker feed would lose less gain but would take longer to bring the load gate to its operating point after start-up.
 
 The amplifier carries 10.9 uA in row operation at tt (9.0 uA at ss_cold, 12.0 uA at ff_hot), close to the replica's current, against 9.3 uA in the earlier pixel at its loop equilibrium, because the row reset holds the amplifier at the replica's own condition. The column's power grows by about 12 uW at tt from the four pixels, to about 183 uW (estimate from the currents, not simulated with the column).
 

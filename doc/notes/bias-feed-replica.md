@@ -10,7 +10,17 @@ The loop is compensated by RFZ (about 1 MOhm) and CFZ (0.5 pF) in series on VFEE
 
 The table below gives the operating point (scratch deck of the bias block with one M3 probe between VLOAD and VLOAD + 1 mV, `signoff sim` at each corner and at the slow and hot crossing, schematic).
 
-OPTABLE
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| VLOAD | 1.1125 V | 1.2332 V | 0.9875 V | 1.1670 V |
+| VFEED minus VLOAD | -32.6 mV | +89.7 mV | -173.3 mV | -23.6 mV |
+| FSENSE minus VLOAD | 109.0 mV | 125.1 mV | 92.8 mV | 111.4 mV |
+| feed current into the copies | 1.40 nA | 1.13 nA | 1.85 nA | 1.46 nA |
+| conductance of one pixel M3 at zero V_DS | 1.60 nS | 1.29 nS | 2.08 nS | 1.57 nS |
+
+The table was taken before the last changes to the loop (section 5), which left the divider and the copies as they are. The steady bias block of the ramp deck gives VFEED within 0.02 mV of the table's at ss_cold and ff_hot with the final loop.
+
+The start-up figures of the line in the startup bench (bias lines within 1 mV of the settled chain's, `signoff sim signoff/vouscan.toml startup --corner C` and `signoff sim sweeps/crossings.toml startup --corner ss_hot`, schematic) are 11.4 us at tt, 13.7 us at ss_cold, 9.4 us at ff_hot and 15.4 us at ss_hot, against 16 us.
 
 VLOAD moves by at most 0.2 mV when the section is added, because the copies return 1.1 to 1.9 nA into a line that carries several microamperes.
 

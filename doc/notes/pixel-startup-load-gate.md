@@ -35,3 +35,19 @@ With the narrower M4 the started pixel still misses the settled copy at the end 
 The planted fault that reverses the forward diode (tests/faults/forward_diode_reversed.patch) gives 4.45%, 11.8 mV, 2.7 mV and 0.79% at tt, the same as the pixel without it, and the row fails for the load gate in both. With the row reset the forward diode carries femtoamperes and has no part in the start-up, so the bench cannot tell the fault apart. No M4 size can land on the equilibrium at every corner, because the equilibrium moves by 58 mV over the corners while the preset's release charge moves the other way.
 
 A pixel that reaches its operating point within 100 us at every corner needs a load-gate feed that settles within about 20 us and still holds the bootstrap over a frame, or a load-gate refresh to VLOAD in every row while the amplifier sits at its reset level. The first needs a conductance of about 1 nS held within a factor of three over the corners (a subthreshold device on its own replica line, as VFB sets the feedback device). It costs up to 2% of gain for a hit early in the frame. The second moves the load-gate preset from PRST onto a line that pulses in every row, which the present architecture rules out. Neither is built. The second was tried in a scratch deck: a copy of benches/startup.sp on a pixel whose M4 is driven by RST instead of PRST (schematic, `signoff sim` on a scratch configuration). The load gate is then set anew in every row, the started pixel matches the settled one within 1e-4 on current and step, and the bench gives 36.2 us at tt. At ss_cold the filter node, preset to a VRST 116 mV above its settled level, still missed by 41 mV after 120 us. With VRST moved to the input replica level as well (RRST 10 um, doc/notes/bias-vrst-row-reset.md) the same scratch bench gives 33.8 us at ss_cold.
+
+## 4 Load-gate feed on its own bias line
+
+M3 is now a native device in weak inversion with its gate on a new line, VFEED, which the bias block sets from 24 copies of M3 (doc/notes/bias-feed-replica.md, doc/notes/pixel-load-gate-feed.md). It conducts 1.3 to 2.1 nS at the sign-off corners and at the slow and hot crossing. The startup bench also checks VFEED as a bias line, and its tolerances and run length are unchanged. The row is met at every corner (`signoff sim signoff/vouscan.toml startup --corner C`, `signoff sim sweeps/crossings.toml startup --corner ss_hot`, schematic); the deviations are the largest from 120 us to the end of the run.
+
+| figure | tt | ss_cold | ff_hot | ss_hot |
+|---|---|---|---|---|
+| bias lines ready | 11.4 us | 13.7 us | 9.4 us | 15.4 us |
+| bias lines settled | 14.6 us | 21.1 us | 21.1 us | 18.4 us |
+| amplifier current, started against settled | 0.027% | 0.23% | 0.0001% | 0.003% |
+| load gate, started against settled | 0.07 mV | 0.57 mV | 0.0004 mV | 0.009 mV |
+| filter node, started against settled | 0.05 mV | 2.3 mV | 0.0001 mV | 0.02 mV |
+| output step for 820 e-, started against settled | 0.004% | 0.005% | 0.002% | 0.004% |
+| startup.time_us | 46.6 | 61.8 | 33.8 | 54.6 |
+
+The earlier attempts on the way to this are recorded in doc/notes/bias-feed-replica.md (sections 2 to 5). An ideal 1 GOhm resistor between VLOAD and the load gate, tried first in a scratch copy of the pixel netlist, gave 67.4 us at tt (`signoff sim` on a scratch configuration, schematic).
