@@ -56,7 +56,7 @@ Every device is a separate instance with its junction areas. The table lists eac
 
 ## 4 Operating points
 
-The table below gives the pixel at its loop equilibrium (RST low, clamp closed, column line on an ideal 6 uA sink), as printed by benches/pixel_loop.sp (`signoff sim signoff/vouscan.toml pixel_loop --corner C`).
+The table below gives the pixel at its loop equilibrium (RST low, clamp closed, column line on an ideal 6 uA sink), as printed by benches/pixel_loop.sp (`signoff sim signoff/vouscan.toml pixel_loop --corner C`). It was taken before the load-gate feed. With the feed, the loop equilibrium at tt has 10.31 uA in M1, SENSE at 0.672 V, AMP_OUT at 0.696 V and the load gate at 1.1124 V, 0.1 mV below VLOAD.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -88,20 +88,23 @@ Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connect
 
 ## 5 Results
 
-The rows are listed below with the command that gave each figure (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C --out runs/pixel/NAME`).
+The rows are listed below with the command that gave each figure (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C`, and `signoff sim sweeps/crossings.toml startup --corner ss_hot` for the crossing). The figures with the load-gate feed are from runs/lgfeed; a corner marked "before" still shows the pixel without the feed, not rerun with it.
 
-| row | figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| hit_train | hit_train.signal_ratio | at least 0.85 | 0.99992 | 0.99964 | 1.0061 | hit_train |
-| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99984 | 1.0085 | hit_train |
-| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 105.0 | 111.2 | pixel_loop |
-| startup | startup.time_us | at most 100 us | 161, not reached | 161, not reached | 161, not reached | startup |
+| row | figure | limit | tt | ss_cold | ff_hot | ss_hot | bench |
+|---|---|---|---|---|---|---|---|
+| hit_train | hit_train.signal_ratio | at least 0.85 | 1.0001 | 0.99964 (before) | 1.0061 (before) | | hit_train |
+| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99309 | 0.99984 (before) | 1.0085 (before) | | hit_train |
+| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 118.8 | LOOPSS | LOOPFF | | pixel_loop |
+| gain | gain.cg_uv_per_e | at least 40 uV/e-, within 15% of typical | 53.05 | GAINSS | GAINFF | | gain |
+| startup | startup.time_us | at most 100 us | 46.6 | 61.8 | 33.8 | 54.6 | startup |
+
+The typical gain is 53.05 uV/e- at the first preamplifier input and 60.19 uV/e- on the column line (`signoff sim signoff/vouscan.toml gain --corner tt`), 3.6% below the 55.02 uV/e- of the pixel without the feed, because the bootstrap droops between the hit and the read. A hit 25 ns after the clamp release reads 7.5% low at tt (doc/notes/pixel-load-gate-feed.md).
 
 benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the same row, as the discriminator takes them. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
 
 benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
 
-The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
+With the feed the column-line signal for 820 e- in the hit-train bench is 51.2 mV at tt. Before the feed it was 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot), and the estimates that follow are from those runs. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
 
 The row reset leaves a step at AMP_OUT that settles with the clamp closed. With the clamp released 75 ns after the reset release, at most 0.04 mV of it was left, about 0.5 e-. It is 0.22 mV (3 e-) 50 ns after the release and 0.76 mV (11 e-) after 37.5 ns (doc/notes/pixel-row-reset-injection.md). Every residual is the same in every frame, so the clamp is now released at the end of phase 9, 50 ns after the reset release, which shortens the dead window by 25 ns. The figures of this datasheet were taken with the release at the end of phase 11; the column's datasheet (doc/datasheet.md) gives those of the present timing.
 
