@@ -52,4 +52,4 @@ M3 is now a native device in weak inversion with its gate on a new line, VFEED, 
 
 The earlier attempts on the way to this are recorded in doc/notes/bias-feed-replica.md (sections 2 to 5). An ideal 1 GOhm resistor between VLOAD and the load gate, tried first in a scratch copy of the pixel netlist, gave 67.4 us at tt (`signoff sim` on a scratch configuration, schematic).
 
-The two planted start-up faults were applied to a copy of the project and the row run at tt (`signoff sim signoff/vouscan.toml startup --corner tt` in the copy, schematic). With the bias block's start-up detector on VPG (startup_detector_on_wrong_line) the reference never starts: the started pixel carries 0.3 nA against 11.2 uA at the end of the run, its load gate sits at 41 mV, and the row fails (161 us, not reached). With the forward diode reversed (forward_diode_reversed) the row is met at 46.6 us, the same as without the fault: the started and the settled pixel carry the same fault, the row reset sets SENSE in every frame, and the forward diode carries femtoamperes in either direction, so the startup bench cannot see it. That fault needs a bench in which the pixel runs without the row reset for long enough for the forward diode to matter, such as a leakage-recovery run of the pixel loop.
+The two planted start-up faults were applied to a copy of the project and the row run at tt (`signoff sim signoff/vouscan.toml startup --corner tt` in the copy, schematic). With the bias block's start-up detector on VPG (startup_detector_on_wrong_line) the reference never starts: the started pixel carries 0.3 nA against 11.2 uA at the end of the run, its load gate sits at 41 mV, and the row fails (161 us, not reached). With the forward diode reversed (forward_diode_reversed) the row is met at 46.6 us, the same as without the fault: the started and the settled pixel carry the same fault, the row reset sets SENSE in every frame, and the forward diode carries femtoamperes in either direction, so the startup bench cannot see it. The pixel_loop bench does not see it either: in the same copy it gives 129.6 deg of phase margin and a current balance at SENSE of 0.9998 at tt (`signoff sim signoff/vouscan.toml pixel_loop --corner tt` in the copy). The fault stays a listed miss of the startup row.
