@@ -108,7 +108,7 @@ dsense_eq 0  sense_eq  sense_diode
 .nodeset v(sense_eq)=0.67 v(xpix_eq.amp_out)=0.67 v(xpix_eq.filter)=0.67 v(xpix_eq.load_gate)=1.1
 
 * ----------------------------------------------------------------------------
-* Start-up time
+* Convergence
 * ----------------------------------------------------------------------------
 
 .control
