@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The pixel (cells/pixel.sch, written by cells/generators/pixel.py) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
+The pixel (cells/pixel.sch, written by cells/generators/pixel.py) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. M3 is a native device in weak inversion whose gate is on VFEED, a line that the bias block sets from 24 copies of M3 so that M3 conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The feed brings the load gate to its operating point within about 30 us of the start-up preset's release, and it lets the bootstrap droop during a frame, which costs gain for a hit early in the frame (section 5). C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
 
 SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. At ss_cold, where AMP_OUT sits 89 mV above SENSE after a hit, the two meet within 0.02 mV by the end of the 12.5 ns reset phase. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
 
@@ -28,6 +28,7 @@ The ports below are in subcircuit order.
 | VCLAMP | input | clamp level, from the bias block |
 | VLOAD | input | load gate level, from the bias block |
 | VFB | input | gate of the feedback device, from the bias block |
+| VFEED | input | gate of the load-gate feed, from the bias block |
 | COL | output | column line |
 
 ## 3 Devices
@@ -38,7 +39,7 @@ Every device is a separate instance with its junction areas. The table lists eac
 |---|---|---|---|---|
 | M1 | nfet_01v8_lvt | 1.6 / 0.18 | input | lvt for low flicker noise, 0.29 um2 of gate, gm about 160 uS |
 | M2, M12 | nfet_03v3_nvt | 1 / 0.6 each | load, in series | native bins stop at L 0.8 um, two in series lower the flicker noise and the output conductance |
-| M3 | nfet_01v8_lvt | 0.42 / 0.15 | load gate feed from VLOAD | very high resistance at V_GS near 0, holds the bootstrap over many frames |
+| M3 | nfet_03v3_nvt | 0.42 / 0.8 | load gate feed from VLOAD, gate at VFEED | subthreshold, 1.3 to 2.1 nS set by its copies in the bias block, native because an lvt gate would need more than 1.62 V at ss_cold |
 | M4 | nfet_03v3_nvt | 0.42 / 0.6 | load gate preset on PRST | native to pass VLOAD, narrow for a small release charge |
 | M5 | nfet_01v8_lvt | 0.42 / 1 | feedback, gate at VFB | subthreshold, about 5 nS |
 | M6 | nfet_g5v0d10v5 | 0.42 / 0.5 | forward diode, filter node to SENSE | thick oxide for low junction leakage on SENSE |
@@ -55,7 +56,7 @@ Every device is a separate instance with its junction areas. The table lists eac
 
 ## 4 Operating points
 
-The table below gives the pixel at its loop equilibrium (RST low, clamp closed, column line on an ideal 6 uA sink), as printed by benches/pixel_loop.sp (`signoff sim signoff/vouscan.toml pixel_loop --corner C`).
+The table below gives the pixel at its loop equilibrium (RST low, clamp closed, column line on an ideal 6 uA sink), as printed by benches/pixel_loop.sp (`signoff sim signoff/vouscan.toml pixel_loop --corner C`). It was taken before the load-gate feed. With the feed, the loop equilibrium at tt has 10.31 uA in M1, SENSE at 0.672 V, AMP_OUT at 0.696 V and the load gate at 1.1124 V, 0.1 mV below VLOAD.
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -87,45 +88,48 @@ Under the row timing the row reset holds SENSE and AMP_OUT at M1's diode-connect
 
 ## 5 Results
 
-The rows are listed below with the command that gave each figure (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C --out runs/pixel/NAME`).
+The rows are listed below with the command that gave each figure (schematic, `signoff sim signoff/vouscan.toml BENCH --corner C`, and `signoff sim sweeps/crossings.toml startup --corner ss_hot` for the crossing). The figures with the load-gate feed are from runs/lgfeed; a corner marked "before" still shows the pixel without the feed, not rerun with it.
 
-| row | figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|---|
-| hit_train | hit_train.signal_ratio | at least 0.85 | 0.99992 | 0.99964 | 1.0061 | hit_train |
-| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99939 | 0.99984 | 1.0085 | hit_train |
-| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 106.8 | 105.0 | 111.2 | pixel_loop |
-| startup | startup.time_us | at most 100 us | 161, not reached | 161, not reached | 161, not reached | startup |
+| row | figure | limit | tt | ss_cold | ff_hot | ss_hot | bench |
+|---|---|---|---|---|---|---|---|
+| hit_train | hit_train.signal_ratio | at least 0.85 | 1.0001 | 0.99964 (before) | 1.0061 (before) | | hit_train |
+| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99309 | 0.99984 (before) | 1.0085 (before) | | hit_train |
+| pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 118.8 | 117.8 | 125.0 | | pixel_loop |
+| gain | gain.cg_uv_per_e | at least 40 uV/e-, within 15% of typical | 53.05 | 57.35 | 46.74 | | gain |
+| startup | startup.time_us | at most 100 us | 46.6 | 61.8 | 33.8 | 54.6 | startup |
+
+The typical gain is 53.05 uV/e- at the first preamplifier input and 60.19 uV/e- on the column line (`signoff sim signoff/vouscan.toml gain --corner tt`), 3.6% below the 55.02 uV/e- of the pixel without the feed, because the bootstrap droops between the hit and the read. ss_cold gives 57.35 uV/e- (58.87 before) and ff_hot 46.74 uV/e- (49.40 before), 11.9% below typical against the 15% allowed. A hit 25 ns after the clamp release reads 7.7% low at tt (doc/notes/pixel-load-gate-feed.md).
 
 benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the same row, as the discriminator takes them. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
 
 benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
 
-The conversion gain at the first preamplifier input is not measured here. The column-line signal for 820 e- is 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot) in the hit-train bench. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
+With the feed the column-line signal for 820 e- in the hit-train bench is 51.2 mV at tt. Before the feed it was 51.4 mV (tt), 52.7 mV (ss_cold) and 46.9 mV (ff_hot), and the estimates that follow are from those runs. The earlier pixel gave 53.4 mV at tt in the same measurement (65.2 uV/e- at the column line) and 55.6 uV/e- at the first stage input. Scaling by the same 0.854 gives an estimate of 53.5, 54.9 and 48.8 uV/e-. The lowest corner is then 9% below typical. A hit lowers SENSE by 7.55 mV at tt (scratch deck), so SENSE carries about 17.4 fF against about 15.8 fF in the earlier pixel. The difference is M7's thin-oxide diffusion and the dummy, whose channel is on between resets.
 
 The row reset leaves a step at AMP_OUT that settles with the clamp closed. With the clamp released 75 ns after the reset release, at most 0.04 mV of it was left, about 0.5 e-. It is 0.22 mV (3 e-) 50 ns after the release and 0.76 mV (11 e-) after 37.5 ns (doc/notes/pixel-row-reset-injection.md). Every residual is the same in every frame, so the clamp is now released at the end of phase 9, 50 ns after the reset release, which shortens the dead window by 25 ns. The figures of this datasheet were taken with the release at the end of phase 11; the column's datasheet (doc/datasheet.md) gives those of the present timing.
 
 ## 6 Start-up
 
-benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines must match within 1 mV (currents 1%) from 5 us before the release on. A load gate resting at VLOAD is 8 to 40 mV from the settled pixel's at the three corners, so a pixel whose slow nodes rest at their presets fails at every corner. A filter node resting at VRST is 8 mV (tt) to 21 mV (ff_hot) from its settled level, so the filter check alone catches it at ss_cold and ff_hot only.
+benches/startup.sp ramps VDD in 1 us and holds rst_n low for 20 us, with PRST and RST asserted. RST falls at the release and pulses in phase 5 of the pixel's row, PRST falls at the end of phase 2 of row 0 of frame 0, CLAMP follows its phases and SEL is on from the release. A test charge of 820 e- arrives every tenth frame. A second bias block and pixel, on a steady supply and without PRST, start at their operating point (taken with RST asserted and checked by the current balance at SENSE) and run the same rows and charges; they give the settled values. The started pixel counts as settled from the first frame after which, until the end of the 161 us run, its amplifier current stays within 1%, its load gate within 2 mV, its filter node within 10 mV and its output step for the test charge within 1% of the settled pixel's, sampled at the latch of every frame. The bias lines, VFEED among them, must match within 1 mV (currents 1%) from 5 us before the release on. The preset's release leaves the load gate 12 to 33 mV below VLOAD (doc/notes/pixel-startup-load-gate.md, section 2), while the settled load gate lies 0.6 to 2.5 mV below VLOAD, so a pixel whose load gate kept its preset level would fail.
 
 The figures below come from `signoff sim signoff/vouscan.toml startup --corner C` and, for the slow and hot crossing (ss, 1.62 V, 70 C), from `signoff sim sweeps/crossings.toml startup --corner ss_hot`. Times are from the start of the supply ramp. The deviations are the largest over the frames from 120 us to the end of the run.
 
 | figure | tt | ss_cold | ff_hot | ss_hot |
 |---|---|---|---|---|
-| bias lines ready | 11.6 us | 14.4 us | 9.5 us | 15.7 us |
-| bias lines settled | 14.8 us | 21.1 us | 10.0 us | 21.1 us |
-| amplifier current, started against settled | 4.4% | 16.4% | 4.8% | 41.8% |
-| load gate, started against settled | 11.7 mV | 36.6 mV | 14.1 mV | 95.4 mV |
-| filter node, started against settled | 2.7 mV | 9.1 mV | 3.5 mV | 23.6 mV |
-| output step for 820 e-, started against settled | 0.78% | 2.5% | 0.89% | 6.9% |
-| amplifier current at the end, started / settled | 10.46 / 10.94 uA | 10.45 / 8.98 uA | 11.46 / 11.96 uA | 9.62 / 6.78 uA |
-| startup.time_us | 161, not reached | 161, not reached | 161, not reached | 161, not reached |
+| bias lines ready | 11.4 us | 13.7 us | 9.4 us | 15.4 us |
+| bias lines settled | 14.6 us | 21.1 us | 21.1 us | 18.4 us |
+| amplifier current, started against settled | 0.027% | 0.23% | 0.0001% | 0.003% |
+| load gate, started against settled | 0.07 mV | 0.57 mV | 0.0004 mV | 0.009 mV |
+| filter node, started against settled | 0.05 mV | 2.3 mV | 0.0001 mV | 0.02 mV |
+| output step for 820 e-, started against settled | 0.004% | 0.005% | 0.002% | 0.004% |
+| amplifier current at the end, started / settled | 11.214 / 11.215 uA | 10.567 / 10.569 uA | 12.561 / 12.561 uA | 9.768 / 9.768 uA |
+| startup.time_us | 46.6 | 61.8 | 33.8 | 54.6 |
 
-The row is missed at every corner. The load gate's only DC path is M3, which carries the junction leakage of the load gate's diffusions, femtoamperes at 27 C. The preset therefore decides the load gate for milliseconds (70 C) to hours (0 C), and the preset's release charge lands it 8 to 51 mV from its equilibrium (doc/notes/pixel-startup-load-gate.md). The filter node is preset about 5 mV above the input replica level (VRST) and settles within 10 mV at the three corners. At the slow and hot crossing the settled pixel itself carries only 6.8 uA, because the hot junctions pull its load gate far below VLOAD against the weak feed.
+The row is met at every corner and at the crossing. The started pixel meets every tolerance 13 to 41 us after the release. The slowest corner is ss_cold, where the feed is weakest (1.29 nS). doc/notes/pixel-slow-convergence.md follows both nodes to the end of a longer run at 0 C and 70 C.
 
 ## 7 Limitations
 
-The start-up row is missed (section 6). A feed of the load gate that settles within about 20 us, or a refresh of the load gate in every row, is needed to meet it.
+The load-gate feed lets the bootstrap droop during a frame, so a hit early in the frame reads lower than a late one (section 5 and doc/notes/pixel-load-gate-feed.md). A weaker feed would lose less gain but would take longer to bring the load gate to its operating point after start-up.
 
 The amplifier carries 10.9 uA in row operation at tt (9.0 uA at ss_cold, 12.0 uA at ff_hot), close to the replica's current, against 9.3 uA in the earlier pixel at its loop equilibrium, because the row reset holds the amplifier at the replica's own condition. The column's power grows by about 12 uW at tt from the four pixels, to about 183 uW (estimate from the currents, not simulated with the column).
 
