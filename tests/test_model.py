@@ -206,3 +206,14 @@ def test_a_missing_corner_fails(tmp_path):
 def test_shot_noise_above_the_total_fails():
     with pytest.raises(MeasurementError):
         channel(noise_e=10.0, shot_e=11.0)
+
+
+def test_switching_points_of_known_pixels():
+    pixels = population(gains=[50.0, 40.0], pedestals=[1.0, 0.0], offsets=[0.0, -2.0])
+    # (20.5 + 0 + 1) / 50 uV and (20.5 - 2 + 0) / 40 uV
+    assert model.switching_points_e(pixels, 20.5) == pytest.approx([430.0, 462.5])
+
+
+def test_shot_noise_above_the_total_fails_in_the_frame_scaling():
+    with pytest.raises(MeasurementError):
+        model.noise_for_frame(3.0, 4.0, 800e-9)
