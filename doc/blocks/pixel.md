@@ -92,8 +92,8 @@ The rows are listed below with the command that gave each figure (schematic, `si
 
 | row | figure | limit | tt | ss_cold | ff_hot | ss_hot | bench |
 |---|---|---|---|---|---|---|---|
-| hit_train | hit_train.signal_ratio | at least 0.85 | 1.0001 | 0.99964 (before) | 1.0061 (before) | | hit_train |
-| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99309 | 0.99984 (before) | 1.0085 (before) | | hit_train |
+| hit_train | hit_train.signal_ratio | at least 0.85 | 1.0001 | 0.99964 (before) | 0.9303 | | hit_train |
+| hit_train_alternate | hit_train.alternate_ratio | at least 0.85 | 0.99309 | 0.99984 (before) | 0.9120 | | hit_train |
 | pixel_loop | pixel_loop.phase_margin_deg | at least 45 deg | 118.8 | 117.8 | 125.0 | | pixel_loop |
 | gain | gain.cg_uv_per_e | at least 40 uV/e-, within 15% of typical | 53.05 | 57.35 | 46.74 | | gain |
 | startup | startup.time_us | at most 100 us | 46.6 | 61.8 | 33.8 | 54.6 | startup |

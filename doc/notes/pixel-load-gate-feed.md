@@ -19,4 +19,4 @@ The start-up figures below are from `signoff sim signoff/vouscan.toml startup --
 
 The gain loss for a hit at the start of the frame is 7.7% at tt, against the target of about 2%, and it is unmet. The loss grows with the feed's conductance and is largest at ff_hot (2.08 nS): the same scratch copy gives 41.73 uV/e- there, 15.5% below the 49.40 uV/e- of the gain bench without the feed (the early hit was not run without the feed at ff_hot), 21% below the typical gain, with 60 e- carried into the next frame and a column pedestal of -4.8 mV (`signoff sim` at ff_hot, scratch configuration). At the gain bench's own arrival time the gain falls by 3.6% at tt, 2.6% at ss_cold (57.35 against 58.87 uV/e-) and 5.4% at ff_hot (46.74 against 49.40 uV/e-), and ff_hot stays 11.9% below typical against the 15% allowed (`signoff sim signoff/vouscan.toml gain --corner C`). Two measurements show the trade: 1 nS gives 6.2% and 67 us, 1.6 nS gives 7.7% and 47 us at tt. A loss of 2% would need a feed about 3.7 times weaker (0.43 nS at tt). Scaling the settling after the release (25.6 us at tt, 40.8 us at ss_cold) by the same factor gives about 117 us at tt and 170 us at ss_cold, beyond the 100 us of the row (estimate from the figures above). The feed is therefore sized for the start-up row with margin at ss_cold (61.8 us at 1.29 nS), and the loss is stated. The gain bench's figure (hit 375 ns after the release) stays 33% above the 40 uV/e- limit.
 
-The memory of the previous frame in the gain bench grows from 0.4 e- to 9.6 e- at tt (2.3 e- at ss_cold, 34.9 e- at ff_hot), because the droop during the hit's frame leaves the load gate low at the next reset and the feed returns it during the next frame. It is the same in every frame that follows a hit, and the hit-train ratios at tt are 1.0001 (hit in every frame) and 0.9931 (every other frame) (`signoff sim signoff/vouscan.toml hit_train --corner tt`).
+The memory of the previous frame in the gain bench grows from 0.4 e- to 9.6 e- at tt (2.3 e- at ss_cold, 34.9 e- at ff_hot), because the droop during the hit's frame leaves the load gate low at the next reset and the feed returns it during the next frame. It is the same in every frame that follows a hit, and the hit-train ratios are 1.0001 (hit in every frame) and 0.9931 (every other frame) at tt, and 0.9303 and 0.9120 at ff_hot, against 1.0061 and 1.0085 there without the feed (`signoff sim signoff/vouscan.toml hit_train --corner C`). At ff_hot the hundredth hit reads lower than the first, because the droop of every earlier frame leaves the load gate below its operating point. The margin to the 0.85 limit falls from 0.16 to 0.06.
