@@ -6,7 +6,7 @@ VFEED sets the gate of the pixel's load-gate feed M3, a native nfet_03v3_nvt (W 
 
 A diode-connected copy cannot be used. The native device's threshold at 1 V of source-to-bulk voltage is below zero at ff_hot, so a copy with its gate on its drain sits in triode at a few tenths of a millivolt and each pixel device conducts about 100 nS there (scratch deck, 1 nA into eight copies). M3 needs a gate 173 mV below VLOAD at ff_hot and 90 mV above it at ss_cold. An lvt device would need its gate about 0.44 V above VLOAD, which is 1.67 V at ss_cold, above the 1.62 V supply.
 
-The loop is compensated by RFZ (about 1 MOhm) and CFZ (0.5 pF) in series on VFEED. CFZ returns to VDD, so VFEED follows the supply ramp up, the copies conduct hard, and the loop settles VFEED from above. While VLOAD still rises, the pair pulls VFEED far below VLOAD. MN27, an lvt device from VLOAD's level (gate on VLOAD, source on VFEED), then conducts, and its current, mirrored at 1/8 by MP18 and MP19, lifts FSENSE, which the 1 nA feed current alone would take several microseconds to raise. In operation MN27's V_GS is at most 173 mV and it carries sub-nanoampere leakage.
+The loop is compensated by RFZ (about 1 MOhm) and CFZ (0.5 pF) in series on VFEED. CFZ returns to VDD, so VFEED follows the supply ramp up, the copies conduct hard, and the loop settles VFEED from above. While VLOAD still rises, the pair pulls VFEED far below VLOAD. MN27, an lvt device with its gate on VLOAD and its source on VFEED, then conducts, and its current, mirrored at 1/8 by MP18 and MP19, lifts FSENSE, which the 1 nA feed current alone would take several microseconds to raise. In operation MN27's V_GS is at most 173 mV and it carries sub-nanoampere leakage.
 
 The table below gives the operating point (scratch deck of the bias block with one M3 probe between VLOAD and VLOAD + 1 mV, `signoff sim` at each corner and at the slow and hot crossing, schematic).
 
