@@ -81,14 +81,16 @@ def offset_mv(tag, seed):
 # ----------------------------------------------------------------------------
 
 # Each chain is one pixel with its own sink, column line and line drivers, and
-# the shared bias block, as in the hit-train bench. Frame 3 reads empty and
-# frame 4 reads 820 e- collected 375 ns after frame 3's clamp release. The
+# the shared bias block, as in the hit-train bench. Frame 3 reads empty, frame
+# 4 reads 820 e- collected 375 ns (even chains) or 25 ns (odd chains) after
+# frame 3's clamp release, and frame 5 reads empty again. The
 # time step is the hit-train bench's: a 250 ps cap moves every chain's
 # pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
 # the run time. With an abstol of 1e-18 the shared preset line, which
 # carries no current, stops the first time point for some mismatch draws;
 # 1e-16 A stays well below the sensing diode's leakage at 0 C.
 CHAINS = 12
+ARRIVALS = ("500n", "150n")
 
 SPREAD_HEAD = """\
 * pixel spreads: {chains} pixel chains under one mismatch draw
@@ -120,7 +122,7 @@ cwrs{k}   rst{k}   0 6f
 cwrsb{k}  rstb{k}  0 6f
 xpix{k}   vdd 0 sense{k} rst{k} rstb{k} prst{k} clamp{k} sel{k} vrst vclamp vload vfb vfeed col{k} pixel
 dsense{k} 0 sense{k} sense_diode
-ihit{k}   sense{k} 0 pulse(0 65.6n {{3*frame + 500n}} 1n 1n 1n 1)
+ihit{k}   sense{k} 0 pulse(0 65.6n {{3*frame + {arrival}}} 1n 1n 1n 1)
 xsink{k}  col{k} vbn vbc 0 column_sink
 ccol{k}   col{k} 0 300f
 .nodeset v(sense{k})=0.64 v(xpix{k}.amp_out)=0.66 v(xpix{k}.filter)=0.66 v(xpix{k}.load_gate)=0.85
@@ -131,31 +133,42 @@ meas tran empty_read{k}  find v(col{k}) at=2.4375u
 meas tran empty_latch{k} find v(col{k}) at=2.575u
 meas tran hit_read{k}    find v(col{k}) at=3.2375u
 meas tran hit_latch{k}   find v(col{k}) at=3.375u
+meas tran next_read{k}   find v(col{k}) at=4.0375u
+meas tran next_latch{k}  find v(col{k}) at=4.175u
 let pedestal{k} = (empty_read{k} - empty_latch{k}) * 1e3
 let signal{k}   = (hit_read{k} - hit_latch{k}) * 1e3
+let next{k}     = (next_read{k} - next_latch{k}) * 1e3
 echo "pedestal{k}_mv = $&pedestal{k}"
 echo "signal{k}_mv = $&signal{k}"
+echo "next{k}_mv = $&next{k}"
 """
 
 
 def spread_deck(chains):
-    chain_lines = "".join(SPREAD_CHAIN.format(k=k) for k in range(chains))
+    chain_lines = "".join(SPREAD_CHAIN.format(k=k, arrival=ARRIVALS[k % 2]) for k in range(chains))
     measures = "".join(SPREAD_MEASURE.format(k=k) for k in range(chains))
     saved = " ".join(f"v(col{k})" for k in range(chains))
     return (SPREAD_HEAD.format(chains=chains) + chain_lines
-            + f".control\nset num_threads=1\nsave {saved}\ntran 1n 3.4u\n{measures}.endc\n.end\n")
+            + f".control\nset num_threads=1\nsave {saved}\ntran 1n 4.2u\n{measures}.endc\n.end\n")
 
 
 def pixel_spreads(seed):
-    """Relative gain sigma and pedestal sigma (mV on the column line) over
-    the chains of one mismatch draw."""
+    """Relative gain sigma, pedestal sigma (mV on the column line), the
+    early hit's gain over the late one's, and the shift of the frame after a
+    hit, as the decision level moves (mV on the column line)."""
     results = run_deck("spread", spread_deck(CHAINS), seed)
-    pedestals = np.array([figure(results, f"pedestal{k}_mv", "spread") for k in range(CHAINS)])
-    signals = np.array([figure(results, f"signal{k}_mv", "spread") for k in range(CHAINS)])
+    reading = lambda name: np.array([figure(results, f"{name}{k}_mv", "spread")    # noqa: E731
+                                     for k in range(CHAINS)])
+    pedestals, signals, following = reading("pedestal"), reading("signal"), reading("next")
     gains = (signals - pedestals) / model.HIT_E
     if np.any(gains <= 0):
         raise MeasurementError("a chain shows no signal for its hit")
-    return float(np.std(gains, ddof=1) / np.mean(gains)), float(np.std(pedestals, ddof=1))
+    late, early = gains[0::2], gains[1::2]
+    spread = np.concatenate([late / np.mean(late), early / np.mean(early)])
+    # A reading that rises after a hit lowers the charge needed to switch.
+    memory = -float(np.mean(following - pedestals))
+    return (float(np.std(spread, ddof=2)), float(np.std(pedestals, ddof=1)),
+            float(np.mean(early) / np.mean(late)), memory)
 
 
 # ----------------------------------------------------------------------------
@@ -232,11 +245,12 @@ def main():
         offsets = list(pool.map(lambda k: offset_mv(f"seed{k}", base + 101 + k), range(OFFSET_SEEDS)))
         gain, pedestal, threshold_mv = gain_job.result()
         (noise, shot), nominal = noise_job.result(), nominal_job.result()
-        gain_sigma, pedestal_sigma = spread_job.result()
+        gain_sigma, pedestal_sigma, early_ratio, memory = spread_job.result()
 
     channel = model.Channel(gain_column_uv_per_e=gain, noise_e=noise, offset_mv=nominal,
                             offset_sigma_mv=float(np.std(offsets, ddof=1)), pedestal_mv=pedestal,
-                            gain_sigma=gain_sigma, pedestal_sigma_mv=pedestal_sigma, shot_e=shot)
+                            gain_sigma=gain_sigma, pedestal_sigma_mv=pedestal_sigma, shot_e=shot,
+                            early_gain_ratio=early_ratio, memory_mv=memory)
     channel.save(RUN / "channel.json")
     population = model.draw_population(channel, COLUMNS, seed=base + 7)
     threshold = model.threshold_for_efficiency(population)
@@ -249,6 +263,8 @@ def main():
     print(f"pedestal_mv = {pedestal:.4f}")
     print(f"gain_sigma_pct = {100 * gain_sigma:.3f}")
     print(f"pedestal_sigma_mv = {pedestal_sigma:.4f}")
+    print(f"early_gain_ratio = {early_ratio:.4f}")
+    print(f"memory_e = {memory * 1e3 / gain:.2f}")
     print(f"threshold_mv = {threshold:.4f}")
     print(f"threshold_e = {threshold * 1e3 / gain:.2f}")
     print(f"gain_run_threshold_mv = {threshold_mv:.3f}")

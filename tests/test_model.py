@@ -217,3 +217,43 @@ def test_switching_points_of_known_pixels():
 def test_shot_noise_above_the_total_fails_in_the_frame_scaling():
     with pytest.raises(MeasurementError):
         model.noise_for_frame(3.0, 4.0, 800e-9)
+
+
+@pytest.mark.parametrize("ratio, used", [(0.9, 0.9), (1.1, 1.0)])
+def test_lower_of_the_two_arrival_gains_sets_the_threshold(ratio, used):
+    pixels = model.Population(gain_uv_per_e=np.array([50.0]), pedestal_mv=np.array([0.0]),
+                              offset_mv=np.array([0.0]), noise_e=25.0, early_gain_ratio=ratio)
+    threshold = model.threshold_for_efficiency(pixels)
+    assert threshold == pytest.approx((820 - 2.5758293 * 25) * 0.05 * used, rel=1e-6)
+    assert model.efficiency_at(pixels, threshold) == pytest.approx(0.995, abs=1e-9)
+    # an empty frame does not depend on the hit's arrival
+    assert model.fake_hit_log10(pixels, threshold) == pytest.approx(
+        model.fake_hit_log10(population(), threshold))
+
+
+@pytest.mark.parametrize("memory", [2.0, -2.0])
+def test_memory_costs_efficiency_or_fake_hits_by_its_sign(memory):
+    pixels = model.Population(gain_uv_per_e=np.array([50.0]), pedestal_mv=np.array([0.0]),
+                              offset_mv=np.array([0.0]), noise_e=25.0, memory_mv=memory)
+    threshold = model.threshold_for_efficiency(pixels)
+    plain = (820 - 2.5758293 * 25) * 0.05
+    if memory > 0:
+        # a raised decision level after a hit needs a lower threshold
+        assert threshold == pytest.approx(plain - memory, rel=1e-6)
+        assert model.fake_hit_log10(pixels, threshold) == pytest.approx(
+            model.fake_hit_log10(population(), threshold))
+    else:
+        # a lowered one leaves the threshold and makes the next empty frame easier to take
+        assert threshold == pytest.approx(plain, rel=1e-6)
+        assert model.fake_hit_log10(pixels, threshold) == pytest.approx(
+            model.fake_hit_log10(population(pedestals=[memory]), threshold))
+
+
+def test_early_gain_ratio_out_of_range_fails():
+    with pytest.raises(MeasurementError):
+        channel(early_gain_ratio=0.3)
+
+
+def test_population_carries_the_arrival_ratio_and_memory():
+    pixels = model.draw_population(channel(early_gain_ratio=0.93, memory_mv=0.4), 2, seed=1)
+    assert pixels.early_gain_ratio == 0.93 and pixels.memory_mv == 0.4

@@ -32,6 +32,10 @@ class Channel:
     gain_sigma            relative sigma of the gain over pixel mismatch
     pedestal_sigma_mv     sigma of the pedestal over pixel mismatch
     shot_e                leakage shot noise within noise_e, e- rms
+    early_gain_ratio      gain for a hit just after the clamp release over
+                          the gain above, which is for a hit late in the frame
+    memory_mv             shift of the decision level in the frame after a
+                          hit, signed as the pedestal
     """
     gain_column_uv_per_e: float
     noise_e: float
@@ -41,6 +45,8 @@ class Channel:
     gain_sigma: float = 0.0
     pedestal_sigma_mv: float = 0.0
     shot_e: float = 0.0
+    early_gain_ratio: float = 1.0
+    memory_mv: float = 0.0
 
     def __post_init__(self):
         values = tuple(asdict(self).values())
@@ -50,6 +56,8 @@ class Channel:
             raise MeasurementError("gain and noise must be positive")
         if min(self.offset_sigma_mv, self.gain_sigma, self.pedestal_sigma_mv, self.shot_e) < 0:
             raise MeasurementError("a sigma is negative")
+        if not 0.5 < self.early_gain_ratio < 1.5:
+            raise MeasurementError("early-hit gain ratio outside 0.5 to 1.5")
         if self.shot_e > self.noise_e:
             raise MeasurementError("shot noise larger than the total")
         if self.gain_sigma >= 0.2:
@@ -86,11 +94,14 @@ def load_runs(folder, corners):
 @dataclass(frozen=True)
 class Population:
     """Pixels of an array, each with its own gain (uV/e- on the column line),
-    pedestal and discriminator offset (mV); the offset is its column's."""
+    pedestal and discriminator offset (mV); the offset is its column's. The
+    arrival ratio and the memory are common to every pixel."""
     gain_uv_per_e: np.ndarray
     pedestal_mv: np.ndarray
     offset_mv: np.ndarray
     noise_e: float
+    early_gain_ratio: float = 1.0
+    memory_mv: float = 0.0
 
 
 # ----------------------------------------------------------------------------
@@ -127,25 +138,45 @@ def draw_population(channel, columns, seed):
     gains = channel.gain_column_uv_per_e * (1 + channel.gain_sigma * draw.standard_normal(pixels))
     pedestals = channel.pedestal_mv + channel.pedestal_sigma_mv * draw.standard_normal(pixels)
     return Population(gain_uv_per_e=gains, pedestal_mv=pedestals,
-                      offset_mv=np.repeat(offsets, PIXELS_PER_COLUMN), noise_e=channel.noise_e)
+                      offset_mv=np.repeat(offsets, PIXELS_PER_COLUMN), noise_e=channel.noise_e,
+                      early_gain_ratio=channel.early_gain_ratio, memory_mv=channel.memory_mv)
 
 
 def switching_points_e(population, threshold_mv):
-    """Each pixel's 50% point for a common threshold on the column line."""
+    """Each pixel's 50% point for a common threshold on the column line, for
+    a hit late in the frame and no hit in the frame before."""
     return (threshold_mv + population.offset_mv + population.pedestal_mv) * 1e3 / population.gain_uv_per_e
+
+
+def hardest_points_e(population, threshold_mv):
+    """Each pixel's 50% point for the hit that is hardest to detect: at the
+    arrival time with the lower gain, and after a hit where that raises the
+    decision level."""
+    gain = population.gain_uv_per_e * min(1.0, population.early_gain_ratio)
+    pedestal = population.pedestal_mv + max(0.0, population.memory_mv)
+    return (threshold_mv + population.offset_mv + pedestal) * 1e3 / gain
+
+
+def easiest_points_e(population, threshold_mv):
+    """Each pixel's 50% point when its empty frame is most easily taken for
+    a hit: after a hit where that lowers the decision level."""
+    pedestal = population.pedestal_mv + min(0.0, population.memory_mv)
+    return (threshold_mv + population.offset_mv + pedestal) * 1e3 / population.gain_uv_per_e
 
 
 def threshold_for_efficiency(population, charge_e=HIT_E, efficiency=EFFICIENCY):
     """Highest common threshold (mV on the column line) at which every pixel
-    detects `charge_e` with at least `efficiency`."""
+    detects `charge_e`, collected at any time of the live window, with at
+    least `efficiency`."""
     highest_e = charge_e - norm.ppf(efficiency) * population.noise_e
-    allowed = highest_e * population.gain_uv_per_e * 1e-3 - population.offset_mv - population.pedestal_mv
-    return float(np.min(allowed))
+    gain = population.gain_uv_per_e * min(1.0, population.early_gain_ratio)
+    pedestal = population.pedestal_mv + max(0.0, population.memory_mv)
+    return float(np.min(highest_e * gain * 1e-3 - population.offset_mv - pedestal))
 
 
 def efficiency_at(population, threshold_mv, charge_e=HIT_E):
     """Worst pixel's probability of detecting `charge_e`."""
-    worst = np.max(switching_points_e(population, threshold_mv))
+    worst = np.max(hardest_points_e(population, threshold_mv))
     return float(s_curve(charge_e, worst, population.noise_e))
 
 
@@ -153,7 +184,7 @@ def fake_hit_log10(population, threshold_mv):
     """Base-10 logarithm of the worst pixel's probability per frame of a hit
     decision with no charge, taken from the log tail so that it never
     underflows."""
-    lowest = np.min(switching_points_e(population, threshold_mv))
+    lowest = np.min(easiest_points_e(population, threshold_mv))
     return float(norm.logsf(lowest / population.noise_e) / math.log(10))
 
 

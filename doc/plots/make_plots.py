@@ -44,12 +44,14 @@ def s_curve(channels, populations, threshold):
     charge = np.linspace(0, 900, 901)
     fig, axis = plt.subplots(figsize=(5, 3.2), dpi=100)
     for corner in CORNERS:
-        points = model.switching_points_e(populations[corner], threshold)
+        pixels = populations[corner]
         noise = channels[corner].noise_e
-        line, = axis.plot(charge, model.s_curve(charge, np.median(points), noise),
+        typical = np.median(model.switching_points_e(pixels, threshold))
+        line, = axis.plot(charge, model.s_curve(charge, typical, noise),
                           label=f"{corner}, {noise:.1f} e- rms")
-        axis.fill_between(charge, model.s_curve(charge, points.max(), noise),
-                          model.s_curve(charge, points.min(), noise), color=line.get_color(), alpha=0.2)
+        axis.fill_between(charge, model.s_curve(charge, model.hardest_points_e(pixels, threshold).max(), noise),
+                          model.s_curve(charge, model.easiest_points_e(pixels, threshold).min(), noise),
+                          color=line.get_color(), alpha=0.2)
     axis.axvline(820, color="grey", linestyle=":")
     axis.set_xlabel("charge collected in the live window (e-)")
     axis.set_ylabel("hit probability")
