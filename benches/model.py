@@ -81,9 +81,10 @@ def offset_mv(tag, seed):
 # ----------------------------------------------------------------------------
 
 # Each chain is one pixel with its own sink, column line and line drivers, and
-# the shared bias block, as in the hit-train bench. Frame 3 reads empty, frame
+# the shared bias block, as in the hit-train bench. Frame 2 reads empty, frame
 # 4 reads 820 e- collected 375 ns (even chains) or 25 ns (odd chains) after
-# frame 3's clamp release, and frame 5 reads empty again. The
+# frame 3's clamp release, and frame 5 reads empty again. Frame 3's own
+# reading is not used, because the early hit reaches its latch sample. The
 # time step is the hit-train bench's: a 250 ps cap moves every chain's
 # pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
 # the run time. With an abstol of 1e-18 the shared preset line, which
@@ -102,7 +103,10 @@ vdd     vdd 0 {{vdd}}
 xbias   vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
 vsel    sel_a   0 {{vdd}}
 vclamp  clamp_a 0 pulse(0 {{vdd}} {{5*phase}} 200p 200p {{5*phase-200p}} {{frame}})
-vreset  rst_a   0 pulse(0 {{vdd}} {{5*phase}} 200p 200p {{phase-200p}} {{frame}})
+* RST is held for the first 20 ns, so that the operating point is that of a
+* pixel reset to its own level and the load gate starts at its feed's level.
+vreset  rst_a   rst_hold pulse(0 {{vdd}} {{5*phase}} 200p 200p {{phase-200p}} {{frame}})
+vhold   rst_hold 0       pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0)
 vpreset prst_a  0 0
 """
 
@@ -125,12 +129,12 @@ dsense{k} 0 sense{k} sense_diode
 ihit{k}   sense{k} 0 pulse(0 65.6n {{3*frame + {arrival}}} 1n 1n 1n 1)
 xsink{k}  col{k} vbn vbc 0 column_sink
 ccol{k}   col{k} 0 300f
-.nodeset v(sense{k})=0.64 v(xpix{k}.amp_out)=0.66 v(xpix{k}.filter)=0.66 v(xpix{k}.load_gate)=0.85
+.nodeset v(sense{k})=0.64 v(xpix{k}.amp_out)=0.66 v(xpix{k}.filter)=0.66 v(xpix{k}.load_gate)=1.1
 """
 
 SPREAD_MEASURE = """\
-meas tran empty_read{k}  find v(col{k}) at=2.4375u
-meas tran empty_latch{k} find v(col{k}) at=2.575u
+meas tran empty_read{k}  find v(col{k}) at=1.6375u
+meas tran empty_latch{k} find v(col{k}) at=1.775u
 meas tran hit_read{k}    find v(col{k}) at=3.2375u
 meas tran hit_latch{k}   find v(col{k}) at=3.375u
 meas tran next_read{k}   find v(col{k}) at=4.0375u
