@@ -16,9 +16,10 @@ for 1/f and a low output conductance} 575 -172 0 0 0.2 0.2 {}
 T {M12  1 / 0.6 native
 upper load, native bins stop at L 0.8,
 so two in series give L 1.2} 575 -422 0 0 0.2 0.2 {}
-T {M3  0.42 / 0.15 lvt
-high-R feed of the load gate at VGS 0,
-tau about 0.5 ms at ff_hot} 40 -610 0 0 0.2 0.2 {}
+T {M3  0.42 / 0.8 native
+load-gate feed, subthreshold, about 1.3 to 2.1 nS
+set by its replica on VFEED, native for headroom
+at ss_cold} 40 -620 0 0 0.2 0.2 {}
 T {M4  0.42 / 0.6 native
 load gate preset at start-up, passes VLOAD,
 narrow for a small release kick} -500 -610 0 0 0.2 0.2 {}
@@ -87,12 +88,9 @@ N -280 -275 20 -275 {}
 N 20 -275 200 -275 {}
 N 200 -275 300 -275 {}
 N -1100 -520 -280 -520 {}
-N -280 -520 -60 -520 {}
-N -60 -520 20 -520 {}
+N -280 -520 20 -520 {}
 N 20 -520 20 -450 {}
 N -280 -450 -280 -520 {}
-N -20 -420 -60 -420 {}
-N -60 -420 -60 -520 {}
 N 200 -230 200 -275 {}
 N 200 -170 200 -20 {}
 N -230 100 -130 100 {}
@@ -140,6 +138,7 @@ N 1320 -250 1320 -700 {}
 N 1320 -190 1320 -50 {}
 N 1320 10 1320 100 {}
 N 1320 100 1650 100 {}
+N -1100 300 -1020 300 {}
 C {iopin.sym} -1100 -700 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1100 700 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -1100 400 0 1 {name=p3 lab=SENSE}
@@ -152,7 +151,8 @@ C {ipin.sym} -1100 100 0 0 {name=p9 lab=VRST}
 C {ipin.sym} -1100 150 0 0 {name=p10 lab=VCLAMP}
 C {ipin.sym} -1100 -520 0 0 {name=p11 lab=VLOAD}
 C {ipin.sym} -1100 250 0 0 {name=p12 lab=VFB}
-C {opin.sym} 1650 100 0 0 {name=p13 lab=COL}
+C {ipin.sym} -1100 300 0 0 {name=p13 lab=VFEED}
+C {opin.sym} 1650 100 0 0 {name=p14 lab=COL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M1 L=0.18 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,7 +161,7 @@ C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 -150 0 0 {name=M2 L=0.6 W=1 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 -420 0 0 {name=M3 L=0.15 W=0.42 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -420 0 0 {name=M3 L=0.8 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -248,3 +248,5 @@ C {lab_pin.sym} 1420 -20 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1420 -220 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1320 -90 0 0 {name=l38 lab=FOLLOWER_DRAIN}
 C {lab_pin.sym} 1280 -220 0 0 {name=l39 lab=SEL}
+C {lab_pin.sym} -1020 300 0 1 {name=l40 lab=VFEED}
+C {lab_pin.sym} -20 -420 0 0 {name=l41 lab=VFEED}
