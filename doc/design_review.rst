@@ -193,9 +193,13 @@ run that covers it.
        that starts at its operating point and runs the same rows: amplifier
        current within 1%, load gate within 2 mV, filter node within 10 mV
        and output step for a test charge within 1%, timed from the supply
-       ramp. The row is now missed at every corner, because the load gate
-       keeps its preset level, and stands in ``signoff/pending`` with its
-       analysis.
+       ramp. That bench showed the load gate keeping its preset level for
+       want of a DC path. The load gate is now fed from VLOAD by a native
+       subthreshold device whose gate VFEED comes from a servoed replica in
+       the bias block (1.3 to 2.1 nS over the corners), and the row is met
+       at every corner and at the slow and hot crossing. The feed costs
+       gain for a hit early in the frame, which the model takes into
+       account and ``signoff/pending`` lists.
      - ``startup`` bench (row startup) at every corner, and the slow and
        hot crossing run of ``make crossings``
    * - R4

@@ -6,6 +6,19 @@ Vouscan is one column of a monolithic pixel sensor in SKY130 for a handheld beta
 
 Correlated double sampling is done twice. Each pixel's SENSE node is reset to its own amplifier's output in every row, and the pixel's clamp capacitor then stores the amplifier output, so the next read, one frame later, carries only the charge collected after the clamp was released. The discriminator's input capacitor stores the read level during auto-zero and then sees the clamp level of the same pixel through the same source follower, so the follower's offset drops out. Each of the two preamplifier stages stores its output offset on the coupling capacitor after it.
 
+The block diagram of one column is shown below.
+
+```
+ SENSE0..3 (sensing diode, bench model)
+   |
+ [pixel] x4 --COL--+--[column_sink]
+   ^  ^  ^  ^      |
+ SEL CLAMP RST PRST +--C_in--[preamp stage 1]--C_c1--[stage 2]--C_c2--[latch]--HIT
+   |               THRH/THRL--C_ref--^   (clamps on AZ1, then AZ2)          ^ LATCH
+ [line_driver] per line  <-- sequencer (rtl/sequencer.sv) <-- CLK 80 MHz
+ [bias]: VRST VCLAMP VLOAD VFB VFEED VBN VBC VBP VCM --> pixels, sink, preamp
+```
+
 Every figure in this datasheet names its source: the schematic (xschem netlists with junction areas and estimated wire loads), the extracted discriminator (Magic extraction with wiring capacitance) or the model. The preamplifier and the latch are drawn, and every row of the sign-off run simulates them as extracted, with the pixels, the column sink, the bias block and the line drivers on their schematics.
 
 ## 2 Ports
@@ -43,9 +56,9 @@ One row is 16 phases of 12.5 ns. The table gives the state of each line in the r
 | RST[r] | low | low | low | high | low | low | low | low |
 | LATCH | low | low | low | low | low | low | high | high |
 
-The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. Both auto-zero lines rise again in phase 15, once the latch has decided, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md). The clamp window was shortened from seven phases to five for this reason.
+The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. Both auto-zero lines rise again in phase 15, once the latch has decided, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md).
 
-Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame and searches both edges of the window in which it is lost. The results are listed below (each edge to 3.1 ns, counted from the start of the pixel's row).
+Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator, run on the pixel before the load-gate feed) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame and searches both edges of the window in which it is lost. The results are listed below (each edge to 3.1 ns, counted from the start of the pixel's row).
 
 | corner | window lost | dead time | live fraction |
 |---|---|---|---|
@@ -53,7 +66,7 @@ Charge that arrives between the read and the clamp release is lost: before the r
 | ss_cold | 30.3 to 109.4 ns | 79.1 ns | 0.901 |
 | ff_hot | 31.8 to 115.8 ns | 84.0 ns | 0.895 |
 
-About 10% of hits arriving at random times are therefore not counted. A hit must arrive about 6 ns before the read to be counted in its frame, and one arriving in the last 10 to 15 ns before the clamp release is counted in the next. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window, as the gain and model benches inject it.
+About 10% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The gain and model benches inject it 375 ns after the clamp release, and the model also takes a hit 25 ns after the release (section 8).
 
 PRST is asserted while rst_n is low and in phases 0 to 2 of row 0 of the first frame after its release, and never again. While rst_n is low every RST line is asserted as well, so that each amplifier rests at its reset level when the presets are released. The first frame resets and clamps every pixel, and decisions are valid (valid high) from the third frame on. rst_n must stay low until the bias block has settled, at least 20 us after the supply is up.
 
@@ -63,82 +76,73 @@ The table below lists the blocks of the column and their design.
 
 | block | file | design |
 |---|---|---|
-| pixel | cells/pixel.sch | nfet_01v8_lvt common-source input, two native loads in series with a bootstrapped gate fed from VLOAD, 200 fF band limit, thin-oxide reset of SENSE to the amplifier output with a half-size dummy on the complement, subthreshold feedback device and filter capacitor feeding SENSE through a thick-oxide forward diode, 100 fF cap_mim_m3_1 clamp with a native clamp switch, native source follower with the row select in its drain |
+| pixel | cells/pixel.sch | nfet_01v8_lvt common-source input, two native loads in series with a bootstrapped gate fed from VLOAD through a native subthreshold device on VFEED, 200 fF band limit, thin-oxide reset of SENSE to the amplifier output with a half-size dummy on the complement, subthreshold feedback device and filter capacitor feeding SENSE through a thick-oxide forward diode, 100 fF cap_mim_m3_1 clamp with a native clamp switch, native source follower with the row select in its drain |
 | column sink | cells/column_sink.sch | ten nfet_01v8 units of 0.52 / 6 um under a 10 / 1 um cascode, about 5.8 uA |
-| preamplifier | cells/preamp.sch | 249 fF input and reference capacitors, two nfet_01v8_lvt pairs over plain diode-connected pfet_01v8_lvt loads, coupling capacitors clamped to decoupled local levels, about 23 uA |
+| preamplifier | cells/preamp.sch, layout/preamp.tcl | 249 fF input and reference capacitors, two nfet_01v8_lvt pairs over plain diode-connected pfet_01v8_lvt loads, coupling capacitors clamped to decoupled local levels, about 23 uA |
 | latch | cells/latch.sch, layout/latch.tcl | PMOS-input StrongARM (input pair 32 / 0.5 um) with buffered outputs into a NAND SR latch, drawn with common-centroid pairs |
-| bias | cells/bias.sch | constant-gm reference with start-up and a V_GS over R reference on res_high_po, pixel replica for VLOAD, VRST and VFB, shunt-regulated VCM and VCLAMP |
+| bias | cells/bias.sch | constant-gm reference with start-up and a V_GS over R reference on res_high_po, pixel replica for VLOAD, VRST and VFB, a servoed replica of the load-gate feed for VFEED, shunt-regulated VCM and VCLAMP, VCLAMP falling with the supply |
 | line driver | cells/line_driver.sch | inverter, pfet 4 / 0.15 um and nfet 2 / 0.15 um |
 | sequencer | rtl/sequencer.sv | phase, row and frame counters with registered outputs |
 
-The schematics are written by the generators in cells/generators/, which hold each size with its reason. The block datasheets are doc/blocks/pixel.md, doc/blocks/bias.md, doc/blocks/discriminator.md and doc/blocks/layout.md.
+The schematics are hand-drawn xschem sources, each device with its size and its reason beside it. When the script-written schematics were retired, the new netlists were compared with the signed-off ones by netgen and matched uniquely, cell for cell. The block datasheets are doc/blocks/pixel.md, doc/blocks/bias.md, doc/blocks/discriminator.md and doc/blocks/layout.md.
 
 ## 5 Performance
 
-The results below are from the sign-off run of the third design round, made by .ci/run on a clean clone (`signoff run signoff/vouscan.toml`), with the preamplifier and the latch extracted and the rest of the column on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
+The results below are from @@RUN@@. The preamplifier and the latch are extracted and the rest of the column is on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
 
 The table gives each row at the three corners, with its bench.
 
-| figure | limit | tt | ss_cold | ff_hot | bench |
-|---|---|---|---|---|---|
-| wrong decisions of 12, column under the sequencer | 0 | 0 | 0 | 0 | column |
-| decision complete after row start (ns) | 200 | 176.82 | 178.07 | 176.35 | column |
-| power per column (uW) | 220 at tt | 199.87 | 174.91 | 234.17 (not a row) | column |
-| conversion gain at the first stage input (uV/e-) | 40, within 15% of tt | 55.02 | 58.87 | 49.40 | gain |
-| equivalent noise charge at 70 C (e- rms), estimate from .noise | 25 (stretch 15) | 12.68 | 12.61 | 13.90 | noise |
-| residual offset sigma, 30 samples (mV) | 1.5 (stretch 0.5) | 0.765 | 0.626 | 0.891 | offset |
-| auto-zero memory (mV) | 0.15 | 0.109 | 0.135 | 0.062 | autozero |
-| pixel loop phase margin (deg) | 45 | 106.8 | 104.9 | 111.2 | pixel_loop |
-| start-up from the supply ramp (us) | 100 | not reached in 161 | not reached in 161 | not reached in 161 | startup |
-| hundredth hit against the first, hit every frame | 0.85 (own row) | 0.9997 | 0.9991 | 1.0070 | hit_train |
-| hundredth hit against the first, hit every other frame | 0.85 (own row) | 0.9993 | 0.9998 | 1.0096 | hit_train |
-| typed typical gain against the gain bench (%) | 1 at tt (own row) | 0.11 | | | gain |
-| fake-hit probability per pixel and frame, model | 1e-4 | 0 as printed | 0 as printed | 0 as printed | model |
-| model's 50% point against the transistors (e-), model | 20 at tt | 19.63 | | | model |
+@@TABLE@@
 
-The column's decisions at tt are shown below (column bench, extracted discriminator, sign-off run of the third design round; the first 1.64 us are the two start-up frames).
+The column's decisions at tt are shown below (column bench, extracted discriminator; the first 1.64 us are the two start-up frames). The plot was made on the pixel before the load-gate feed.
 
 ![Column decisions at tt](plots/column_rows.png)
 
-The conversion gain spread is 0.898 to 1.070 of its typical value. The offset stretch of 0.5 mV is missed at every corner with the drawn discriminator (0.63 to 0.89 mV), and the noise stretch of 15 e- is met. The sequencer passes its self-checking bench and its reset test with no failure and no unknown output, and the stock sky130hd flow routes it with no violation and with 8.06 ns (setup) and 0.83 ns (hold) at the slow corner and 9.52 ns and 0.10 ns at the fast corner of slack, with a 5% derate.
+@@PERFTEXT@@
 
 ## 6 Noise
 
-The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, sign-off run of the third design round).
+The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, @@RUNSHORT@@).
 
-| contribution | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| pixel amplifier, thermal | 10.4 | 10.1 | 11.5 |
-| pixel amplifier, flicker | 2.7 | 2.5 | 2.7 |
-| sensing-diode shot noise | 1.8 | 1.7 | 1.4 |
-| bias lines | 1.1 | 1.0 | 0.9 |
-| follower and sink | 3.4 | 3.6 | 3.5 |
-| clamp kT/C, two releases | 1.9 | 2.1 | 1.8 |
-| first-stage clamps and threshold switch, kT/C across CIN and CREF | 1.8 | 2.0 | 1.7 |
-| inner clamps' kT/C | 1.5 | 1.7 | 1.5 |
-| latch-input clamps' kT/C | 0.5 | 0.6 | 0.6 |
-| preamplifier, inner clamps' release to latch | 4.5 | 4.6 | 5.4 |
-| total | 12.7 | 12.6 | 13.9 |
+@@NOISE@@
 
-Leakage shot noise grows with the square root of the frame time. With 1 pA at 70 C, a frame of 50 us (250 rows) alone would give 25 e-, so the readout rate sets the noise of a wider array. The plot below gives the model's noise against frame length, from the totals above.
+Leakage shot noise grows with the square root of the frame time. With 1 pA at 70 C, a frame of 50 us (250 rows) alone would give 25 e-, so the readout rate sets the noise of a wider array. The plot below gives the model's noise against frame length at each corner, from the total and the shot-noise part of each corner's model run (`make plots` after the sign-off run).
 
 ![Noise against frame length](plots/noise_frame.png)
 
-## 7 Model
+## 7 Offset
 
-The model (vouscan/model.py) predicts each pixel's S-curve from the gain, the pedestal of an empty row, the noise and the discriminator offset that the same corner's simulations give. Each sample draws a population of 1024 columns of four pixels, one discriminator offset a column, with the sigma of eight mismatch runs of the offset bench. It sets the highest common threshold at which every pixel detects 820 e- with 99.5% efficiency and reports the worst pixel's fake-hit probability. At tt it also bisects the injected charge on one pixel of the whole column, to better than 1 e-, starting within 80 e- of the model's own point, and compares the transistor switching point with the model's 50% point.
+The discriminator's residual input offset after auto-zero is found by bisection on the input step, on the discriminator alone with the bias block and the column bench's threshold source impedance (offset bench, extracted discriminator). The specification asks for 30 mismatch samples at every corner. The sigma is @@OFFSET@@. The stretch goal of 0.5 mV is missed at every corner. The latch's own offset, cut by area to an input pair of 32 / 0.5 um, is divided by the preamplifier's gain of about 12 and is no longer the largest part; the first stage's pair and its diode loads set most of the rest (doc/blocks/discriminator.md).
 
-At tt the model gives a 50% point of 389.98 e- and the transistors switch at 409.61 e- (searched to 0.74 e-), 19.63 e- apart against the 20 e- of the specification (model bench, sign-off run of the third design round, on simulations of the extracted discriminator). The margin is small: most of the gap is the empty row's pedestal at the first stage's inputs (-1.23 mV on the column line), which the second stage and the latch do not see one for one. The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md). The fake-hit probability at the threshold that detects 820 e- with 99.5% efficiency prints as zero at every corner, because that threshold lies more than 50 sigma of noise above zero; a threshold set for an array from the worst corner, with per-pixel spreads, is not built yet and is listed in signoff/pending.
+The auto-zero memory, the shift of the switching point after a full-scale row against after an empty row, is @@AUTOZERO@@ against 0.15 mV (autozero bench, extracted discriminator).
 
-The S-curves at a 410 e- threshold with each corner's noise are shown below (model).
+## 8 Model
+
+The model (vouscan/model.py, run by benches/model.py) predicts each pixel's S-curve from simulations that the same bench makes at the same corner: the conversion gain and the pedestal of an empty row from the gain bench, the noise from the noise bench, the discriminator offset of the run and its sigma over eight fixed-seed mismatch runs of the offset bench, and, from one mismatch run of twelve pixel chains (the spread deck), the pixels' gain and pedestal spreads, the gain of a hit 25 ns after the clamp release against that of the gain bench's hit, and the shift of the frame after a hit. Each sample draws an array of 1024 columns of four pixels, with a gain and a pedestal for each pixel and an offset for each column.
+
+The threshold is the highest common threshold at which every pixel of the array detects 820 e-, collected at either arrival time, with at least 99.5% efficiency, also in a frame that follows a hit. The fake-hit probability is that of the worst pixel per frame, in an empty frame that follows a hit where that makes a hit decision easier. It is taken from the logarithm of the Gaussian tail, so that it never underflows, and is printed with its base-10 logarithm. The table below gives the figures of the model at each corner (model bench, on extracted-discriminator runs, @@RUNSHORT@@; mismatch sample 1 of 2 at each corner).
+
+@@MODEL@@
+
+The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, @@ARRAY@@
+
+The model leaves out what is not Gaussian. The largest such part is random telegraph noise of the pixel's 0.29 um2 input device. One trapped electron shifts its threshold by about q over its gate capacitance, 67 uV for 2.4 fF, or a few times that where the channel current crowds, which is 7 to 22 e- at SENSE (about 17 fF). A threshold several hundred electrons above the pedestal leaves such steps no way to make a fake hit on their own. The dead window is left out as well: a hit that arrives in it is lost, not counted falsely, and costs the live fraction of section 3 (about 10% of hits at random times). The feed's gain loss depends on the arrival time within the live window, and the model takes only the two arrival times of its spread deck. A scratch copy of the gain bench with the hit 25 ns after the release gave a larger loss than the spread deck at ff_hot (41.73 uV/e-, 11% below the gain bench's hit, doc/notes/pixel-load-gate-feed.md), so the model's early-hit gain at ff_hot may be optimistic by several percent, which moves the array threshold down by that share and leaves the fake-hit figure far below the limit.
+
+At tt the model bench also bisects the injected charge on one pixel of the whole column, to better than 1 e-, at the column bench's 410 e- threshold and the gain bench's arrival time, and compares the transistor switching point with the model's 50% point for the nominal pixel. @@AGREE@@ The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md).
+
+The S-curves at the common threshold are shown below (model, `make plots`): the line is the median pixel of each corner and the band spans the array's pixels from the hardest case (early hit after a hit) to the easiest.
 
 ![S-curves](plots/s_curve.png)
 
-The plots are written by doc/plots/make_plots.py.
+The planted circuit fault band_limit_on_sense ties the band-limiting capacitor to SENSE instead of the amplifier output. The gain on the column line falls to about 5 uV/e- and the noise rises to about 250 e- at ff_hot, so that no threshold detects 820 e- with 99.5% efficiency without a fake-hit probability near one. The row model_fake_hit fails with the fault (@@FAULT@@).
 
-## 8 Layout
+## 9 Supply rejection
 
-The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. signoff/discriminator.toml (kind analog) holds its DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. doc/blocks/layout.md gives the floorplan, the rules and the figures. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. Both cells pass DRC and LVS under `signoff run signoff/discriminator.toml` (SIGNOFF PASS in the same CI run). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3).
+A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.12 to 0.17 V/V over the corners, mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives @@SUPPLY@@ (supply bench, extracted discriminator). With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
+
+## 10 Layout
+
+The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. signoff/discriminator.toml (kind analog) holds their DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. Both cells pass DRC and LVS (@@DISC@@). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3). doc/blocks/layout.md gives the floorplan, the rules and the figures.
 
 ![Latch layout](plots/latch_layout.png)
 
@@ -146,15 +150,17 @@ The latch is drawn by layout/latch.tcl with the kit's device generators: the inp
 
 The layout plots are written by doc/plots/layout_plot.py from the GDS that sign-off extracts.
 
-## 9 Start-up
+## 11 Start-up
 
-The bias block is ready 10 to 16 us after the supply ramp at every corner and at the slow and hot crossing, and it has settled before the 20 us reset ends. The pixel does not meet the start-up row. The startup bench judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%). From 120 us to the end of the 161 us run the started pixel's amplifier current is 4.4% off at tt, 16% at ss_cold and 4.8% at ff_hot (schematic, doc/blocks/pixel.md section 6). The load gate keeps whatever the start-up preset leaves on it, because its only DC path carries femtoamperes of leakage, and it would take milliseconds at 70 C and hours at 0 C to reach its equilibrium. The output step for a test charge is within 2.5% of the settled pixel's at every corner, so the pixel detects hits from the first valid frame, but it has not reached its operating point by the specification's 100 us. A refresh of the load gate to VLOAD in every row met the row in a scratch run (36 us at tt, 34 us at ss_cold); it puts the load-gate preset on the row reset, which the architecture keeps on PRST (doc/notes/pixel-startup-load-gate.md).
+The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate's only DC path was femtoamperes of leakage, so it kept whatever the start-up preset left on it. It is now fed from VLOAD by a native device in weak inversion, whose gate VFEED the bias block sets from 24 copies of it, so that the feed conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The started pixel then meets every tolerance at @@STARTUP@@ (startup bench, schematic). The feed lets the bootstrap droop within a frame, which costs gain for a hit early in the frame (sections 5 and 8, doc/notes/pixel-load-gate-feed.md).
 
-## 10 Crossings
+The slow convergence of the load gate and the filter node was followed outside CI for 200 us at ss and 1.62 V (`make slow-convergence`, schematic). The load gate is within 2 mV of the settled pixel's from 62.0 us at 0 C and 53.2 us at 70 C, and the filter node within 10 mV from 34.8 us and 25.2 us. At the end of the run the filter node at 0 C is still 1.2 mV above the settled pixel's, because between resets it is fed only by femtoamperes (doc/notes/pixel-slow-convergence.md).
 
-The shortest bench of each block ran once outside CI at five crossings of the ranges, slow and hot at 1.62 V, fast and cold at 1.98 V, fast and hot at 1.62 V, and typical process with high and with low R and C (`make crossings`, extracted discriminator, doc/crossings.md). The pixel loop keeps at least 72.6 deg of phase margin. The auto-zero memory of the drawn discriminator misses its 0.15 mV at the slow and hot crossing (0.436 mV) and at typical process with high R and C (0.177 mV), because the wiring on the stage outputs slows their recovery; the case is listed in signoff/pending. The start-up misses at every crossing, as at every corner.
+## 12 Crossings
 
-## 11 Changes from the 0.35 um design
+The shortest bench of each block ran once outside CI at five crossings of the ranges: slow and hot at 1.62 V, fast and cold at 1.98 V, fast and hot at 1.62 V, and typical process with high and with low R and C (`make crossings`, extracted discriminator, doc/crossings.md). @@CROSS@@
+
+## 13 Changes from the 0.35 um design
 
 The table below lists what changed from the MIMOSA-22 column (Development of radiation hardened pixel sensors for charged particle detection, section 5.3; A Fast Architecture Providing Zero Suppressed Digital Output Integrated in a High Resolution CMOS Pixel Sensor for the STAR Vertex Detector and the EUDET Beam Telescope, the slides on in-pixel amplification and column-level discriminators) and why.
 
@@ -162,13 +168,14 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 |---|---|---|---|
 | supply and devices | 3.3 V, 0.35 um | 1.8 V SKY130 devices | the customer's process |
 | pixel input device | standard NMOS | nfet_01v8_lvt | the kit's standard NMOS flicker noise gives about 21 e- through the double sampling |
-| pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped | headroom at 1.62 V, and lower flicker noise and output conductance |
+| pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped and fed by a native subthreshold device on a replica line | headroom at 1.62 V, lower flicker noise and output conductance; the fed gate reaches its operating point within the start-up time |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | reset of SENSE | none, the feedback alone holds SENSE | a thin-oxide reset to the amplifier's own output in every row, with a half-size dummy on its complement | without it each hit lowers SENSE until the pixel loses its signal after about twenty hits; a thick-oxide switch stays in weak inversion at 1.62 V and 0 C |
-| conversion gain | 55.8 uV/e- at 20 C | 55.02 uV/e- at the first stage input, tt (extracted discriminator) | kept near the original |
-| discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V; the second auto-zero line keeps the first stage's release out of the stored offsets |
+| conversion gain | 55.8 uV/e- at 20 C | @@CG@@ uV/e- at the first stage input, tt (extracted discriminator) | kept near the original |
+| discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, each clamp level a decoupled local diode level, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V; the second auto-zero line keeps the first stage's release out of the stored offsets |
+| clamp level | external | on-chip, falling with the supply as the pixel output does | a supply step between the clamp release and the read would move the reading by about 6 e-/mV |
 | bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners |
 
-## 12 Open items
+## 14 Open items
 
-The open items are those of signoff/pending. The start-up row is missed (section 9). The preamplifier is drawn and extracted, but its auto-zero memory keeps only 10% of margin at ss_cold (0.135 mV against 0.15 mV), and the model's agreement only 2% (19.63 e- against 20 e-). The model's per-pixel population, the planted circuit fault that moves a model figure, the supply-rejection bench and the slow-convergence run are not built yet.
+The open items are those of signoff/pending, which CI prints. @@OPEN@@

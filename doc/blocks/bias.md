@@ -18,6 +18,7 @@ The lines are listed below with their sources. Every line has its own decoupling
 | VLOAD | pixel amplifier replica held at 11 uA by a current loop | 1.112 V |
 | VRST | input replica level raised through RRST | 0.689 V |
 | VFB | diode copy of the pixel feedback device at about 50 nA | 1.025 V |
+| VFEED | gate of 24 copies of the pixel's load-gate feed, servoed to carry about 1.4 nA | 32.6 mV below VLOAD |
 
 The pixel lines come from a replica of the pixel amplifier. Two native devices in series (MN11A, MN11B, nfet_03v3_nvt W 1 um L 0.6 um), the upper one with its drain at VDD, feed the input copy (MN12A and MN12B, two nfet_01v8_lvt of W 0.8 um and L 0.18 um), whose gate gives SREP, the equilibrium SENSE level. MN15, one half of the input copy, compares half the stack current with MP11 and MP11B and drives the native gates. That node is VLOAD. A half-width native stack (MN16A, MN16B) keeps MN15's drain near SREP, so the comparison is not skewed by the short device's output conductance. MP11 gives 70% of the comparison current from the V_GS over R reference and MP11B 30% from the beta multiplier. The pixel runs below the replica at ss_cold, where its load gate sits up to 60 mV below VLOAD, and at ff_hot, where its output sits 50 mV above SENSE, and the beta multiplier share rises at ff_hot to make up for the second.
 
@@ -29,7 +30,9 @@ VCLAMP must fall with the supply as the pixel output does between a clamp releas
 
 The column sink (cells/column_sink.sch) is a cascoded nfet_01v8 mirror. Its source is ten separate devices of W 0.52 um and L 6 um, each the size of the VBN diode, so that the ratio does not move with the corner through the narrow-width threshold shift. The long channel keeps its gm and noise low. The cascode is W 10 um L 1 um. The line driver (cells/line_driver.sch) is one inverter with a pfet_01v8 of W 4 um and an nfet_01v8 of W 2 um, both at L 0.15 um.
 
-The three schematics are written by cells/generators/bias.py.
+VFEED sets the gate of the pixel's load-gate feed M3, a native nfet_03v3_nvt in weak inversion. Twenty-four copies of M3 (MN23_1 to MN23_24) with their sources on VLOAD take about 1.4 nA, divided from a quarter-unit sink (MN22) by a wide PMOS diode (MP14) into two series PMOS (MP15A, MP15B). A pair (MN24 on the copies' drains, MN25 on VLOAD) with an lvt mirror (MP16, MP17) drives VFEED until the copies carry that current, so each pixel's M3 conducts 1.3 to 2.1 nS at zero V_DS over the corners. RFZ and CFZ place the loop's zero, and a clamp (MN27, MP18, MP19) lifts the copies' drains while VFEED is far below VLOAD at start-up (doc/notes/bias-feed-replica.md).
+
+The schematics are hand-drawn xschem sources, each device with its size and reason beside it.
 
 ## 2 Ports
 
@@ -37,7 +40,7 @@ The ports below are in subcircuit order.
 
 | cell | ports |
 |---|---|
-| bias | VDD VSS VRST VCLAMP VLOAD VFB VBN VBC VBP VCM |
+| bias | VDD VSS VRST VCLAMP VLOAD VFB VFEED VBN VBC VBP VCM |
 | column_sink | COL VBN VBC VSS |
 | line_driver | VDD VSS A Y |
 

@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The discriminator is an auto-zeroed two-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). Each preamplifier stage is an nfet_01v8_lvt differential pair in weak inversion over two diode-connected pfet_01v8_lvt loads, with an nfet_01v8 tail. The gain of a stage is the ratio of the pair's transconductance to the load's, about 22 /V against 4 /V, so about 5 at every corner. The schematics are written by cells/generators/preamp.py and cells/generators/latch.py, which share the writer in cells/generators/schematic.py.
+The discriminator is an auto-zeroed two-stage preamplifier (cell preamp) followed by a StrongARM latch with an SR hold latch (cell latch). Each preamplifier stage is an nfet_01v8_lvt differential pair in weak inversion over two diode-connected pfet_01v8_lvt loads, with an nfet_01v8 tail. The gain of a stage is the ratio of the pair's transconductance to the load's, about 22 /V against 4 /V, so about 5 at every corner. The schematics (cells/preamp.sch, cells/latch.sch) are hand-drawn xschem sources, each device with its size and reason beside it.
 
 The input capacitor CIN couples the column line IN to the gate G1A of the first stage. The reference capacitor CREF couples node REF, which is switched to THRH while THR is high and to THRL while THRB is high, to gate G1B. The first stage drives the second stage's gates G2A and G2B through CC1A and CC1B, and the second stage drives the latch inputs OUTP and OUTN through CC2A and CC2B. Both stages invert, so D2B drives OUTP.
 
@@ -66,7 +66,7 @@ The preamplifier devices are listed below. Every matched device is its own insta
 | MTHN, MTLN | nfet_01v8_lvt | 1 / 0.15 | threshold switch |
 | MTHP, MTLP | pfet_01v8_lvt | 2 / 0.35 | threshold switch, conducts at mid-rail at 1.62 V |
 
-The latch devices are those of cells/generators/latch.py. The figures of section 6 were taken with the first-cut latch (input pair pfet_01v8_lvt 4 / 1 um); the drawn latch has an input pair of 32 / 0.5 um, regeneration pairs of 8 / 0.3 um (PMOS) and 4 / 0.3 um (NMOS) and a tail of 8 / 0.15 um (doc/blocks/layout.md).
+The latch devices are those of cells/latch.sch. The figures of section 6 were taken with the first-cut latch (input pair pfet_01v8_lvt 4 / 1 um); the drawn latch has an input pair of 32 / 0.5 um, regeneration pairs of 8 / 0.3 um (PMOS) and 4 / 0.3 um (NMOS) and a tail of 8 / 0.15 um (doc/blocks/layout.md).
 
 ## 4 Operating point
 

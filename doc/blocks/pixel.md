@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The pixel (cells/pixel.sch, written by cells/generators/pixel.py) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. M3 is a native device in weak inversion whose gate is on VFEED, a line that the bias block sets from 24 copies of M3 so that M3 conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The feed brings the load gate to its operating point within about 30 us of the start-up preset's release, and it lets the bootstrap droop during a frame, which costs gain for a hit early in the frame (section 5). C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
+The pixel (cells/pixel.sch, a hand-drawn xschem source) is the NMOS-only, self-biased feedback pixel of MIMOSA-22. A common-source nfet_01v8_lvt (M1) on SENSE drives AMP_OUT against a load of two native nfet_03v3_nvt in series (M12 over M2). Their common gate, the load gate, is bootstrapped to AMP_OUT by C1 and fed from VLOAD by M3, so the amplifier has a gain of about 8 at tt. M3 is a native device in weak inversion whose gate is on VFEED, a line that the bias block sets from 24 copies of M3 so that M3 conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The feed brings the load gate to its operating point within about 30 us of the start-up preset's release, and it lets the bootstrap droop during a frame, which costs gain for a hit early in the frame (section 5). C4 (about 200 fF) limits its noise bandwidth. AMP_OUT drives the clamp capacitor C2, whose far side is reset to VCLAMP by the native switch M9 and read by the native follower M10 through the row select M11.
 
 SENSE is reset to AMP_OUT in every row by M7, a thin-oxide nfet_01v8 on RST, with M1 then diode-connected. The reset sets SENSE to the level at which M1 carries the load's current, so every pixel resets to its own operating point and a hit leaves nothing for the next frame. M7 conducts fully at 1.62 V and 0 C. At ss_cold, where AMP_OUT sits 89 mV above SENSE after a hit, the two meet within 0.02 mV by the end of the 12.5 ns reset phase. Its release charge is taken back by M13, a dummy of half M7's width with drain and source on SENSE, driven by RSTB. RSTB is the complement of RST, made by one more line driver, so M13's channel forms one inverter delay after M7's has gone. The step that the release leaves at AMP_OUT is 9 to 20 mV, against 120 to 300 mV without the dummy (doc/notes/pixel-row-reset-injection.md). The clamp stores that step with the reset level.
 

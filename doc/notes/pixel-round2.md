@@ -2,7 +2,7 @@
 
 ## 1 Design
 
-The second round lowers the pixel's noise. The band-limiting capacitor C4 grows from 65 fF to about 200 fF, which narrows the amplifier's noise bandwidth. The load becomes two native devices in series (M12 above M2, both nfet_03v3_nvt W 1 um L 0.6 um, gates joined at the load gate), because the kit's native bins stop at L 0.8 um and the load's flicker noise falls with its length. The series pair also lowers the output conductance, and the amplifier gain rises from about 7.5 to about 8.3. The amplifier current is raised to about 9.3 uA at tt, so the clamp-closed time constant stays near 17 ns with the larger load. The schematic is written by cells/generators/pixel.py.
+The second round lowers the pixel's noise. The band-limiting capacitor C4 grows from 65 fF to about 200 fF, which narrows the amplifier's noise bandwidth. The load becomes two native devices in series (M12 above M2, both nfet_03v3_nvt W 1 um L 0.6 um, gates joined at the load gate), because the kit's native bins stop at L 0.8 um and the load's flicker noise falls with its length. The series pair also lowers the output conductance, and the amplifier gain rises from about 7.5 to about 8.3. The amplifier current is raised to about 9.3 uA at tt, so the clamp-closed time constant stays near 17 ns with the larger load. The schematic was then written by a generator script, since retired.
 
 The device sizes below differ from the first round. The others are unchanged.
 
