@@ -17,47 +17,20 @@ and an offset-compensated discriminator at the foot of the column.
    ^  ^  ^  ^      |
  SEL CLAMP RST PRST +--C_in--[preamp stage 1]--C_c1--[stage 2]--C_c2--[latch]--HIT
    |               THRH/THRL--C_ref--^   (clamps on AZ1, then AZ2)          ^ LATCH
- [line_driver] x2 a line  <-- sequencer (rtl/sequencer.sv) <-- CLK 80 MHz
- [bias]: VRST VCLAMP VLOAD VFB VBN VBC VBP VCM --> pixels, sink, preamp
+ [line_driver] per line  <-- sequencer (rtl/sequencer.sv) <-- CLK 80 MHz
+ [bias]: VRST VCLAMP VLOAD VFB VFEED VBN VBC VBP VCM --> pixels, sink, preamp
 ```
 
 One row is read every 200 ns in 16 phases of the 80 MHz clock, so a frame of
 four rows lasts 800 ns. Each pixel's SENSE node is reset to its own amplifier
-output in every row. The leaf cells are xschem schematics in `cells/`, the
+output in every row. The leaf cells are hand-drawn xschem schematics in `cells/`, the
 preamplifier and the latch are also drawn in Magic (`layout/`), the column
 above them is `spice/column.spice`, and the row sequencer is
 `rtl/sequencer.sv`. The datasheet is `doc/datasheet.md`.
 
 ## 2 Results
 
-The table gives the main figures, each the worst over the corners tt,
-ss_cold and ff_hot unless a corner is named. They come from the sign-off run
-that .ci/run made on a clean clone of the third design round, with the
-preamplifier and the latch extracted from their Magic layouts and the pixels,
-sink, bias block and line drivers on their schematics; the model's figures
-come from the model on that run's simulations. `doc/datasheet.md` gives every
-corner and the noise contributions.
-
-| figure | limit | result | bench, source |
-|---|---|---|---|
-| wrong decisions of 12, whole column under the sequencer | 0 | 0 at every corner | column, extracted discriminator |
-| decision complete after row start | 200 ns | 178.07 ns | column, extracted discriminator |
-| power per column at tt | 220 uW | 199.9 uW | column, extracted discriminator |
-| conversion gain at the first stage input | 40 uV/e-, within 15% of tt | 49.40 to 58.87 uV/e- (tt 55.02) | gain, extracted discriminator |
-| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 13.9 e- | noise, extracted discriminator |
-| residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.891 mV | offset, extracted discriminator |
-| auto-zero memory | 0.15 mV | 0.135 mV | autozero, extracted discriminator |
-| pixel loop phase margin | 45 deg | 104.9 deg | pixel_loop, schematic |
-| start-up from the supply ramp | 100 us | not reached in 161 us, open | startup, schematic |
-| hundredth hit against the first, hit every frame and every other frame | 0.85 (own rows) | 0.999 | hit_train, schematic |
-| fake-hit probability at 99.5% efficiency | 1e-4 | 0 as printed | model, from extracted-discriminator runs |
-| model against transistors, 50% point at tt | 20 e- | 19.63 e- | model, from extracted-discriminator runs |
-| sequencer bench and reset test | 0 failures | 0 | logic, Icarus |
-| sequencer through the sky130hd flow | routed, no negative slack | 0 violations, worst slack 0.10 ns (hold, fast) | flow, OpenROAD |
-| DRC and LVS of the preamplifier and latch | clean | clean | signoff/discriminator.toml, layout |
-
-Open items, each with its reason, are listed in `signoff/pending`, which CI
-prints.
+@@README@@
 
 ## 3 Use
 
@@ -76,6 +49,9 @@ SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`.
 | `make crossings` | shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make arrival` | live fraction of the frame from hit arrival times, outside CI |
 | `make operating-points` | the preamplifier's operating point on the schematic, outside CI |
+| `make slow-convergence` | the started pixel's slow nodes at 0 C and 70 C, outside CI |
+| `make model-array` | one array threshold from the worst corner's model run, after a sign-off run |
+| `make plots` | the datasheet's model plots from the model runs of the last sign-off run |
 | `bash .ci/run` | what CI runs: installs, builds, tests and signs off |
 
 `signoff sim signoff/vouscan.toml BENCH --corner tt` runs one bench at one

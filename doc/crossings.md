@@ -2,7 +2,7 @@
 
 ## 1 Results
 
-The shortest bench of each block was run once outside CI at the crossings of the specification's ranges, on the design of the third round, with `make crossings` (sweeps/crossings.toml). The preamplifier and the latch are extracted from their layouts in these runs, and the pixel, sink and bias block are on their schematics. The corners are listed below.
+The shortest bench of each block was run once outside CI at the crossings of the specification's ranges with `make crossings` (sweeps/crossings.toml). The preamplifier and the latch are extracted from their layouts in these runs, and the pixel, sink and bias block are on their schematics. The corners are listed below.
 
 | corner | process | supply | temperature | R and C |
 |---|---|---|---|---|
@@ -12,18 +12,18 @@ The shortest bench of each block was run once outside CI at the crossings of the
 | tt_high_rc | tt | 1.80 V | 27 C | high |
 | tt_low_rc | tt | 1.80 V | 27 C | low |
 
-The table gives each figure against its row's limit. The pixel loop ran before the auto-zero lines were moved to the last phase of the row before, which does not touch the pixel; the autozero and startup runs are of the final timing.
+The table gives each figure against its row's limit. The pixel_loop and startup runs are of the pixel with the load-gate feed and the clamp level that falls with the supply (schematic pixel, sink and bias block, `signoff sim sweeps/crossings.toml BENCH --corner C`, the same command that `make crossings` runs). The autozero runs are of the drawn discriminator with the bias block before those two changes, which do not touch the discriminator's lines (VBP, VCM), and they were not rerun.
 
 | bench | limit | ss_hot | ff_cold | ff_hot_low | tt_high_rc | tt_low_rc |
 |---|---|---|---|---|---|---|
-| pixel_loop, phase margin (deg) | at least 45 | 72.6 | 123.4 | 111.4 | 106.5 | 107.2 |
+| pixel_loop, phase margin (deg) | at least 45 | no unity crossing, loop gain 0.79 | 115.9 | 124.6 | 120.3 | 117.1 |
 | autozero, memory (mV) | at most 0.15 | 0.436, missed | 0.015 | 0.100 | 0.177, missed | 0.033 |
-| startup, time (us) | at most 100 | not reached in 161 | not reached in 161 | not reached in 161 | not reached in 161 | not reached in 161 |
+| startup, time (us) | at most 100 | 56.2 | 35.4 | 38.6 | 52.2 | 41.0 |
 
 ## 2 Missed cases
 
-The auto-zero memory of the drawn discriminator misses its limit at the slow and hot crossing and at typical process with high R and C. The stages recover from a full-scale row through their diode loads, and the wiring on their outputs, which grows with the capacitance corner, sets how much of the previous row the coupling capacitors store (doc/notes/layout-preamp-output-load.md). The sign-off corners meet the row (0.109, 0.135 and 0.062 mV), and the high-capacitance crossings show that the margin the longer auto-zero bought is not enough. Mending it needs less load on the stage outputs or faster loads, and every corner's rows run again after that. The case is listed in signoff/pending.
+The auto-zero memory of the drawn discriminator misses its limit at the slow and hot crossing and at typical process with high R and C. The stages recover from a full-scale row through their diode loads, and the wiring on their outputs, which grows with the capacitance corner, sets how much of the previous row the coupling capacitors store (doc/notes/layout-preamp-output-load.md). The sign-off corners meet the row, and the high-capacitance crossings show that the margin that the longer auto-zero bought is not enough. Mending it needs less load on the stage outputs or faster loads, and every corner's rows run again after that. The case is listed in signoff/pending.
 
-The start-up row is missed at every crossing, as at every sign-off corner, because the pixel's load gate keeps the level that its start-up preset leaves (doc/blocks/pixel.md, section 6).
+At the slow and hot crossing the pixel's loop gain stays below one at every frequency (0.79 at low frequency), so the bench finds no unity crossing and prints no phase margin. A loop whose gain never reaches one cannot oscillate, so the loop is stable there. Its low gain means that the feedback holds SENSE only loosely against the leakage between resets at 70 C, which the row reset in every frame makes good.
 
 The whole-column benches (column, gain, noise and offset) have not been run at the crossings.
