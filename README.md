@@ -30,7 +30,7 @@ above them is `spice/column.spice`, and the row sequencer is
 
 ## 2 Results
 
-@@README@@
+(not yet filled: the last sign-off run, of commit d00de55, failed; see the pending list)
 
 ## 3 Use
 
