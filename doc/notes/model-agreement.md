@@ -15,3 +15,7 @@ The first attempt met a pixel still drifting after the 50 ns start-up reset, whi
 The gap came from the gain bench's sampling instant, not from where the pedestal was taken. The open samples of the first stage's inputs were taken when the auto-zero line crossed VDD/2, while the clamps still conducted: in the empty row the signal side then read 1.089 mV above the reference side, against -0.066 mV 8 ns later, and that millivolt entered the model as pedestal. The gain bench now takes its open samples at the end of phase 4, 1 ns before the threshold edge, when both auto-zero lines have been low for at least 11 ns.
 
 With that bench, the two-stage diode-loaded preamplifier and the per-row pixel reset, the model bench at tt (`signoff sim signoff/vouscan.toml model --corner tt --samples 0`, schematic) gives a model 50% point of 398.27 e- against a transistor switching point of 416.42 e- (searched to 0.74 e-), 18.15 e- apart, which meets the 20 e- of the specification. The pedestal taken from the first stage's inputs is now -1.376 mV on the column line, while the transistors switch 0.1 mV below the threshold, so most of the remaining gap is a pedestal that the second stage and the latch do not see one for one. The margin to the limit is small, and the model's own rework (per-pixel spreads) must keep it.
+
+## With the load-gate feed
+
+In the sign-off run of commit d00de55 (.ci/run on a clean clone, extracted discriminator) the model's 50% point at tt was 368.99 e- and the transistors switched at 389.36 e-, 20.37 e- apart, which misses the 20 e- of the specification. The empty-row margin taken as the pedestal moved to -2.35 mV with the feed. The column-line pedestal that the same gain run prints (column_pedestal_mv, about -1.3 mV in a scratch gain run at tt on the same design) would give about 386 e-, within about 3 e- of the transistors, and on the design before the feed (0.14 mV) about 412 e- against 409.6 e-. That change is not built or run, and the row stands in signoff/pending.
