@@ -42,22 +42,22 @@ def run_deck(name, body, seed=None):
 
 
 def gain_and_pedestal(seed):
-    """Column-line gain, the pedestal referred to the column line, and the
-    threshold of the gain run.
+    """Column-line gain, the pedestal on the column line, and the threshold
+    of the gain run.
 
-    The empty row's margin at the first stage's inputs holds the threshold
-    as the reference side passes it and every pedestal; referred to the
-    column line through the input division, less the threshold, it is the
-    pedestal that the model adds.
+    The pedestal is the column line's step from the open sample to the latch
+    edge in pixel 1's empty row, signed as the model signs it: a step in the
+    direction of a hit is negative, because it lowers the charge needed to
+    switch. It is the quantity that the threshold is set against, on the
+    same line as the gain.
     """
     results = run_deck("gain", (ROOT / "benches/gain.sp").read_text(), seed)
     column = figure(results, "cg_column_uv_per_e", "gain")
-    division = figure(results, "cg_uv_per_e", "gain") / column
+    pedestal = figure(results, "column_pedestal_mv", "gain")
     threshold = figure(results, "threshold_mv", "gain")
-    margin = figure(results, "empty_margin_mv", "gain")
-    if not 0 < division <= 1:
-        raise MeasurementError(f"input division {division:.3f} out of range")
-    return column, margin / division - threshold, threshold
+    if not column > 0:
+        raise MeasurementError(f"column-line gain {column:.3f} uV/e- is not positive")
+    return column, pedestal, threshold
 
 
 def noise_e():

@@ -26,9 +26,6 @@ COMMON = """\
 .include {header}
 .include {netlist}
 .include {root}/benches/sense_diode.inc
-* The load gate is fed by femtoamperes, so a gmin of 1e-15 S would pull it
-* 160 mV low at ss_cold and starve the pixel.
-.option gmin=1e-18 abstol=1e-18
 vdd vdd 0 {vdd}
 xbias vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
 """
@@ -37,6 +34,9 @@ xbias vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
 # discriminator loads the line in its amplifying state (auto-zero gates at
 # VCM, as in the discriminator deck below).
 PIXEL = COMMON + """\
+* SENSE carries only diode leakage, so the pixel decks keep a gmin of
+* 1e-18 S (1e-15 S would draw 1 fA at 1 V).
+.option gmin=1e-18 abstol=1e-18
 dsense0 0 sense0 sense_diode
 dsense1 0 sense1 sense_diode
 dsense2 0 sense2 sense_diode
@@ -76,6 +76,11 @@ write {name}.raw
 # from the column line to the second stage's gates come from an AC run in
 # the amplifying state.
 DISCRIMINATOR = COMMON + """\
+* The floating gates settle on their clamp levels through subthreshold
+* currents. With an abstol of 1e-18 A the Newton iteration failed on them
+* for one mismatch draw at ss_cold (sample 1) and fell back to a transient
+* operating point 160 mV away; 1e-16 A finds the clamp levels at once.
+.option gmin=1e-18 abstol=1e-16
 vin src 0 dc {vin} ac 1
 rin src col 15k
 cw_col col 0 26f

@@ -138,7 +138,7 @@ The planted circuit fault band_limit_on_sense ties the band-limiting capacitor t
 
 ## 9 Supply rejection
 
-A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.12 to 0.17 V/V over the corners, mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives (not yet filled: the last sign-off run, of commit d00de55, failed; see the pending list) (supply bench, extracted discriminator). With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
+A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel), mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives (not yet filled: the last sign-off run, of commit d00de55, failed; see the pending list) (supply bench, extracted discriminator). With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
 
 ## 10 Layout
 
