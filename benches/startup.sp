@@ -66,7 +66,11 @@ ccol    col      0  300f
 vtail   vdd      tail_source  0
 xtail   tail_drain vbp tail_source vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-vtdrain tail_drain 0  pwl(0 0 {ramp} {vdd-0.6})
+* The tail copy's drain is held by a Norton source of 1 kOhm as well: with
+* the bias block off, an ideal source's branch carries no current and the
+* transient stopped on it (ss_cold, bias start-up fault).
+itdrain 0 tail_drain pwl(0 0 {ramp} {(vdd-0.6)/1k})
+rtdrain tail_drain 0 1k
 ccm     vcm      0  100f
 
 xpix    vdd 0 sense rst rstb prst clamp sel vrst vclamp vload vfb vfeed col  pixel
@@ -104,7 +108,8 @@ ccol_eq  col_eq  0  300f
 vtail_eq steady  tail_source_eq  0
 xtail_eq tail_drain_eq vbp_eq tail_source_eq steady sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
 + ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 mult=1 m=1
-vtdr_eq  tail_drain_eq 0  {vdd-0.6}
+itdr_eq  0 tail_drain_eq {(vdd-0.6)/1k}
+rtdr_eq  tail_drain_eq 0 1k
 ccm_eq   vcm_eq  0  100f
 
 xpix_eq  steady 0 sense_eq rst_eq rstb_eq 0 clamp_eq sel_eq vrst_eq vclamp_eq vload_eq vfb_eq vfeed_eq col_eq  pixel

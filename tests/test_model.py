@@ -69,6 +69,12 @@ def test_probability_text_of_known_logarithms():
     assert model.probability_text(-600.5) == "3.1623e-601"
 
 
+def test_probability_text_rounds_up_to_the_next_decade():
+    # log10 of 0.999999 and of 9.99999e-5 round to a mantissa of 10
+    assert model.probability_text(math.log10(0.999999)) == "1.0000e+0"
+    assert model.probability_text(math.log10(9.99999e-5)) == "1.0000e-4"
+
+
 @pytest.mark.parametrize("name, values, setter", [
     ("offset", [5.0, -5.0, 0.0, 0.0], "offsets"),
     ("offset", [-5.0, 0.0, 0.0, 5.0], "offsets"),

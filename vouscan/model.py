@@ -192,7 +192,11 @@ def probability_text(log10):
     """A probability given by its logarithm, written as mantissa and exponent
     even where it lies below the smallest double."""
     exponent = math.floor(log10)
-    return f"{10 ** (log10 - exponent):.4f}e{exponent:+d}"
+    mantissa = round(10 ** (log10 - exponent), 4)
+    if mantissa >= 10:
+        # a logarithm just below an integer rounds up to the next decade
+        mantissa, exponent = mantissa / 10, exponent + 1
+    return f"{mantissa:.4f}e{exponent:+d}"
 
 
 def common_threshold(populations):

@@ -55,7 +55,7 @@ def s_curve(channels, populations, threshold):
     axis.axvline(820, color="grey", linestyle=":")
     axis.set_xlabel("charge collected in the live window (e-)")
     axis.set_ylabel("hit probability")
-    axis.set_title(f"S-curves at the common threshold, {threshold:.2f} mV (model)")
+    axis.set_title(f"S-curves at the common threshold, {threshold:.2f} mV (model)", fontsize=10)
     axis.legend(fontsize=8, loc="upper left")
     fig.tight_layout()
     fig.savefig(HERE / "s_curve.png")

@@ -32,27 +32,26 @@ above them is `spice/column.spice`, and the row sequencer is
 
 The table gives the main figures, each the worst over the corners tt,
 ss_cold and ff_hot unless a corner is named. They come from the sign-off run
-that .ci/run made on a clean clone of commit d00de55, which ended SIGNOFF
-FAIL, with the preamplifier and the latch extracted and the pixels, sink,
-bias block and line drivers on their schematics. The model's figures come
-from the model on that run's simulations. The datasheet's tables are not yet
-filled from it.
+that .ci/run made on a clean clone of commit 5ca93b8, with the preamplifier
+and the latch extracted and the pixels, sink, bias block and line drivers on
+their schematics. The model's figures come from the model on that run's
+simulations. The datasheet gives every corner.
 
 | figure | limit | result | bench, source |
 |---|---|---|---|
 | wrong decisions of 12, whole column under the sequencer | 0 | 0 at every corner | column, extracted discriminator |
-| decision complete after row start | 200 ns | 178.03 ns | column, extracted discriminator |
-| power per column at tt | 220 uW | 204.7 uW | column, extracted discriminator |
-| conversion gain at the first stage input | 40 uV/e-, within 15% of tt | 47.09 to 57.44 uV/e- (tt 53.21) | gain, extracted discriminator |
+| decision complete after row start | 200 ns | 178.05 ns | column, extracted discriminator |
+| power per column at tt | 220 uW | 204.6 uW | column, extracted discriminator |
+| conversion gain at the first stage input | 40 uV/e- | 46.81 to 57.24 uV/e- (tt 53.19) | gain, extracted discriminator |
 | equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 14.96 e- | noise, extracted discriminator |
 | residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.862 mV | offset, extracted discriminator |
 | auto-zero memory | 0.15 mV | 0.135 mV | autozero, extracted discriminator |
 | pixel loop phase margin | 45 deg | 117.8 deg | pixel_loop, schematic |
-| start-up from the supply ramp | 100 us | 60.2 us | startup, schematic |
-| hundredth hit against the first, every frame and every other frame | 0.85 (own rows) | 0.922 | hit_train, schematic |
-| supply step between clamp release and read | 0.5 e-/mV (own row) | 0.574 e-/mV, missed | supply, extracted discriminator |
-| fake-hit probability at 99.5% efficiency | 1e-4 | at most 1.07e-37 in five of six runs, one run stopped | model, from extracted-discriminator runs |
-| model against transistors, 50% point at tt | 20 e- | 20.37 e-, missed | model, from extracted-discriminator runs |
+| start-up from the supply ramp | 100 us | 62.6 us | startup, schematic |
+| hundredth hit against the first, every frame and every other frame | 0.85 (own rows) | 0.923 | hit_train, schematic |
+| supply step between clamp release and read | 0.5 e-/mV (own row) | 0.327 e-/mV | supply, extracted discriminator |
+| fake-hit probability at 99.5% efficiency | 1e-4 | at most 7.39e-38 (ff_hot, sample 1) | model, from extracted-discriminator runs |
+| model against transistors, 50% point at tt | 20 e- | 1.11 e- | model, from extracted-discriminator runs |
 | DRC and LVS of the preamplifier and latch | clean | clean | signoff/discriminator.toml, layout |
 
 Open items, each with its reason, are listed in `signoff/pending`, which CI

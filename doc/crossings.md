@@ -12,7 +12,7 @@ The shortest bench of each block was run once outside CI at the crossings of the
 | tt_high_rc | tt | 1.80 V | 27 C | high |
 | tt_low_rc | tt | 1.80 V | 27 C | low |
 
-The table gives each figure against its row's limit. The pixel_loop and startup runs are of the pixel with the load-gate feed and the clamp level that falls with the supply (schematic pixel, sink and bias block, `signoff sim sweeps/crossings.toml BENCH --corner C`, the same command that `make crossings` runs). The autozero runs are of the drawn discriminator with the bias block before those two changes, which do not touch the discriminator's lines (VBP, VCM), and they were not rerun.
+The table gives each figure against its row's limit. The pixel_loop and startup runs are of the pixel with the load-gate feed and the clamp level that falls with the supply (schematic pixel, sink and bias block, `signoff sim sweeps/crossings.toml BENCH --corner C`, the same command that `make crossings` runs). The autozero runs are of the drawn discriminator with the bias block before those two changes, which do not touch the discriminator's lines (VBP, VCM), and they were not rerun. All of these runs predate the last change of the clamp level's divider (RCLA 576 um over RCLB 114 um, doc/notes/bias-supply-rejection.md, attempt 4), which raises VCLAMP by 16 to 24 mV at the sign-off corners; the crossings were not rerun after it.
 
 | bench | limit | ss_hot | ff_cold | ff_hot_low | tt_high_rc | tt_low_rc |
 |---|---|---|---|---|---|---|
