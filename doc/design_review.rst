@@ -217,7 +217,10 @@ run that covers it.
      - high
      - The open samples are taken at the end of phase 4, 1 ns before the
        threshold edge, when both auto-zero lines have been low for at least
-       11 ns.
+       11 ns. With the load-gate feed the model takes its pedestal from the
+       column line's step over the same interval in an empty row, which
+       put it 1.11 e- from the transistors in the sign-off run of commit
+       22ea8c1 (doc/notes/model-agreement.md).
      - ``gain`` bench; ``model`` bench (row model_agreement)
    * - R6
      - A hit arriving between the read and the clamp release is lost, about

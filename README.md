@@ -32,7 +32,7 @@ above them is `spice/column.spice`, and the row sequencer is
 
 The table gives the main figures, each the worst over the corners tt,
 ss_cold and ff_hot unless a corner is named. They come from the sign-off run
-that .ci/run made on a clean clone of commit 5ca93b8, with the preamplifier
+that .ci/run made on a clean clone of commit 22ea8c1, with the preamplifier
 and the latch extracted and the pixels, sink, bias block and line drivers on
 their schematics. The model's figures come from the model on that run's
 simulations. The datasheet gives every corner.
@@ -54,8 +54,11 @@ simulations. The datasheet gives every corner.
 | model against transistors, 50% point at tt | 20 e- | 1.11 e- | model, from extracted-discriminator runs |
 | DRC and LVS of the preamplifier and latch | clean | clean | signoff/discriminator.toml, layout |
 
-Open items, each with its reason, are listed in `signoff/pending`, which CI
-prints.
+That run ended SIGNOFF PASS for the discriminator and SIGNOFF OPEN for the
+column, whose only open item is the planted fault forward_diode_reversed, a
+listed miss. It took 1765 s of wall time on 8 cores, the machine otherwise
+idle. Open items, each with its reason, are listed in `signoff/pending`,
+which CI prints.
 
 ## 3 Use
 

@@ -88,7 +88,7 @@ The schematics are hand-drawn xschem sources, each device with its size and its 
 
 ## 5 Performance
 
-The results below are from the sign-off run that .ci/run made on a clean clone of commit 5ca93b8. The preamplifier and the latch are extracted and the rest of the column is on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
+The results below are from the sign-off run that .ci/run made on a clean clone of commit 22ea8c1. That run ended SIGNOFF PASS for the discriminator and SIGNOFF OPEN for the column, whose only open item is a planted fault that is a listed miss (section 14). The preamplifier and the latch are extracted and the rest of the column is on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
 
 The table gives each row at the three corners, with its bench.
 
@@ -112,7 +112,7 @@ The table gives each row at the three corners, with its bench.
 
 The sequencer's own rows (its self-checking bench and reset test, and the flow's routing and its setup and hold slacks, 8.06 ns and 0.83 ns slow, 9.52 ns and 0.10 ns fast) are met in the same run.
 
-The column's decisions at tt are shown below (column bench, extracted discriminator; the first 1.64 us are the two start-up frames). The plot comes from the sign-off run of commit 5ca93b8 (`make plots` with `--column`).
+The column's decisions at tt are shown below (column bench, extracted discriminator; the first 1.64 us are the two start-up frames). The plot comes from the sign-off run of commit 22ea8c1 (`make plots` with `--column`).
 
 ![Column decisions at tt](plots/column_rows.png)
 
@@ -120,7 +120,7 @@ The conversion gain spreads from 0.880 to 1.076 of its typical value over the co
 
 ## 6 Noise
 
-The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, the sign-off run of commit 5ca93b8).
+The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, the sign-off run of commit 22ea8c1).
 
 | contribution | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -144,15 +144,15 @@ Leakage shot noise grows with the square root of the frame time. With 1 pA at 70
 
 ## 7 Offset
 
-The discriminator's residual input offset after auto-zero is found by bisection on the input step, on the discriminator alone with the bias block and the column bench's threshold source impedance (offset bench, extracted discriminator). The specification asks for 30 mismatch samples at every corner. The sigma is 0.760 mV at tt, 0.668 mV at ss_cold and 0.862 mV at ff_hot (the sign-off run of commit 5ca93b8). The stretch goal of 0.5 mV is missed at every corner. The latch's own offset, cut by area to an input pair of 32 / 0.5 um, is divided by the preamplifier's gain of about 12 and is no longer the largest part; the first stage's pair and its diode loads set most of the rest (doc/blocks/discriminator.md).
+The discriminator's residual input offset after auto-zero is found by bisection on the input step, on the discriminator alone with the bias block and the column bench's threshold source impedance (offset bench, extracted discriminator). The specification asks for 30 mismatch samples at every corner. The sigma is 0.760 mV at tt, 0.668 mV at ss_cold and 0.862 mV at ff_hot (the sign-off run of commit 22ea8c1). The stretch goal of 0.5 mV is missed at every corner. The latch's own offset, cut by area to an input pair of 32 / 0.5 um, is divided by the preamplifier's gain of about 12 and is no longer the largest part; the first stage's pair and its diode loads set most of the rest (doc/blocks/discriminator.md).
 
-The auto-zero memory, the shift of the switching point after a full-scale row against after an empty row, is 0.109 mV at tt, 0.135 mV at ss_cold and 0.062 mV at ff_hot against 0.15 mV (autozero bench, extracted discriminator, the sign-off run of commit 5ca93b8).
+The auto-zero memory, the shift of the switching point after a full-scale row against after an empty row, is 0.109 mV at tt, 0.135 mV at ss_cold and 0.062 mV at ff_hot against 0.15 mV (autozero bench, extracted discriminator, the sign-off run of commit 22ea8c1).
 
 ## 8 Model
 
 The model (vouscan/model.py, run by benches/model.py) predicts each pixel's S-curve from simulations that the same bench makes at the same corner: the conversion gain and the pedestal of an empty row from the gain bench, the noise from the noise bench, the discriminator offset of the run and its sigma over eight fixed-seed mismatch runs of the offset bench, and, from one mismatch run of twelve pixel chains (the spread deck), the pixels' gain and pedestal spreads, the gain of a hit 25 ns after the clamp release against that of the gain bench's hit, and the shift of the frame after a hit. Each sample draws an array of 1024 columns of four pixels, with a gain and a pedestal for each pixel and an offset for each column.
 
-The threshold is the highest common threshold at which every pixel of the array detects 820 e-, collected at either arrival time, with at least 99.5% efficiency, also in a frame that follows a hit. The fake-hit probability is that of the worst pixel per frame, in an empty frame that follows a hit where that makes a hit decision easier. It is taken from the logarithm of the Gaussian tail, so that it never underflows, and is printed with its base-10 logarithm. The table below gives the figures of the model at each corner (model bench, on extracted-discriminator runs, the sign-off run of commit 5ca93b8; both mismatch samples at each corner, and at tt the run without mismatch as well). Each corner's threshold is its own, the highest that meets the efficiency there.
+The threshold is the highest common threshold at which every pixel of the array detects 820 e-, collected at either arrival time, with at least 99.5% efficiency, also in a frame that follows a hit. The fake-hit probability is that of the worst pixel per frame, in an empty frame that follows a hit where that makes a hit decision easier. It is taken from the logarithm of the Gaussian tail, so that it never underflows, and is printed with its base-10 logarithm. The table below gives the figures of the model at each corner (model bench, on extracted-discriminator runs, the sign-off run of commit 22ea8c1; both mismatch samples at each corner, and at tt the run without mismatch as well). Each corner's threshold is its own, the highest that meets the efficiency there.
 
 | figure | tt | tt s1 | tt s2 | ss_cold s1 | ss_cold s2 | ff_hot s1 | ff_hot s2 |
 |---|---|---|---|---|---|---|---|
@@ -172,25 +172,25 @@ The threshold is the highest common threshold at which every pixel of the array 
 
 The noise is taken at each corner's own temperature here (0 C at ss_cold), so it differs from the noise row of section 6, which is at 70 C. The widest pixel gain spread (13% at ff_hot sample 1) and the lowest early-hit gain (0.871) are in the same run, which sets the lowest threshold of all runs. Both fit the feed's droop of the bootstrap within a frame, which depends on each pixel's feed device, but the spread deck does not separate the devices' parts.
 
-The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 23.36 mV on the column line, set by ff_hot sample 1, where every pixel detects 820 e- with 99.5% efficiency. At that threshold every other run detects 820 e- with an efficiency of 1.000000 as printed, and the fake-hit probability is at most 9.27e-39 per pixel and frame in the other runs (ff_hot sample 2), 7.39e-38 at ff_hot sample 1 (`make model-array` on the sign-off run of commit 5ca93b8).
+The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 23.36 mV on the column line, set by ff_hot sample 1, where every pixel detects 820 e- with 99.5% efficiency. At that threshold every other run detects 820 e- with an efficiency of 1.000000 as printed, and the fake-hit probability is at most 9.27e-39 per pixel and frame in the other runs (ff_hot sample 2), 7.39e-38 at ff_hot sample 1 (`make model-array` on the sign-off run of commit 22ea8c1).
 
 The model leaves out what is not Gaussian. The largest such part is random telegraph noise of the pixel's 0.29 um2 input device. One trapped electron shifts its threshold by about q over its gate capacitance, 67 uV for 2.4 fF, or a few times that where the channel current crowds, which is 7 to 22 e- at SENSE (about 17 fF). A threshold several hundred electrons above the pedestal leaves such steps no way to make a fake hit on their own. The dead window is left out as well: a hit that arrives in it is lost, not counted falsely, and costs the live fraction of section 3 (about 10% of hits at random times). The feed's gain loss depends on the arrival time within the live window, and the model takes only the two arrival times of its spread deck. A scratch copy of the gain bench with the hit 25 ns after the release gave a larger loss than the spread deck at ff_hot (41.73 uV/e-, 11% below the gain bench's hit, doc/notes/pixel-load-gate-feed.md), so the model's early-hit gain at ff_hot may be optimistic by several percent, which moves the array threshold down by that share and leaves the fake-hit figure far below the limit.
 
-At tt the model bench also bisects the injected charge on one pixel of the whole column, to better than 1 e-, at the column bench's 410 e- threshold and the gain bench's arrival time, and compares the transistor switching point with the model's 50% point for the nominal pixel. In the sign-off run of commit 5ca93b8 the transistors switch at 391.70 e- (searched to 0.74 e-) and the model's point is 390.59 e-, 1.11 e- apart, against 20 e-. The model's pedestal is the column line's step from the open sample to the latch edge in an empty row of the gain run (-1.055 mV at tt); in the run of commit d00de55 it was the margin between the first stage's two inputs, which put the model 20.37 e- away with the load-gate feed. The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md).
+At tt the model bench also bisects the injected charge on one pixel of the whole column, to better than 1 e-, at the column bench's 410 e- threshold and the gain bench's arrival time, and compares the transistor switching point with the model's 50% point for the nominal pixel. In the sign-off run of commit 22ea8c1 the transistors switch at 391.70 e- (searched to 0.74 e-) and the model's point is 390.59 e-, 1.11 e- apart, against 20 e-. The model's pedestal is the column line's step from the open sample to the latch edge in an empty row of the gain run (-1.055 mV at tt); in the run of commit d00de55 it was the margin between the first stage's two inputs, which put the model 20.37 e- away with the load-gate feed. The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md).
 
 The S-curves at the common threshold are shown below (model, `make plots`): the line is the median pixel of each corner and the band spans the array's pixels from the hardest case (early hit after a hit) to the easiest.
 
 ![S-curves](plots/s_curve.png)
 
-The planted circuit fault band_limit_on_sense ties the band-limiting capacitor to SENSE instead of the amplifier output. In the sign-off run of commit 5ca93b8 the model bench on the patched copy gives a gain on the column line of 2.6 to 5.8 uV/e- and a noise of 220 to 241 e- over the six sampled runs, so that no threshold detects 820 e- with 99.5% efficiency without a fake-hit probability near one (0.99986 to 1 in all six runs). The row model_fake_hit fails with the fault at every corner where it runs, and the fault is caught.
+The planted circuit fault band_limit_on_sense ties the band-limiting capacitor to SENSE instead of the amplifier output. In the sign-off run of commit 22ea8c1 the model bench on the patched copy gives a gain on the column line of 2.6 to 5.8 uV/e- and a noise of 220 to 241 e- over the six sampled runs, so that no threshold detects 820 e- with 99.5% efficiency without a fake-hit probability near one (0.99986 to 1 in all six runs). The row model_fake_hit fails with the fault at every corner where it runs, and the fault is caught.
 
 ## 9 Supply rejection
 
-A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel), mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives 0.266 e-/mV at tt, 0.313 e-/mV at ss_cold and 0.327 e-/mV at ff_hot (supply bench, extracted discriminator, the sign-off run of commit 5ca93b8). VCLAMP moves by -6.6 to -6.8 mV for the 50 mV step, and the pixel output by -5.6 mV at ss_cold to -7.6 mV at tt. With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
+A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel), mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives 0.266 e-/mV at tt, 0.313 e-/mV at ss_cold and 0.327 e-/mV at ff_hot (supply bench, extracted discriminator, the sign-off run of commit 22ea8c1). VCLAMP moves by -6.6 to -6.8 mV for the 50 mV step, and the pixel output by -5.6 mV at ss_cold to -7.6 mV at tt. With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
 
 ## 10 Layout
 
-The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. signoff/discriminator.toml (kind analog) holds their DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. Both cells pass DRC and LVS (the sign-off run of commit 5ca93b8, signoff/discriminator.toml: SIGNOFF PASS). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3). doc/blocks/layout.md gives the floorplan, the rules and the figures.
+The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. signoff/discriminator.toml (kind analog) holds their DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. Both cells pass DRC and LVS (the sign-off run of commit 22ea8c1, signoff/discriminator.toml: SIGNOFF PASS). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3). doc/blocks/layout.md gives the floorplan, the rules and the figures.
 
 ![Latch layout](plots/latch_layout.png)
 
@@ -200,7 +200,7 @@ The layout plots are written by doc/plots/layout_plot.py from the GDS that sign-
 
 ## 11 Start-up
 
-The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate's only DC path was femtoamperes of leakage, so it kept whatever the start-up preset left on it. It is now fed from VLOAD by a native device in weak inversion, whose gate VFEED the bias block sets from 24 copies of it, so that the feed conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The started pixel then meets every tolerance at 46.6 us at tt, 62.6 us at ss_cold and 33.0 us at ff_hot (startup bench, schematic, the sign-off run of commit 5ca93b8). The feed lets the bootstrap droop within a frame, which costs gain for a hit early in the frame (sections 5 and 8, doc/notes/pixel-load-gate-feed.md).
+The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate's only DC path was femtoamperes of leakage, so it kept whatever the start-up preset left on it. It is now fed from VLOAD by a native device in weak inversion, whose gate VFEED the bias block sets from 24 copies of it, so that the feed conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The started pixel then meets every tolerance at 46.6 us at tt, 62.6 us at ss_cold and 33.0 us at ff_hot (startup bench, schematic, the sign-off run of commit 22ea8c1). The feed lets the bootstrap droop within a frame, which costs gain for a hit early in the frame (sections 5 and 8, doc/notes/pixel-load-gate-feed.md).
 
 The slow convergence of the load gate and the filter node was followed outside CI for 200 us at ss and 1.62 V (`make slow-convergence`, schematic). The load gate is within 2 mV of the settled pixel's from 62.0 us at 0 C and 53.2 us at 70 C, and the filter node within 10 mV from 34.8 us and 25.2 us. At the end of the run the filter node at 0 C is still 1.2 mV above the settled pixel's, because between resets it is fed only by femtoamperes (doc/notes/pixel-slow-convergence.md).
 
@@ -227,7 +227,7 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 | pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped and fed by a native subthreshold device on a replica line | headroom at 1.62 V, lower flicker noise and output conductance; the fed gate reaches its operating point within the start-up time |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | reset of SENSE | none, the feedback alone holds SENSE | a thin-oxide reset to the amplifier's own output in every row, with a half-size dummy on its complement | without it each hit lowers SENSE until the pixel loses its signal after about twenty hits; a thick-oxide switch stays in weak inversion at 1.62 V and 0 C |
-| conversion gain | 55.8 uV/e- at 20 C | 53.19 uV/e- at the first stage input, tt (gain bench, extracted discriminator, the sign-off run of commit 5ca93b8) | kept near the original |
+| conversion gain | 55.8 uV/e- at 20 C | 53.19 uV/e- at the first stage input, tt (gain bench, extracted discriminator, the sign-off run of commit 22ea8c1) | kept near the original |
 | discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, each clamp level a decoupled local diode level, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V; the second auto-zero line keeps the first stage's release out of the stored offsets |
 | clamp level | external | on-chip, falling with the supply as the pixel output does | a supply step between the clamp release and the read would move the reading by about 6 e-/mV |
 | bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners |

@@ -55,7 +55,7 @@ The table gives the kept design (attempt 4, with the load-gate feed) under the s
 | column line at the latch | 0.509 V | 0.471 V | 0.579 V |
 | follower V_DS at the read of 820 e- | 0.431 V | 0.244 V | 0.603 V |
 
-The smaller divider ratio raises VCLAMP by 16 to 24 mV against attempt 3, and the follower's V_DS at ss_cold falls by 12 mV. The gain bench on the kept design (`signoff sim signoff/vouscan.toml gain --corner C`, extracted discriminator) gives 53.19 uV/e- at tt, 57.24 uV/e- at ss_cold and 46.81 uV/e- at ff_hot at the first stage input (53.21, 57.44 and 47.09 uV/e- in the CI run of d00de55), and the typed typical gain is 0.29% from the column line's at tt.
+The smaller divider ratio raises VCLAMP by 16 to 24 mV against attempt 3, and the follower's V_DS at ss_cold falls by 12 mV. The gain bench on the kept design (`signoff sim signoff/vouscan.toml gain --corner C`, extracted discriminator) gives 53.19 uV/e- at tt, 57.24 uV/e- at ss_cold and 46.81 uV/e- at ff_hot at the first stage input (53.21, 57.44 and 47.09 uV/e- in the CI run of d00de55), and the typed typical gain is 0.29% from the column line's at tt. The sign-off run of commit 22ea8c1 (.ci/run on a clean clone) gives the same shifts, 0.266, 0.313 and 0.327 e-/mV, and supply_rejection is met at every corner.
 
 ### Before the load-gate feed
 

@@ -20,4 +20,4 @@ With that bench, the two-stage diode-loaded preamplifier and the per-row pixel r
 
 In the sign-off run of commit d00de55 (.ci/run on a clean clone, extracted discriminator) the model's 50% point at tt was 368.99 e- and the transistors switched at 389.36 e-, 20.37 e- apart, which misses the 20 e- of the specification. The pedestal was the empty row's margin between the first stage's two inputs, referred to the column line through the input division, less the threshold. It moved to -2.35 mV with the feed, while the column line's own step over the same interval was -1.1 to -1.3 mV in scratch gain runs at tt. The margin holds the reference side's move over the interval as well as the pedestal, and the runs did not separate which of the two moved with the feed.
 
-The model now takes as its pedestal the column line's step from the open sample to the latch edge in pixel 1's empty row of the gain run (column_pedestal_mv), on the same line as the gain and the threshold. A run of the model bench at tt before the last divider change of the bias block (`signoff sim signoff/vouscan.toml model --corner tt --samples 0`, extracted discriminator, commit 6a49a23 with this change) gives a pedestal of -1.106 mV, a model 50% point of 389.61 e- and a transistor switching point of 389.24 e- (searched to 0.74 e-), 0.37 e- apart.
+The model now takes as its pedestal the column line's step from the open sample to the latch edge in pixel 1's empty row of the gain run (column_pedestal_mv), on the same line as the gain and the threshold. A run of the model bench at tt before the last divider change of the bias block (`signoff sim signoff/vouscan.toml model --corner tt --samples 0`, extracted discriminator, commit 6a49a23 with this change) gives a pedestal of -1.106 mV, a model 50% point of 389.61 e- and a transistor switching point of 389.24 e- (searched to 0.74 e-), 0.37 e- apart. In the sign-off run of commit 22ea8c1 (.ci/run on a clean clone, with the divider change) the pedestal is -1.055 mV, the model's point 390.59 e- and the transistors' 391.70 e-, 1.11 e- apart, and model_agreement is met.
