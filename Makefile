@@ -94,10 +94,11 @@ ci: test signoff
 # Sweeps outside CI
 # ----------------------------------------------------------------------------
 
-# Shortest bench of each block at the crossings of the process, supply and
-# temperature ranges; the results are recorded in doc/crossings.md.
+# Shortest bench of each block, and the supply bench, at the crossings of the
+# process, supply and temperature ranges; the results are recorded in
+# doc/crossings.md.
 CROSSINGS        := ss_hot ff_cold ff_hot_low tt_high_rc tt_low_rc
-CROSSING_BENCHES := pixel_loop autozero startup
+CROSSING_BENCHES := pixel_loop autozero startup supply
 
 .PHONY: crossings
 crossings: all

@@ -74,7 +74,7 @@ SIGNOFF OPEN has every failing item on the pending list, `signoff/pending`.
 | `make signoff` | `signoff run` on every configuration in `signoff/` |
 | `make lock` | copies the locked limits from the shared lock |
 | `make layout` | draws the preamplifier and the latch in Magic into build/ |
-| `make crossings` | shortest benches at the crossings of the ranges, outside CI (doc/crossings.md) |
+| `make crossings` | shortest benches and the supply bench at the crossings of the ranges, outside CI (doc/crossings.md) |
 | `make arrival` | live fraction of the frame from hit arrival times, outside CI |
 | `make operating-points` | the preamplifier's operating point on the schematic, outside CI |
 | `make slow-convergence` | the started pixel's slow nodes at 0 C and 70 C, outside CI |
