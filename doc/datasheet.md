@@ -82,6 +82,8 @@ The table below lists the blocks of the column and their design.
 | latch | cells/latch.sch, layout/latch.tcl | PMOS-input StrongARM (input pair 32 / 0.5 um) with buffered outputs into a NAND SR latch, drawn with common-centroid pairs |
 | bias | cells/bias.sch | constant-gm reference with start-up and a V_GS over R reference on res_high_po, pixel replica for VLOAD, VRST and VFB, a servoed replica of the load-gate feed for VFEED, shunt-regulated VCM and VCLAMP, VCLAMP falling with the supply |
 | line driver | cells/line_driver.sch | inverter, pfet 4 / 0.15 um and nfet 2 / 0.15 um |
+
+The currents in the table are at tt on the schematic, from the block datasheets' runs: the sink's from doc/blocks/bias.md (5.83 uA at a column line of 0.6 V) and the preamplifier's from doc/blocks/discriminator.md (23.3 uA).
 | sequencer | rtl/sequencer.sv | phase, row and frame counters with registered outputs |
 
 The schematics are hand-drawn xschem sources, each device with its size and its reason beside it. When the script-written schematics were retired, the new netlists were compared with the signed-off ones by netgen and matched uniquely, cell for cell. The block datasheets are doc/blocks/pixel.md, doc/blocks/bias.md, doc/blocks/discriminator.md and doc/blocks/layout.md.
@@ -186,7 +188,7 @@ The planted circuit fault band_limit_on_sense ties the band-limiting capacitor t
 
 ## 9 Supply rejection
 
-A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel), mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives 0.266 e-/mV at tt, 0.313 e-/mV at ss_cold and 0.327 e-/mV at ff_hot (supply bench, extracted discriminator, the sign-off run of commit 22ea8c1). VCLAMP moves by -6.6 to -6.8 mV for the 50 mV step, and the pixel output by -5.6 mV at ss_cold to -7.6 mV at tt. With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
+A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel, sign-off run of commit 22ea8c1), mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives 0.266 e-/mV at tt, 0.313 e-/mV at ss_cold and 0.327 e-/mV at ff_hot (supply bench, extracted discriminator, the sign-off run of commit 22ea8c1). VCLAMP moves by -6.6 to -6.8 mV for the 50 mV step, and the pixel output by -5.6 mV at ss_cold to -7.6 mV at tt. With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
 
 ## 10 Layout
 
@@ -224,14 +226,14 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 | item | MIMOSA-22 | Vouscan | reason |
 |---|---|---|---|
 | supply and devices | 3.3 V, 0.35 um | 1.8 V SKY130 devices | the customer's process |
-| pixel input device | standard NMOS | nfet_01v8_lvt | the kit's standard NMOS flicker noise gives about 21 e- through the double sampling |
+| pixel input device | standard NMOS | nfet_01v8_lvt | lower flicker noise than the kit's standard NMOS of the same gate area (doc/blocks/pixel.md) |
 | pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped and fed by a native subthreshold device on a replica line | headroom at 1.62 V, lower flicker noise and output conductance; the fed gate reaches its operating point within the start-up time |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | reset of SENSE | none, the feedback alone holds SENSE | a thin-oxide reset to the amplifier's own output in every row, with a half-size dummy on its complement | without it each hit lowers SENSE until the pixel loses its signal after about twenty hits; a thick-oxide switch stays in weak inversion at 1.62 V and 0 C |
 | conversion gain | 55.8 uV/e- at 20 C | 53.19 uV/e- at the first stage input, tt (gain bench, extracted discriminator, the sign-off run of commit 22ea8c1) | kept near the original |
-| discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, each clamp level a decoupled local diode level, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V; the second auto-zero line keeps the first stage's release out of the stored offsets |
-| clamp level | external | on-chip, falling with the supply as the pixel output does | a supply step between the clamp release and the read would move the reading by about 6 e-/mV |
-| bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners |
+| discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, each clamp level a decoupled local diode level, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V (scratch deck, schematic, doc/notes/discriminator-round3.md); the second auto-zero line keeps the first stage's release out of the stored offsets |
+| clamp level | external | on-chip, falling with the supply as the pixel output does | a supply step between the clamp release and the read would move the reading by 4.9 to 6.4 e-/mV with the earlier clamp-level reference, which rose with the supply (supply bench, schematic, doc/notes/bias-supply-rejection.md, attempt 0) |
+| bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners (doc/blocks/bias.md, schematic) |
 
 ## 14 Open items
 

@@ -26,7 +26,7 @@ VRST is SREP plus the drop of one unit current across RRST. VFB is a diode copy 
 
 VCM and VCLAMP each have a shunt regulator. A differential pair compares the line with its reference diode, and its mirror output drives six shunt units, which are copies of the mirror diode, against six pull-up (VCM) or pull-down (VCLAMP) units, which are copies of one half of the pair tail. The shunt gate then sits at the mirror diode's level in balance, and the buffer has no systematic offset at any corner. A res_high_po (RCM, RCL) between the mirror output and the diode sets the loop gain so that the pole at the shunt gates stays above the crossover set by the 7.6 pF on the line. VCM uses a PMOS pair and an NMOS shunt. VCLAMP uses an NMOS pair and a PMOS shunt, because a PMOS pair has no headroom at 0.8 V and 1.62 V. The reference of VCM is fed by two series pfet_01v8 (W 0.42 um L 8 um, gate at VSS), whose current grows with VDD and fast process and cancels the threshold drift of its diode.
 
-VCLAMP must fall with the supply as the pixel output does between a clamp release and the next read, because the reading carries the difference of the two moves (doc/notes/bias-supply-rejection.md). The pixel output falls by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel), mostly through the row lines, which are driven from the same supply. The VCLAMP pair therefore compares CLREF with the tap (CLFB) of a res_high_po divider from VDD to VCLAMP, RCLA (W 0.35 um L 576 um) over RCLB (W 0.35 um L 114 um). VCLAMP then settles below CLREF and moves by about -0.135 V/V in the supply bench's 50 mV step (-6.6 to -6.8 mV at the three corners), which lies between the pixel output's moves of -5.6 mV at ss_cold and -7.6 mV at tt with the load-gate feed. CLREF is a long nfet_01v8 diode (MN6, W 0.42 um L 12 um) on one beta multiplier unit (MP6), whose fall at ss_cold holds CLREF within 15 mV over the corners, so VCLAMP stays below 0.8 V at ss_cold (0.772 V in the supply bench), where the clamp switch must still pass it. The divider carries about 1.4 uA into the line, and three more pull-down units (MN44A to MN44C) take it away, so the shunt units keep their balance.
+VCLAMP must fall with the supply as the pixel output does between a clamp release and the next read, because the reading carries the difference of the two moves (doc/notes/bias-supply-rejection.md). The pixel output falls by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel and bias, sign-off run of commit 22ea8c1), mostly through the row lines, which are driven from the same supply. The VCLAMP pair therefore compares CLREF with the tap (CLFB) of a res_high_po divider from VDD to VCLAMP, RCLA (W 0.35 um L 576 um) over RCLB (W 0.35 um L 114 um). VCLAMP then settles below CLREF and moves by about -0.135 V/V in the supply bench's 50 mV step (-6.6 to -6.8 mV at the three corners), which lies between the pixel output's moves of -5.6 mV at ss_cold and -7.6 mV at tt with the load-gate feed. CLREF is a long nfet_01v8 diode (MN6, W 0.42 um L 12 um) on one beta multiplier unit (MP6), whose fall at ss_cold holds CLREF within 15 mV over the corners (scratch DC sweep of the bias block, doc/notes/bias-supply-rejection.md), so VCLAMP stays below 0.8 V at ss_cold (0.772 V in the supply bench of the same run; 0.813 V at the slow and hot crossing, doc/crossings.md), where the clamp switch must still pass it. The divider carries about 1.4 uA into the line, and three more pull-down units (MN44A to MN44C) take it away, so the shunt units keep their balance.
 
 The column sink (cells/column_sink.sch) is a cascoded nfet_01v8 mirror. Its source is ten separate devices of W 0.52 um and L 6 um, each the size of the VBN diode, so that the ratio does not move with the corner through the narrow-width threshold shift. The long channel keeps its gm and noise low. The cascode is W 10 um L 1 um. The line driver (cells/line_driver.sch) is one inverter with a pfet_01v8 of W 4 um and an nfet_01v8 of W 2 um, both at L 0.15 um.
 
