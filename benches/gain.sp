@@ -5,7 +5,7 @@
 * ============================================================================
 
 * The threshold does not enter the gain. It is the column bench's, so that
-* the empty row's margin below serves the model at the same setting.
+* the empty row's pedestal below serves the model at the same setting.
 .include $ROOT/benches/column_settings.inc
 .param threshold = {410 * cg_typical}
 
@@ -41,13 +41,11 @@ ihit sense0 0 pulse(0 65.6n {t_first + 1300n} 1n 1n 1n 1)
 * that is common to the frame. Frame 3 compares pixel 0's empty row after
 * its hit with pixel 1's, which gives the memory of the previous frame. One
 * run serves all, because a reset of the run would restart the co-simulated
-* sequencer without its ports. The empty row's margin is the difference
-* of the first stage's two inputs over the same interval, which the latch
-* compares: it holds the threshold as the reference side passes it, and
-* every pedestal.
+* sequencer without its ports. The column line's step in pixel 1's empty
+* row over the same interval is the pedestal that the model takes.
 .control
 set num_threads=1
-save v(xcol.thr_l) v(xcol.latch_l) v(half) v(xcol.xpre.g1a) v(xcol.xpre.g1b) v(xcol.col) v(thrh) v(thrl) v(typed)
+save v(xcol.thr_l) v(xcol.latch_l) v(half) v(xcol.xpre.g1a) v(xcol.col) v(thrh) v(thrl) v(typed)
 tran 50p 2850n 0 250p
 
 foreach row 8 9 12 13
@@ -59,19 +57,15 @@ foreach row 8 9 12 13
   meas tran latch find v(xcol.xpre.g1a) at=t_latch
   meas tran col_open find v(xcol.col) at=t_open
   meas tran col_latch find v(xcol.col) at=t_latch
-  meas tran ref_open find v(xcol.xpre.g1b) at=t_open
-  meas tran ref_latch find v(xcol.xpre.g1b) at=t_latch
   let step_$row = latch - open
   let col_step_$row = col_latch - col_open
-  let ref_step_$row = ref_latch - ref_open
-  unlet t_edge t_open t_latch open latch col_open col_latch ref_open ref_latch
+  unlet t_edge t_open t_latch open latch col_open col_latch
 end
 
 let cg = (step_9 - step_8) / 820 * 1e6
 let cg_column = (col_step_9 - col_step_8) / 820 * 1e6
 let memory = (step_13 - step_12) / (step_9 - step_8) * 820
 let pedestal = col_step_9 * 1e3
-let margin = (step_9 - ref_step_9) * 1e3
 let threshold_mv = (v(thrh)[0] - v(thrl)[0]) * 1e3
 let typed_error = abs(v(typed)[0] * 1e6 - cg_column) / cg_column * 100
 echo "cg_uv_per_e = $&cg"
@@ -79,7 +73,6 @@ echo "cg_column_uv_per_e = $&cg_column"
 echo "memory_e = $&memory"
 echo "column_pedestal_mv = $&pedestal"
 echo "threshold_mv = $&threshold_mv"
-echo "empty_margin_mv = $&margin"
 echo "typed_gain_error_pct = $&typed_error"
 .endc
 .end
