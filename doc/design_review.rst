@@ -359,3 +359,26 @@ preamplifier) was read by hand by a reviewer who had no part in it.
        300 mV to 9 to 20 mV; what is left at the clamp release (about 3 e-)
        is a pedestal that the gain bench's empty row hands to the model.
      - ``gain`` and ``hit_train`` benches; model_agreement
+
+4. Review of the drawn column
+=============================
+
+The drawn column was read again with its benches rerun where a figure needed
+checking. Each row below gives a finding that the project has acted on.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 30 29
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - S6
+     - VCLAMP, frozen at two clamp releases a frame apart, adds about 11 e-
+       at 70 C that the noise estimate leaves out, so the stretch goal is
+       not shown to be met.
+     - high
+     - The documents state the omission beside every noise figure.
+     - datasheet sections 5, 6 and 8

@@ -43,7 +43,7 @@ simulations. The datasheet gives every corner.
 | decision complete after row start | 200 ns | 178.05 ns | column, extracted discriminator |
 | power per column at tt | 220 uW | 204.6 uW | column, extracted discriminator |
 | conversion gain at the first stage input | 40 uV/e- | 46.81 to 57.24 uV/e- (tt 53.19) | gain, extracted discriminator |
-| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 14.96 e- | noise, extracted discriminator |
+| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 14.96 e- (clamp level left out) | noise, extracted discriminator |
 | residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.862 mV | offset, extracted discriminator |
 | auto-zero memory | 0.15 mV | 0.135 mV | autozero, extracted discriminator |
 | pixel loop phase margin | 45 deg | 117.8 deg | pixel_loop, schematic |

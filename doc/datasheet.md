@@ -101,7 +101,7 @@ The table gives each row at the three corners, with its bench.
 | power per column | at most 220 uW | 204.61 uW | | | column, extracted discriminator |
 | conversion gain at the first stage input | at least 40 uV/e- | 53.19 uV/e- | 57.24 uV/e- | 46.81 uV/e- | gain, extracted discriminator |
 | typed typical gain against the gain bench | at most 1% | 0.29% | | | gain, extracted discriminator |
-| equivalent noise charge at 70 C | at most 25 e- (stretch 15 e-) | 14.79 e- | 14.96 e- | 14.61 e- | noise, extracted discriminator |
+| equivalent noise charge at 70 C | at most 25 e- (stretch 15 e-) | 14.79 e- (clamp level left out) | 14.96 e- (clamp level left out) | 14.61 e- (clamp level left out) | noise, extracted discriminator |
 | residual offset sigma, 30 mismatch samples | at most 1.5 mV (stretch 0.5 mV) | 0.760 mV | 0.668 mV | 0.862 mV | offset, extracted discriminator |
 | auto-zero memory | at most 0.15 mV | 0.109 mV | 0.135 mV | 0.062 mV | autozero, extracted discriminator |
 | pixel loop phase margin | at least 45 deg | 118.8 deg | 117.8 deg | 125.0 deg | pixel_loop, schematic |
@@ -137,6 +137,8 @@ The noise bench weights the column line's .noise spectrum, through the preamplif
 | first-stage clamps, kT/C | 1.96 | 2.19 | 1.78 |
 | preamplifier | 4.96 | 5.10 | 5.53 |
 | total | 14.79 | 14.96 | 14.61 |
+
+The estimate leaves out the noise of the clamp level, which the clamp samples at two releases a frame apart, and takes the pixel clamp's kT/C at one release, so it is low. The stretch goal of 15 e- is not shown to be met.
 
 The pixel's thermal noise is the largest part at every corner, and the discriminator's own parts (its three kT/C terms and the preamplifier) add 5.6 to 6.0 e- in quadrature. In the same runs the preamplifier's gain from the column line to its output is 11.3, 11.9 and 10.4 at tt, ss_cold and ff_hot, and the input division 0.891, 0.902 and 0.878.
 
@@ -174,7 +176,7 @@ The threshold is the highest common threshold at which every pixel of the array 
 
 The noise is taken at each corner's own temperature here (0 C at ss_cold), so it differs from the noise row of section 6, which is at 70 C. The widest pixel gain spread (13% at ff_hot sample 1) and the lowest early-hit gain (0.871) are in the same run, which sets the lowest threshold of all runs. Both fit the feed's droop of the bootstrap within a frame, which depends on each pixel's feed device, but the spread deck does not separate the devices' parts.
 
-The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 23.36 mV on the column line, set by ff_hot sample 1, where every pixel detects 820 e- with 99.5% efficiency. At that threshold every other run detects 820 e- with an efficiency of 1.000000 as printed, and the fake-hit probability is at most 9.27e-39 per pixel and frame in the other runs (ff_hot sample 2), 7.39e-38 at ff_hot sample 1 (`make model-array` on the sign-off run of commit 22ea8c1).
+The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 23.36 mV on the column line, set by ff_hot sample 1, where every pixel detects 820 e- with 99.5% efficiency, with the noise of section 6, which leaves out the clamp level. At that threshold every other run detects 820 e- with an efficiency of 1.000000 as printed, and the fake-hit probability is at most 9.27e-39 per pixel and frame in the other runs (ff_hot sample 2), 7.39e-38 at ff_hot sample 1 (`make model-array` on the sign-off run of commit 22ea8c1).
 
 The model leaves out what is not Gaussian. The largest such part is random telegraph noise of the pixel's 0.29 um2 input device. One trapped electron shifts its threshold by about q over its gate capacitance, 67 uV for 2.4 fF, or a few times that where the channel current crowds, which is 7 to 22 e- at SENSE (about 17 fF). A threshold several hundred electrons above the pedestal leaves such steps no way to make a fake hit on their own. The dead window is left out as well: a hit that arrives in it is lost, not counted falsely, and costs the live fraction of section 3 (about 10% of hits at random times). The feed's gain loss depends on the arrival time within the live window, and the model takes only the two arrival times of its spread deck. A scratch copy of the gain bench with the hit 25 ns after the release gave a larger loss than the spread deck at ff_hot (41.73 uV/e-, 11% below the gain bench's hit, doc/notes/pixel-load-gate-feed.md), so the model's early-hit gain at ff_hot may be optimistic by several percent, which moves the array threshold down by that share and leaves the fake-hit figure far below the limit.
 

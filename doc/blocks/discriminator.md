@@ -130,7 +130,7 @@ The latch redesigned with an input pair of 8 / 2 um will load OUTP and OUTN more
 
 ## 7 Limitations
 
-The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Multiplied by the net gain, the residual is about 13 mV at the latch inputs, the size of the landed latch's own offset. An 8 / 2 um input pair alone did not reduce it (0.737 mV at ff_hot, scratch configuration with that pair in a copy of the latch netlist), so the latch's regeneration pairs or its kickback set it, and a latch of about 7 mV sigma would bring the residual near 0.4 mV. The noise stretch of 15 e- is missed at ff_hot (16.40 e-), where the pixel's thermal noise alone is 12.8 e- and the preamplifier adds 7.6 e-. The preamplifier term is the first-stage pair's thermal noise over the 125 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
+The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Multiplied by the net gain, the residual is about 13 mV at the latch inputs, the size of the landed latch's own offset. An 8 / 2 um input pair alone did not reduce it (0.737 mV at ff_hot, scratch configuration with that pair in a copy of the latch netlist), so the latch's regeneration pairs or its kickback set it, and a latch of about 7 mV sigma would bring the residual near 0.4 mV. The noise estimate of the datasheet (section 6) leaves out the noise of the clamp level, which the pixel clamp samples at two releases a frame apart, and takes the pixel clamp's kT/C at one release, so it is low, and the stretch goal of 15 e- is not shown to be met. The preamplifier term is the first-stage pair's thermal noise over the 125 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
 
 The autozero bench's resolution is 1.2 uV, so at ss_cold both bisections can end on the same point and print 0 mV. A memory that small but not zero is printed in mV and may be refused by the sign-off command as if in another unit (it printed 0.0037 mV at ss_cold with the larger latch), so the bench needs `as_printed = ["memory_mv"]` in its configuration.
 
