@@ -37,6 +37,7 @@ DECK = """\
 .include $ROOT/benches/sense_diode.inc
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/column_drive.inc
+rprst prst_a prst 200
 ihit sense0 0 pulse(0 65.6n {{t_first + 800n + {arrival}n}} 1n 1n 1n 1)
 .option gmin=1e-15 abstol=1e-15 method=gear
 .control

@@ -11,6 +11,7 @@
 .include $ROOT/spice/column.spice
 
 .include $ROOT/benches/column_drive.inc
+rprst   prst_a prst 200
 
 * ============================================================================
 * Hits

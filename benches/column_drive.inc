@@ -3,7 +3,8 @@
 * ============================================================================
 
 * Needs the parameters threshold, thr_low and t_release, and the includes of
-* sense_diode.inc and column.spice.
+* sense_diode.inc and column.spice. Each bench connects the start-up preset
+* itself, from prst_a to the column's prst.
 
 * ============================================================================
 * Supply, clock and reset
@@ -55,7 +56,6 @@ rrst0   rst0_a   rst0   200
 rrst1   rst1_a   rst1   200
 rrst2   rst2_a   rst2   200
 rrst3   rst3_a   rst3   200
-rprst   prst_a   prst   200
 raz1    az1_a    az1    200
 raz2    az2_a    az2    200
 rthr    thr_a    thr    200

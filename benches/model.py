@@ -41,9 +41,15 @@ def run_deck(name, body, seed=None):
 # ----------------------------------------------------------------------------
 
 
+# Arrival times of the gain run's hits, from the start of row 0, for pixel 0
+# read in frame 2: 5 ns after its frame-1 clamp release, and the start of
+# its own row.
+ARRIVAL_NS = {"early": 930, "late": 1600}
+
+
 def gain_and_pedestal(seed):
-    """Column-line gain, the pedestal on the column line, and the threshold
-    of the gain run.
+    """Column-line gain of the worse arrival, the pedestal on the column
+    line, the threshold of the gain run, and which arrival was the worse.
 
     The pedestal is the column line's step from the open sample to the latch
     edge in pixel 1's empty row, signed as the model signs it: a step in the
@@ -57,7 +63,8 @@ def gain_and_pedestal(seed):
     threshold = figure(results, "threshold_mv", "gain")
     if not column > 0:
         raise MeasurementError(f"column-line gain {column:.3f} uV/e- is not positive")
-    return column, pedestal, threshold
+    early, late = (figure(results, f"cg_{name}_uv_per_e", "gain") for name in ("early", "late"))
+    return column, pedestal, threshold, "late" if late < early else "early"
 
 
 def noise_e():
@@ -186,8 +193,9 @@ SWITCHING = """\
 .include $ROOT/benches/sense_diode.inc
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/column_drive.inc
-* Read by pixel 0 in frame 2 (row 8), injected 375 ns after its frame-1 release
-ihit sense0 0 pulse(0 {current} {{t_first + 1300n}} 1n 1n 1n 1)
+.include $ROOT/benches/settled_start.inc
+* Read by pixel 0 in frame 2 (row 8), injected at the gain run's worse arrival
+ihit sense0 0 pulse(0 {current} {{t_first + {arrival}}} 1n 1n 1n 1)
 .option gmin=1e-15 abstol=1e-15 method=gear
 .control
 set num_threads=1
@@ -203,8 +211,9 @@ echo "decision = $&decision"
 """
 
 
-def decides_hit(charge_e, threshold_v):
-    body = SWITCHING.format(threshold_v=threshold_v, current=65.6e-9 * charge_e / 820)
+def decides_hit(charge_e, threshold_v, arrival):
+    body = SWITCHING.format(threshold_v=threshold_v, current=65.6e-9 * charge_e / 820,
+                            arrival=f"{ARRIVAL_NS[arrival]}n")
     level = figure(run_deck(f"switching_{charge_e:.2f}", body), "decision", "switching")
     if 0.1 < level < 0.9:
         raise MeasurementError(f"undecided at {charge_e:.2f} e-: {level:.2f} of VDD")
@@ -216,11 +225,11 @@ def rounds_for(width_e):
     return max(1, int(np.ceil(np.log(width_e / RESOLUTION_E) / np.log(PARALLEL + 1))))
 
 
-def switching_point_e(threshold_v, predicted_e):
+def switching_point_e(threshold_v, predicted_e, arrival):
     """Charge bisected to better than 1 e-, first within BRACKET_E of the
     model's point, whose ends are checked, and over 0 to 820 e- where an end
     does not hold."""
-    decides = lambda charge: decides_hit(charge, threshold_v)    # noqa: E731
+    decides = lambda charge: decides_hit(charge, threshold_v, arrival)    # noqa: E731
     low = max(0.0, predicted_e - BRACKET_E)
     high = min(model.HIT_E, predicted_e + BRACKET_E)
     with ThreadPoolExecutor(PARALLEL) as pool:
@@ -247,7 +256,7 @@ def main():
         spread_job = pool.submit(pixel_spreads, base + 301)
         nominal_job = pool.submit(offset_mv, "nominal", int(sample) if sample else None)
         offsets = list(pool.map(lambda k: offset_mv(f"seed{k}", base + 101 + k), range(OFFSET_SEEDS)))
-        gain, pedestal, threshold_mv = gain_job.result()
+        gain, pedestal, threshold_mv, arrival = gain_job.result()
         (noise, shot), nominal = noise_job.result(), nominal_job.result()
         gain_sigma, pedestal_sigma, early_ratio, memory = spread_job.result()
 
@@ -280,7 +289,8 @@ def main():
     if os.environ.get("SIGNOFF_CORNER") == "tt" and not sample:
         threshold_v = threshold_mv * 1e-3
         predicted = model.switching_point_e(channel, threshold_mv)
-        measured, width = switching_point_e(threshold_v, predicted)
+        measured, width = switching_point_e(threshold_v, predicted, arrival)
+        print(f"switching_arrival_ns = {ARRIVAL_NS[arrival]}")
         print(f"model_switching_e = {predicted:.2f}")
         print(f"transistor_switching_e = {measured:.2f}")
         print(f"search_width_e = {width:.2f}")

@@ -18,6 +18,7 @@
 .include $ROOT/benches/sense_diode.inc
 .include $ROOT/spice/column.spice
 .include $ROOT/benches/column_drive.inc
+rprst   prst_a prst 200
 
 * ============================================================================
 * Second column on a stepped supply
