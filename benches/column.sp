@@ -28,13 +28,4 @@ ihit_f3_r3 sense3 0 pulse(0 65.6n {t_hit + 1600n + 600n} 1n 1n 1n 1)
 ihit_f4_r0 sense0 0 pulse(0 65.6n {t_hit + 2400n +   0n} 1n 1n 1n 1)
 ihit_f4_r2 sense2 0 pulse(0 65.6n {t_hit + 2400n + 400n} 1n 1n 1n 1)
 
-.control
-set num_threads=1
-save v(xcol.thr_l) v(xcol.latch_l) v(hit) v(xcol.hit_n) i(vmeter) v(xcol.xlat.op) v(xcol.xlat.on)
-tran 50p 4050n 0 250p
-let split = v(xcol.xlat.op) - v(xcol.xlat.on)
-set wr_singlescale
-set wr_vecnames
-wrdata column.dat v(xcol.thr_l) v(xcol.latch_l) split v(hit) v(xcol.hit_n) i(vmeter)
-.endc
-.end
+.include $ROOT/benches/column_run.inc

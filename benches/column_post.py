@@ -16,6 +16,7 @@ NAMES = ["time", "v(xcol.thr_l)", "v(xcol.latch_l)", "split", "v(hit)", "v(xcol.
 
 
 def main():
+    pattern = sys.argv[1] if len(sys.argv) > 1 else "alternate"
     run = Path(os.environ.get("SIGNOFF_DIR", "."))
     vdd = float(os.environ["SIGNOFF_VDD"])
     waves = read_wrdata(run / "column.dat", NAMES)
@@ -24,7 +25,7 @@ def main():
     rows_needed = (column.COUNTED_FRAMES[-1] + 1) * column.ROWS
     starts = column.row_starts(time, waves["v(xcol.thr_l)"], vdd, rows_needed)
 
-    decisions = column.decide(time, waves["v(hit)"], starts, vdd)
+    decisions = column.decide(time, waves["v(hit)"], starts, vdd, pattern)
     for frame, row, got, want in decisions:
         shown = "undecided" if got is None else ("hit" if got else "empty")
         print(f"frame {frame} row {row}: {shown:9s} (want {'hit' if want else 'empty'})")

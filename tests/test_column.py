@@ -162,3 +162,21 @@ def test_bad_waveform_files_fail(tmp_path, text):
 def test_missing_waveform_file_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_wrdata(tmp_path / "none.dat", ["time"])
+
+
+def test_rows_pattern_hits_pixels_zero_and_two_in_every_frame():
+    assert [column.expected_hit(frame, row, "rows") for frame in (2, 3) for row in range(4)] == \
+        [True, False, True, False] * 2
+    assert [column.expected_hit(frame, 0) for frame in (2, 3)] == [True, False]
+
+
+def test_rows_pattern_judges_alternate_decisions_wrong():
+    time = timeline()
+    starts = column.row_starts(time, pulses(time, row_list(), 0, 50e-9), VDD, ROWS)
+    hit = held_output(time, starts, pattern(), 180e-9)
+    assert column.wrong(column.decide(time, hit, starts, VDD, "rows")) == 4
+
+
+def test_unknown_pattern_fails():
+    with pytest.raises(MeasurementError):
+        column.expected_hit(2, 0, "every")

@@ -15,9 +15,15 @@ SPLIT_SHARE = 0.8               # latch outputs apart by this share of VDD
 RAIL_SHARE = 0.1                # a logic level within this share of a rail
 
 
-def expected_hit(frame, row):
-    """Hits alternate between rows, and for each pixel from frame to frame."""
-    return (frame + row) % 2 == 0
+def expected_hit(frame, row, pattern="alternate"):
+    """Hits alternate between rows. In the alternate pattern each pixel also
+    alternates from frame to frame; in the rows pattern pixels 0 and 2 are
+    hit in every frame."""
+    if pattern == "alternate":
+        return (frame + row) % 2 == 0
+    if pattern == "rows":
+        return row % 2 == 0
+    raise MeasurementError(f"no hit pattern {pattern!r}")
 
 
 def row_starts(time, line, vdd, rows_needed):
@@ -45,14 +51,14 @@ def level(value, vdd):
     return None
 
 
-def decide(time, hit, starts, vdd):
+def decide(time, hit, starts, vdd, pattern="alternate"):
     """Decision of every counted row: a list of (frame, row, got, want)."""
     result = []
     for frame in COUNTED_FRAMES:
         for row in range(ROWS):
             start = starts[frame * ROWS + row]
             got = level(float(np.interp(start + SAMPLE_AFTER_START_S, time, hit)), vdd)
-            result.append((frame, row, got, expected_hit(frame, row)))
+            result.append((frame, row, got, expected_hit(frame, row, pattern)))
     return result
 
 
