@@ -89,7 +89,7 @@ ccolb   col_b 0 300f
 * ----------------------------------------------------------------------------
 
 * Signal of a frame: column line at the read (end of phase 2) minus the clamp
-* level at the latch (phase 14). Chain a's first hit is read in frame 3 and
+* level at the latch (phase 9). Chain a's first hit is read in frame 3 and
 * its hundredth in frame 102; chain b's first in frame 3 and its hundredth in
 * frame 201.
 .control
@@ -131,7 +131,7 @@ save v(col_a) v(col_b) v(xpixa.follower_drain) v(sense_a) v(xpixa.amp_out)
 tran 1n 161u
 
 let read    = 37.5n
-let latch   = 175n
+let latch   = 112.5n
 let unknown = -1e3
 let a_first_read  = unknown
 let a_first_latch = unknown

@@ -90,8 +90,8 @@ def offset_mv(tag, seed):
 # Each chain is one pixel with its own sink, column line and line drivers, and
 # the shared bias block, as in the hit-train bench. Frame 2 reads empty, frame
 # 4 reads 820 e- collected 375 ns (even chains) or 25 ns (odd chains) after
-# frame 3's clamp release, and frame 5 reads empty again. Frame 3's own
-# reading is not used, because the early hit reaches its latch sample. The
+# frame 3's clamp release, and frame 5 reads empty again. The latch samples
+# are those of the row timing, in phase 9 before the clamp release. The
 # time step is the hit-train bench's: a 250 ps cap moves every chain's
 # pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
 # the run time. With an abstol of 1e-18 the shared preset line, which
@@ -141,11 +141,11 @@ ccol{k}   col{k} 0 300f
 
 SPREAD_MEASURE = """\
 meas tran empty_read{k}  find v(col{k}) at=1.6375u
-meas tran empty_latch{k} find v(col{k}) at=1.775u
+meas tran empty_latch{k} find v(col{k}) at=1.7125u
 meas tran hit_read{k}    find v(col{k}) at=3.2375u
-meas tran hit_latch{k}   find v(col{k}) at=3.375u
+meas tran hit_latch{k}   find v(col{k}) at=3.3125u
 meas tran next_read{k}   find v(col{k}) at=4.0375u
-meas tran next_latch{k}  find v(col{k}) at=4.175u
+meas tran next_latch{k}  find v(col{k}) at=4.1125u
 let pedestal{k} = (empty_read{k} - empty_latch{k}) * 1e3
 let signal{k}   = (hit_read{k} - hit_latch{k}) * 1e3
 let next{k}     = (next_read{k} - next_latch{k}) * 1e3

@@ -202,20 +202,22 @@ def main():
     response = amplify["onoise_spectrum"] / amplify["inoise_spectrum"]
     gain = float(np.max(response))
     band = (response / gain) ** 2
-    four = noise.four_sample_weight(frequency) * band
+    pixel = noise.two_sample_weight(frequency, noise.T_READ) * band
     two = noise.two_sample_weight(frequency) * band
 
     groups = noise.group_spectra(noise.device_spectra(read), pixel_groups())
     variance = {
-        "pixel_thermal": noise.weighted_variance(frequency, groups["pixel"][0], four),
-        "pixel_flicker": noise.weighted_variance(frequency, groups["pixel"][1], four),
-        "shot": noise.weighted_variance(frequency, np.hypot(*groups["shot"]), four),
-        "bias": noise.weighted_variance(frequency, np.hypot(*groups["bias"]), four),
+        "pixel_thermal": noise.weighted_variance(frequency, groups["pixel"][0], pixel),
+        "pixel_flicker": noise.weighted_variance(frequency, groups["pixel"][1], pixel),
+        "shot": noise.weighted_variance(frequency, np.hypot(*groups["shot"]), pixel),
+        "bias": noise.weighted_variance(frequency, np.hypot(*groups["bias"]), pixel),
         "follower_sink": noise.weighted_variance(
             frequency, np.hypot(np.hypot(*groups["follower_sink"]), np.hypot(*groups["column"])), two),
     }
 
-    # The clamp switch's kT/C is frozen at each of the two releases
+    # The clamp switch's kT/C is frozen at the previous release, and the
+    # latch, which decides before the release, takes the clamp node's noise
+    # once more with the switch closed
     closed_groups = noise.group_spectra(noise.device_spectra(closed), pixel_groups())
     ones = np.ones_like(closed["frequency"])
     variance["clamp_ktc"] = 2 * noise.weighted_variance(

@@ -382,3 +382,9 @@ checking. Each row below gives a finding that the project has acted on.
      - high
      - The documents state the omission beside every noise figure.
      - datasheet sections 5, 6 and 8
+   * - S15
+     - A pixel's next hit between its own clamp release and the latch edge
+       cancelled the reading in progress: 6 of 6 hit readings wrong at tt.
+     - high
+     - The latch decides in phase 9, before the clamp release.
+     - ``column_rehit`` bench (row column_rehit); ``arrival`` bench

@@ -19,7 +19,8 @@ module sequencer (
     localparam int RST_START   = 5;
     localparam int RST_END     = 6;
     localparam int THR_END     = 5;
-    localparam int LATCH_START = 14;
+    localparam int LATCH_START = 9;
+    localparam int LATCH_END   = 11;
     localparam int VALID_FRAME = 2;
 
     // ------------------------------------------------------------------------
@@ -53,9 +54,13 @@ module sequencer (
     // phases of frame 0 row 0. Their release must never share an edge with a
     // clamp, because the clamp would then miss the release's injection.
     // The first-stage clamps (AZ1) open one phase before the inner ones
-    // (AZ2), and the phase after AZ2 falls carries no edge. Both close in
-    // the last phase of the row before, once the latch has decided, so that
-    // the stages recover from a full-scale row before the read.
+    // (AZ2), and the phase after AZ2 falls carries no edge. The latch
+    // decides in the last phase of the clamp window, while the clamp still
+    // holds the pixel's clamp node at VCLAMP, because after the release the
+    // column line follows the pixel again and a hit arriving then would be
+    // subtracted from the reading in progress. Both auto-zero lines close
+    // in the last phase of the row, so that the stages recover from a
+    // full-scale row before the next read.
     logic       prst, az1, az2, thr, latch, valid;
     logic [3:0] sel, clamp, rst;
 
@@ -67,7 +72,7 @@ module sequencer (
         az1   = phase < AZ1_END || phase == 4'd15;
         az2   = phase < AZ2_END || phase == 4'd15;
         thr   = phase < THR_END;
-        latch = phase >= LATCH_START;
+        latch = phase >= LATCH_START && phase < LATCH_END;
         valid = frame == 2'(VALID_FRAME);
     end
 

@@ -24,6 +24,22 @@ def test_an_undecided_read_raises(first, second):
         arrival.counted_once(first, second)
 
 
+@pytest.mark.parametrize("first, second, progress, want", [
+    (1.0, 0.0, 1.0, True),    # both right
+    (0.0, 1.0, 0.0, False),   # own hit counted, reading in progress lost
+    (1.0, 1.0, 1.0, False),   # reading in progress kept, own hit counted twice
+    (0.0, 0.0, 1.0, False),   # reading in progress kept, own hit lost
+])
+def test_a_hit_is_right_only_with_the_reading_in_progress(first, second, progress, want):
+    assert arrival.counted_right(first, second, progress) is want
+
+
+@pytest.mark.parametrize("progress", [0.5, float("nan")])
+def test_an_undecided_reading_in_progress_raises(progress):
+    with pytest.raises(MeasurementError):
+        arrival.counted_right(1.0, 0.0, progress)
+
+
 def test_live_fraction_of_a_known_window():
     assert arrival.live_fraction(50e-9, 150e-9) == pytest.approx(0.875)
     assert arrival.live_fraction(50e-9, 150e-9, frame_s=400e-9) == pytest.approx(0.75)

@@ -37,20 +37,17 @@ def test_two_samples_match_the_correlation():
     assert got == pytest.approx(want, rel=0.01)
 
 
-def test_four_samples_match_the_correlation():
+def test_pixel_samples_match_the_correlation():
+    # The pixel output is sampled at the previous clamp release and at the read
     got = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
-                                  noise.four_sample_weight(FREQUENCY))
-    want = sampled_variance([0, 712.5e-9, 800e-9, 850e-9], [-1, 1, 1, -1])
+                                  noise.two_sample_weight(FREQUENCY, noise.T_READ))
+    want = sampled_variance([0, 712.5e-9], [-1, 1])
     assert got == pytest.approx(want, rel=0.01)
 
 
-def test_release_and_latch_are_not_interchangeable():
-    # Release and latch are 50 ns apart and strongly correlated, so a weight
-    # with their signs swapped must not give the same variance.
-    right = noise.weighted_variance(FREQUENCY, lorentzian(FREQUENCY),
-                                    noise.four_sample_weight(FREQUENCY))
-    swapped = sampled_variance([0, 712.5e-9, 800e-9, 850e-9], [-1, 1, -1, 1])
-    assert right != pytest.approx(swapped, rel=0.05)
+def test_latch_falls_inside_the_clamp_window():
+    # The latch samples the clamp level only if it comes before the release
+    assert noise.T_READ < noise.T_STORE < noise.T_LATCH < 800e-9
 
 
 def test_white_noise_two_samples_doubles_the_variance():

@@ -9,16 +9,27 @@ from vouscan.waveforms import MeasurementError
 FRAME_S = 800e-9
 
 
+def decided_hit(level):
+    """True for a read that reports a hit. A read is the held latch output as
+    a share of VDD, and must sit near a rail."""
+    if not math.isfinite(level) or 0.1 < level < 0.9:
+        raise MeasurementError(f"undecided read at {level:.2f} of VDD")
+    return level >= 0.9
+
+
 def counted_once(first_read, second_read):
     """A hit is counted correctly when exactly one of the two reads that can
-    carry it reports it. Each read is the held latch output as a share of
-    VDD, and must sit near a rail."""
-    decisions = []
-    for level in (first_read, second_read):
-        if not math.isfinite(level) or 0.1 < level < 0.9:
-            raise MeasurementError(f"undecided read at {level:.2f} of VDD")
-        decisions.append(level >= 0.9)
-    return sum(decisions) == 1
+    carry it reports it."""
+    return decided_hit(first_read) + decided_hit(second_read) == 1
+
+
+def counted_right(first_read, second_read, progress_read):
+    """A hit arriving at a given time is counted correctly when its own reads
+    count it once and the reading in progress on a pixel that carries an
+    earlier hit, and takes this one at the same time of its own row, still
+    reports its hit."""
+    own = counted_once(first_read, second_read)
+    return decided_hit(progress_read) and own
 
 
 def live_fraction(dead_start_s, dead_end_s, frame_s=FRAME_S):

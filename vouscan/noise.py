@@ -8,24 +8,18 @@ from vouscan.waveforms import MeasurementError
 
 ELECTRON = 1.602176634e-19
 
-# Sampling instants of one decision, counted from the previous clamp release
+# Sampling instants of one decision, counted from the previous clamp release.
+# The latch decides in the last phase of the clamp window, so its sample is
+# the clamp level and not the pixel output: the pixel output is sampled at
+# the previous release and at the read only.
 T_READ = 712.5e-9
 T_STORE = 725e-9
-T_RELEASE = 800e-9
-T_LATCH = 850e-9
+T_LATCH = 787.5e-9
 T_READ_TO_LATCH = T_LATCH - T_READ
 
 # The stage outputs are stored when the inner clamps open, one phase after
 # the read, so the preamplifier's own noise is sampled over this interval.
 T_STORE_TO_LATCH = T_LATCH - T_STORE
-
-
-def four_sample_weight(frequency, t_read=T_READ, t_release=T_RELEASE, t_latch=T_LATCH):
-    """|H|^2 of the decision [v(read) - v(previous release)] - [v(latch) - v(release)]."""
-    omega = 2 * np.pi * np.asarray(frequency)
-    h = (1 - np.exp(-1j * omega * t_read) - np.exp(-1j * omega * t_release)
-         + np.exp(-1j * omega * t_latch))
-    return np.abs(h) ** 2
 
 
 def two_sample_weight(frequency, interval=T_READ_TO_LATCH):

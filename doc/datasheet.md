@@ -46,27 +46,23 @@ The column makes the complement of each RST line with one more line driver, for 
 
 One row is 16 phases of 12.5 ns. The table gives the state of each line in the row of pixel r; the decision is complete before the row ends.
 
-| phase | 0 to 2 | 3 | 4 | 5 | 6 to 9 | 10 to 13 | 14 | 15 |
-|---|---|---|---|---|---|---|---|---|
-| SEL[r] | high | high | high | high | high | high | high | high |
-| AZ1 | high | low | low | low | low | low | low | high |
-| AZ2 | high | high | low | low | low | low | low | high |
-| THR | high | high | high | low | low | low | low | low |
-| CLAMP[r] | low | low | low | high | high | low | low | low |
-| RST[r] | low | low | low | high | low | low | low | low |
-| LATCH | low | low | low | low | low | low | high | high |
+| phase | 0 to 2 | 3 | 4 | 5 | 6 to 8 | 9 | 10 | 11 to 14 | 15 |
+|---|---|---|---|---|---|---|---|---|---|
+| SEL[r] | high | high | high | high | high | high | high | high | high |
+| AZ1 | high | low | low | low | low | low | low | low | high |
+| AZ2 | high | high | low | low | low | low | low | low | high |
+| THR | high | high | high | low | low | low | low | low | low |
+| CLAMP[r] | low | low | low | high | high | high | low | low | low |
+| RST[r] | low | low | low | high | low | low | low | low | low |
+| LATCH | low | low | low | low | low | high | high | low | low |
 
-The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. Both auto-zero lines rise again in phase 15, once the latch has decided, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md).
+The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md).
 
-Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator, run on the pixel before the load-gate feed) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame and searches both edges of the window in which it is lost. The results are listed below (each edge to 3.1 ns, counted from the start of the pixel's row).
+The latch decides at the start of phase 9, the last phase of the clamp window, while the clamp switch still holds the clamp node at VCLAMP. Its second sample is therefore the clamp level itself, and charge that the pixel collects after the release cannot reach the reading in progress. After the release the column line follows the pixel output again, so a latch placed after the release would subtract a hit arriving in between from the reading being decided. Both auto-zero lines rise again in phase 15, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). Closing them earlier, in phase 11, raised the auto-zero memory at tt from 0.100 to 0.172 mV (doc/notes/row-timing-latch-in-clamp-window.md).
 
-| corner | window lost | dead time | live fraction |
-|---|---|---|---|
-| tt | 31.7 to 112.6 ns | 80.9 ns | 0.899 |
-| ss_cold | 30.3 to 109.4 ns | 79.1 ns | 0.901 |
-| ff_hot | 31.8 to 115.8 ns | 84.0 ns | 0.895 |
+Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. A hit that arrives shortly before the release is still settling at the amplifier output when the clamp opens, so the part that comes after the release is read in the next frame. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame, and the same hit on a second pixel whose reading in progress carries an earlier hit, and searches both edges of the window in which either reading goes wrong. At tt the window lasts from 30.3 to 115.7 ns after the start of the pixel's row (each edge to 3.1 ns), 85.4 ns, so the live fraction is 0.893 (`signoff sim sweeps/arrival.toml arrival --corner tt`).
 
-About 10% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The gain and model benches inject it 375 ns after the clamp release, and the model also takes a hit 25 ns after the release (section 8).
+About 11% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The gain bench takes the earliest arrival of the live window (5 ns after the clamp release) and the latest (the start of the pixel's own row, 37.5 ns before the read).
 
 PRST is asserted while rst_n is low and in phases 0 to 2 of row 0 of the first frame after its release, and never again. While rst_n is low every RST line is asserted as well, so that each amplifier rests at its reset level when the presets are released. The first frame resets and clamps every pixel, and decisions are valid (valid high) from the third frame on. rst_n must stay low until the bias block has settled, at least 20 us after the supply is up.
 
@@ -122,7 +118,7 @@ The conversion gain spreads from 0.880 to 1.076 of its typical value over the co
 
 ## 6 Noise
 
-The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the four samples of each decision (the previous clamp release, the read, the new release and the latch, at 0, 712.5, 800 and 850 ns), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, the sign-off run of commit 22ea8c1).
+The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the samples of each decision that carry the pixel output (the previous clamp release and the read, 712.5 ns apart; the latch takes the clamp level while the clamp is still closed, 787.5 ns after the previous release), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, the sign-off run of commit 22ea8c1).
 
 | contribution | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -138,7 +134,7 @@ The noise bench weights the column line's .noise spectrum, through the preamplif
 | preamplifier | 4.96 | 5.10 | 5.53 |
 | total | 14.79 | 14.96 | 14.61 |
 
-The estimate leaves out the noise of the clamp level, which the clamp samples at two releases a frame apart, and takes the pixel clamp's kT/C at one release, so it is low. The stretch goal of 15 e- is not shown to be met.
+The estimate leaves out the noise of the clamp level, which the clamp samples at the previous release and again at the latch, a frame apart, and takes the pixel clamp's kT/C at one release, so it is low. The stretch goal of 15 e- is not shown to be met.
 
 The pixel's thermal noise is the largest part at every corner, and the discriminator's own parts (its three kT/C terms and the preamplifier) add 5.6 to 6.0 e- in quadrature. In the same runs the preamplifier's gain from the column line to its output is 11.3, 11.9 and 10.4 at tt, ss_cold and ff_hot, and the input division 0.891, 0.902 and 0.878.
 

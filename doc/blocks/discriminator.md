@@ -96,11 +96,11 @@ The preamplifier draws 23.3 uA at tt, 24.6 uA at ss_cold and 21.3 uA at ff_hot (
 
 ## 5 Testbenches
 
-Every testbench drives the discriminator from benches/discriminator_drive.inc on the bias block (cells/bias.sch), which gives VBP and VCM. IN is driven through 15 kOhm with 30 fF of column wire. THRH and THRL each come through 1 kOhm with 1 pF to ground, as in the column bench, and so does the noise bench's threshold level. The phase lines are pulse sources with 200 ps edges through 300 Ohm: AZ1 falls at 37.5 ns, AZ2 at 50 ns, THR falls and THRB rises at 62.5 ns, and CLK is high from 175 to 200 ns. The latch drives 5 fF on Q and QB, and OUTP and OUTN carry 5 fF of wire.
+Every testbench drives the discriminator from benches/discriminator_drive.inc on the bias block (cells/bias.sch), which gives VBP and VCM. IN is driven through 15 kOhm with 30 fF of column wire. THRH and THRL each come through 1 kOhm with 1 pF to ground, as in the column bench, and so does the noise bench's threshold level. The phase lines are pulse sources with 200 ps edges through 300 Ohm: AZ1 falls at 37.5 ns, AZ2 at 50 ns, THR falls and THRB rises at 62.5 ns, and CLK is high from 112.5 to 137.5 ns. The latch drives 5 fF on Q and QB, and OUTP and OUTN carry 5 fF of wire.
 
 benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-10 mV in 13 one-row transients (2.4 uV resolution). A run counts only when Q and QB end within 10% of opposite rails, and it prints residual_mv only when both outcomes were seen. benches/autozero.sp repeats the bisection in the second of two rows (14 steps, 1.2 uV), once after an empty first row and once after a 200 mV fall, and prints the difference as memory_mv.
 
-benches/noise.py runs .noise at 70 C on the column line with one pixel read and on the discriminator alone in each sampling state. The preamplifier's own devices are weighted by the interval from the inner clamps' release to the latch (125 ns). Each clamp release adds the kT/C that its switches freeze: the first-stage clamps and the threshold switch, read across CIN and CREF, the inner clamps, read at the second stage's gates, and everything at the latch inputs while their clamps conduct. The column line's source resistance stands in for the follower, whose sample at the read the pixel terms count, so it is left out of the discriminator terms. The shot noise counted as such is that of the sensing diode's junction (dsense0). The pixel's forward diode is a MOS device and is counted with the pixel's own devices through its channel noise.
+benches/noise.py runs .noise at 70 C on the column line with one pixel read and on the discriminator alone in each sampling state. The preamplifier's own devices are weighted by the interval from the inner clamps' release to the latch (62.5 ns). Each clamp release adds the kT/C that its switches freeze: the first-stage clamps and the threshold switch, read across CIN and CREF, the inner clamps, read at the second stage's gates, and everything at the latch inputs while their clamps conduct. The column line's source resistance stands in for the follower, whose sample at the read the pixel terms count, so it is left out of the discriminator terms. The shot noise counted as such is that of the sensing diode's junction (dsense0). The pixel's forward diode is a MOS device and is counted with the pixel's own devices through its channel noise.
 
 ## 6 Results
 
@@ -124,13 +124,13 @@ The table below gives each figure at the three corners. The gains come from the 
 | tail margin, second stage (V) | `make operating-points` | 0.130 | 0.136 | 0.124 | 0.1 (design target) |
 | preamplifier current (uA) | same | 23.3 | 24.6 | 21.3 | about 25 |
 
-The column bench, which gives the decision time and the column's power, and the gain bench have not been run on this preamplifier, because the column netlist still has the former preamplifier's ports. In a scratch deck on the discriminator testbench, the difference at the latch inputs reaches 99% of its final value 11 to 12 ns after a 1 mV step at 62.5 ns at every corner, so the preamplifier has settled more than 100 ns before CLK rises at 175 ns.
+The column bench, which gives the decision time and the column's power, and the gain bench have not been run on this preamplifier, because the column netlist still has the former preamplifier's ports. In a scratch deck on the discriminator testbench, the difference at the latch inputs reaches 99% of its final value 11 to 12 ns after a 1 mV step at 62.5 ns at every corner, so the preamplifier has settled more than 35 ns before CLK rises at 112.5 ns.
 
 The latch redesigned with an input pair of 8 / 2 um will load OUTP and OUTN more. With that pair in a scratch copy of the latch netlist, the division behind CC2 falls from 0.91 to 0.81 to 0.83, the net gain from the first-stage gates to the latch inputs is 18.7 at tt, 18.7 at ss_cold and 17.0 at ff_hot (scratch deck), and the autozero bench gives 0.029, 0.004 and 0.052 mV at tt, ss_cold and ff_hot (scratch configuration).
 
 ## 7 Limitations
 
-The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Multiplied by the net gain, the residual is about 13 mV at the latch inputs, the size of the landed latch's own offset. An 8 / 2 um input pair alone did not reduce it (0.737 mV at ff_hot, scratch configuration with that pair in a copy of the latch netlist), so the latch's regeneration pairs or its kickback set it, and a latch of about 7 mV sigma would bring the residual near 0.4 mV. The noise estimate of the datasheet (section 6) leaves out the noise of the clamp level, which the pixel clamp samples at two releases a frame apart, and takes the pixel clamp's kT/C at one release, so it is low, and the stretch goal of 15 e- is not shown to be met. The preamplifier term is the first-stage pair's thermal noise over the 125 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
+The offset stretch of 0.5 mV is missed at ff_hot (0.682 mV). Multiplied by the net gain, the residual is about 13 mV at the latch inputs, the size of the landed latch's own offset. An 8 / 2 um input pair alone did not reduce it (0.737 mV at ff_hot, scratch configuration with that pair in a copy of the latch netlist), so the latch's regeneration pairs or its kickback set it, and a latch of about 7 mV sigma would bring the residual near 0.4 mV. The noise estimate of the datasheet (section 6) leaves out the noise of the clamp level, which the pixel clamp samples at the previous release and again at the latch, a frame apart, and takes the pixel clamp's kT/C at one release, so it is low, and the stretch goal of 15 e- is not shown to be met. The preamplifier term is the first-stage pair's thermal noise over the 62.5 ns from the inner clamps' release to the latch, and it falls only with more first-stage current or a narrower bandwidth, which the recovery after a full-scale row limits.
 
 The autozero bench's resolution is 1.2 uV, so at ss_cold both bisections can end on the same point and print 0 mV. A memory that small but not zero is printed in mV and may be refused by the sign-off command as if in another unit (it printed 0.0037 mV at ss_cold with the larger latch), so the bench needs `as_printed = ["memory_mv"]` in its configuration.
 

@@ -100,7 +100,7 @@ The rows are listed below with the command that gave each figure (schematic, `si
 
 The typical gain is 53.05 uV/e- at the first preamplifier input and 60.19 uV/e- on the column line (`signoff sim signoff/vouscan.toml gain --corner tt`), 3.6% below the 55.02 uV/e- of the pixel without the feed, because the bootstrap droops between the hit and the read. ss_cold gives 57.35 uV/e- (58.87 before) and ff_hot 46.74 uV/e- (49.40 before), 11.9% below typical against the 15% allowed. A hit 25 ns after the clamp release reads 7.7% low at tt and about 15% low at ff_hot (scratch copy of the gain bench, doc/notes/pixel-load-gate-feed.md).
 
-benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 14) of the same row, as the discriminator takes them. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
+benches/hit_train.sp runs two pixel chains on one bias block for 201 frames (161 us): chain a is hit with 820 e- in every frame from frame 2, chain b in every other frame. Each signal is the column line at the read (end of phase 2) minus its level at the latch (phase 9) of the same row, as the discriminator takes them. A chain's ratio is its hundredth hit over its first. Both chains start from a true operating point, which the bench checks by the current balance at SENSE (forward diode against the sensing diode, every junction on SENSE and the reset switch's channel, within 3%).
 
 benches/pixel_loop.sp breaks the loop at the filter node and gives the phase margin. It stops before the AC analysis unless the forward diode carries, within 3%, what leaves SENSE through the sensing diode, every junction on SENSE and the reset switch's channel. The junctions on SENSE leak 78% as much as the sensing diode at tt and 185% at ss_cold, so the forward-diode current alone would not match the sensing diode at any corner.
 
