@@ -89,8 +89,9 @@ def offset_mv(tag, seed):
 
 # Each chain is one pixel with its own sink, column line and line drivers, and
 # the shared bias block, as in the hit-train bench. Frame 2 reads empty, frame
-# 4 reads 820 e- collected 375 ns (even chains) or 25 ns (odd chains) after
-# frame 3's clamp release, and frame 5 reads empty again. The latch samples
+# 4 reads 820 e- collected at the gain run's two arrival times, at the start
+# of frame 4's row (even chains) or 5 ns after frame 3's clamp release (odd
+# chains), and frame 5 reads empty again. The latch samples
 # are those of the row timing, in phase 9 before the clamp release. The
 # time step is the hit-train bench's: a 250 ps cap moves every chain's
 # pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
@@ -98,7 +99,7 @@ def offset_mv(tag, seed):
 # carries no current, stops the first time point for some mismatch draws;
 # 1e-16 A stays well below the sensing diode's leakage at 0 C.
 CHAINS = 12
-ARRIVALS = ("500n", "150n")
+ARRIVALS = ("800n", "130n")
 
 SPREAD_HEAD = """\
 * pixel spreads: {chains} pixel chains under one mismatch draw
@@ -164,8 +165,8 @@ def spread_deck(chains):
 
 
 def pixel_spreads(seed):
-    """Relative gain sigma, pedestal sigma (mV on the column line), the
-    early hit's gain over the late one's, and the shift of the frame after a
+    """Relative gain sigma, pedestal sigma (mV on the column line), the mean
+    gains of the early and the late hit, and the shift of the frame after a
     hit, as the decision level moves (mV on the column line)."""
     results = run_deck("spread", spread_deck(CHAINS), seed)
     reading = lambda name: np.array([figure(results, f"{name}{k}_mv", "spread")    # noqa: E731
@@ -179,7 +180,7 @@ def pixel_spreads(seed):
     # A reading that rises after a hit lowers the charge needed to switch.
     memory = -float(np.mean(following - pedestals))
     return (float(np.std(spread, ddof=2)), float(np.std(pedestals, ddof=1)),
-            float(np.mean(early) / np.mean(late)), memory)
+            float(np.mean(early)), float(np.mean(late)), memory)
 
 
 # ----------------------------------------------------------------------------
@@ -258,7 +259,8 @@ def main():
         offsets = list(pool.map(lambda k: offset_mv(f"seed{k}", base + 101 + k), range(OFFSET_SEEDS)))
         gain, pedestal, threshold_mv, arrival = gain_job.result()
         (noise, shot), nominal = noise_job.result(), nominal_job.result()
-        gain_sigma, pedestal_sigma, early_ratio, memory = spread_job.result()
+        gain_sigma, pedestal_sigma, early_gain, late_gain, memory = spread_job.result()
+    early_ratio = model.harder_arrival_ratio(early_gain, late_gain, arrival)
 
     channel = model.Channel(gain_column_uv_per_e=gain, noise_e=noise, offset_mv=nominal,
                             offset_sigma_mv=float(np.std(offsets, ddof=1)), pedestal_mv=pedestal,

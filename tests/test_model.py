@@ -263,3 +263,20 @@ def test_early_gain_ratio_out_of_range_fails():
 def test_population_carries_the_arrival_ratio_and_memory():
     pixels = model.draw_population(channel(early_gain_ratio=0.93, memory_mv=0.4), 2, seed=1)
     assert pixels.early_gain_ratio == 0.93 and pixels.memory_mv == 0.4
+
+
+@pytest.mark.parametrize("early, late, taken, want", [
+    (50.0, 55.0, "early", 1.0),       # the gain run took the harder one
+    (50.0, 55.0, "late", 50 / 55),    # the spread run finds the other harder
+    (55.0, 50.0, "late", 1.0),
+    (55.0, 50.0, "early", 50 / 55),
+])
+def test_harder_arrival_ratio_in_both_orders(early, late, taken, want):
+    assert model.harder_arrival_ratio(early, late, taken) == pytest.approx(want)
+
+
+@pytest.mark.parametrize("early, late, taken", [(50.0, 55.0, "middle"), (0.0, 55.0, "late"),
+                                                 (50.0, float("nan"), "early")])
+def test_harder_arrival_ratio_refuses_bad_input(early, late, taken):
+    with pytest.raises(MeasurementError):
+        model.harder_arrival_ratio(early, late, taken)

@@ -32,8 +32,9 @@ class Channel:
     gain_sigma            relative sigma of the gain over pixel mismatch
     pedestal_sigma_mv     sigma of the pedestal over pixel mismatch
     shot_e                leakage shot noise within noise_e, e- rms
-    early_gain_ratio      gain for a hit just after the clamp release over
-                          the gain above, which is for a hit late in the frame
+    early_gain_ratio      gain of the harder arrival time over the gain
+                          above, which is for the arrival that the gain run
+                          found the worse
     memory_mv             shift of the decision level in the frame after a
                           hit, signed as the pedestal
     """
@@ -140,6 +141,17 @@ def draw_population(channel, columns, seed):
     return Population(gain_uv_per_e=gains, pedestal_mv=pedestals,
                       offset_mv=np.repeat(offsets, PIXELS_PER_COLUMN), noise_e=channel.noise_e,
                       early_gain_ratio=channel.early_gain_ratio, memory_mv=channel.memory_mv)
+
+
+def harder_arrival_ratio(early_gain, late_gain, taken):
+    """Gain of the harder of the two arrival times over that of the arrival
+    `taken` ("early" or "late") for the channel's gain, from mean gains of a
+    mismatch run that takes both."""
+    if taken not in ("early", "late"):
+        raise MeasurementError(f"no arrival time {taken!r}")
+    if not (early_gain > 0 and late_gain > 0):
+        raise MeasurementError("an arrival time shows no gain")
+    return min(early_gain, late_gain) / (early_gain if taken == "early" else late_gain)
 
 
 def switching_points_e(population, threshold_mv):
