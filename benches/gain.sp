@@ -55,8 +55,12 @@ ihitlate  sense2 0 pulse(0 65.6n {t_first + 2000n} 1n 1n 1n 1)
 * samples give for the same rows.
 *
 * Slow nodes: the load gate and the filter node of each hit pixel, at the
-* end of the pixel's last row reset before its hit (RST still asserted, as
-* at the operating point), against their operating-point values.
+* end of the pixel's last row reset before its hit, against their
+* operating-point values. The reset is asserted at the operating point as
+* well, and benches/gain.py holds every filter node there at its settled
+* level, found from short runs of this deck. The filter node relaxes by only
+* a few percent of its distance in a frame, so gain.py turns its drift
+* into a distance from settled with the slope that those runs found.
 .control
 set num_threads=1
 save v(xcol.thr_l) v(xcol.latch_l) v(xcol.az1_l) v(xcol.rst0_l) v(xcol.rst2_l) v(half)
@@ -98,12 +102,14 @@ meas tran lg0 find v(xcol.xpix0.load_gate) at=t_reset0
 meas tran fn0 find v(xcol.xpix0.filter) at=t_reset0
 meas tran lg2 find v(xcol.xpix2.load_gate) at=t_reset2
 meas tran fn2 find v(xcol.xpix2.filter) at=t_reset2
-let drift = vector(4)
+let drift = vector(2)
 let drift[0] = abs(lg0 - v(xcol.xpix0.load_gate)[0])
-let drift[1] = abs(fn0 - v(xcol.xpix0.filter)[0])
-let drift[2] = abs(lg2 - v(xcol.xpix2.load_gate)[0])
-let drift[3] = abs(fn2 - v(xcol.xpix2.filter)[0])
-let unsettled = vecmax(drift) * 1e3
+let drift[1] = abs(lg2 - v(xcol.xpix2.load_gate)[0])
+let load_gate_drift = vecmax(drift) * 1e3
+let filter_drift_0 = (fn0 - v(xcol.xpix0.filter)[0]) * 1e3
+let filter_drift_2 = (fn2 - v(xcol.xpix2.filter)[0]) * 1e3
+let filter_frames_0 = t_reset0 / 800e-9
+let filter_frames_2 = t_reset2 / 800e-9
 
 let column_early = (col_step_9 + col_late_9 - col_step_8 - col_late_8) / 820 * 1e6
 let column_late = (col_step_11 + col_late_11 - col_step_10 - col_late_10) / 820 * 1e6
@@ -134,7 +140,11 @@ echo "cg_highest_uv_per_e = $&cg_highest"
 echo "cg_column_uv_per_e = $&cg_column"
 echo "memory_e = $&memory"
 echo "late_after_read_pct = $&late_share"
-echo "unsettled_mv = $&unsettled"
+echo "load_gate_drift_mv = $&load_gate_drift"
+echo "filter_drift_0_mv = $&filter_drift_0"
+echo "filter_drift_2_mv = $&filter_drift_2"
+echo "filter_frames_0 = $&filter_frames_0"
+echo "filter_frames_2 = $&filter_frames_2"
 echo "column_pedestal_mv = $&pedestal"
 echo "threshold_mv = $&threshold_mv"
 echo "typed_gain_error_pct = $&typed_error"

@@ -16,6 +16,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from vouscan import bench, model, search          # noqa: E402
+sys.path.insert(0, str(ROOT / "benches"))
+import gain as gain_bench                         # noqa: E402
 from vouscan.bench import figure                  # noqa: E402
 from vouscan.waveforms import MeasurementError    # noqa: E402
 
@@ -57,7 +59,7 @@ def gain_and_pedestal(seed):
     switch. It is the quantity that the threshold is set against, on the
     same line as the gain.
     """
-    results = run_deck("gain", (ROOT / "benches/gain.sp").read_text(), seed)
+    results = gain_bench.run(RUN, seed)
     column = figure(results, "cg_column_uv_per_e", "gain")
     pedestal = figure(results, "column_pedestal_mv", "gain")
     threshold = figure(results, "threshold_mv", "gain")
