@@ -16,19 +16,22 @@ for 1/f and a low output conductance} 575 -172 0 0 0.2 0.2 {}
 T {M12  1 / 0.6 native
 upper load, native bins stop at L 0.8,
 so two in series give L 1.2} 575 -422 0 0 0.2 0.2 {}
-T {M3  0.42 / 0.8 native
-load-gate feed, subthreshold, about 1.3 to 2.1 nS
-set by its replica on VFEED, native for headroom
-at ss_cold} 40 -620 0 0 0.2 0.2 {}
-T {M4  0.42 / 0.6 native
-load gate preset at start-up, passes VLOAD,
-narrow for a small release kick} -500 -610 0 0 0.2 0.2 {}
-T {C1  3 / 3
-bootstrap, about 20 fF, no larger
-or the reset step leaves the window} -140 -230 0 0 0.2 0.2 {}
+T {M14  0.42 / 0.8 native
+dummy on RSTB, takes back the charge
+that M4 leaves on the load gate,
+native and long so that its channel
+tracks M4's over the corners} 40 -620 0 0 0.2 0.2 {}
+T {M4  1 / 0.5 native
+load gate refresh to VLOAD on RST,
+native to pass VLOAD at ss_cold,
+wide for an overlap that balances M14's} -500 -610 0 0 0.2 0.2 {}
+T {C1  4 / 4
+bootstrap, about 35 fF, makes up for
+the channel of M14, a larger one
+slows the output for a late hit} -140 -230 0 0 0.2 0.2 {}
 T {M5  0.42 / 1 lvt
 feedback, subthreshold,
-about 5 nS, 10 us with C3} -70 70 0 0 0.2 0.2 {}
+2 to 3 nS, 20 us with C3} -70 70 0 0 0.2 0.2 {}
 T {M6  0.42 / 0.5 thick oxide
 forward diode, low junction
 leakage on SENSE} -70 270 0 0 0.2 0.2 {}
@@ -88,8 +91,7 @@ N -280 -275 20 -275 {}
 N 20 -275 200 -275 {}
 N 200 -275 300 -275 {}
 N -1100 -520 -280 -520 {}
-N -280 -520 20 -520 {}
-N 20 -520 20 -450 {}
+N 20 -450 20 -480 {}
 N -280 -450 -280 -520 {}
 N 200 -230 200 -275 {}
 N 200 -170 200 -20 {}
@@ -138,7 +140,6 @@ N 1320 -250 1320 -700 {}
 N 1320 -190 1320 -50 {}
 N 1320 10 1320 100 {}
 N 1320 100 1650 100 {}
-N -1100 300 -1020 300 {}
 C {iopin.sym} -1100 -700 0 1 {name=p1 lab=VDD}
 C {iopin.sym} -1100 700 0 1 {name=p2 lab=VSS}
 C {iopin.sym} -1100 400 0 1 {name=p3 lab=SENSE}
@@ -151,8 +152,7 @@ C {ipin.sym} -1100 100 0 0 {name=p9 lab=VRST}
 C {ipin.sym} -1100 150 0 0 {name=p10 lab=VCLAMP}
 C {ipin.sym} -1100 -520 0 0 {name=p11 lab=VLOAD}
 C {ipin.sym} -1100 250 0 0 {name=p12 lab=VFB}
-C {ipin.sym} -1100 300 0 0 {name=p13 lab=VFEED}
-C {opin.sym} 1650 100 0 0 {name=p14 lab=COL}
+C {opin.sym} 1650 100 0 0 {name=p13 lab=COL}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M1 L=0.18 W=1.6 nf=1 mult=1 model=nfet_01v8_lvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
@@ -161,11 +161,11 @@ C {sky130_fd_pr/nfet_03v3_nvt.sym} 400 -150 0 0 {name=M2 L=0.6 W=1 nf=1 mult=1 m
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -420 0 0 {name=M3 L=0.8 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} 0 -420 0 0 {name=M14 L=0.8 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/nfet_03v3_nvt.sym} -300 -420 0 0 {name=M4 L=0.6 W=0.42 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
+C {sky130_fd_pr/nfet_03v3_nvt.sym} -300 -420 0 0 {name=M4 L=0.5 W=1 nf=1 mult=1 model=nfet_03v3_nvt spiceprefix=X
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
@@ -205,7 +205,7 @@ C {sky130_fd_pr/nfet_01v8.sym} -100 520 0 0 {name=M13 L=0.15 W=0.42 nf=1 mult=1 
 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=3 L=3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 -200 0 0 {name=C1 model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 900 -20 3 0 {name=C2 model=cap_mim_m3_1 W=7 L=7 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} -450 260 0 0 {name=C3 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 700 100 0 0 {name=C4 model=cap_mim_m3_1 W=9.8 L=9.8 MF=1 spiceprefix=X}
@@ -224,7 +224,7 @@ C {lab_pin.sym} 420 -275 0 1 {name=l12 lab=LOAD_MID}
 C {lab_pin.sym} 120 -420 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} -180 -420 0 1 {name=l14 lab=VSS}
 C {lab_pin.sym} 50 -275 0 1 {name=l15 lab=LOAD_GATE}
-C {lab_pin.sym} -320 -420 0 0 {name=l16 lab=PRST}
+C {lab_pin.sym} -320 -420 0 0 {name=l16 lab=RST}
 C {lab_pin.sym} -130 100 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} -130 300 0 1 {name=l18 lab=VSS}
 C {lab_pin.sym} -270 100 0 0 {name=l19 lab=VFB}
@@ -248,5 +248,5 @@ C {lab_pin.sym} 1420 -20 0 1 {name=l36 lab=VSS}
 C {lab_pin.sym} 1420 -220 0 1 {name=l37 lab=VSS}
 C {lab_pin.sym} 1320 -90 0 0 {name=l38 lab=FOLLOWER_DRAIN}
 C {lab_pin.sym} 1280 -220 0 0 {name=l39 lab=SEL}
-C {lab_pin.sym} -1020 300 0 1 {name=l40 lab=VFEED}
-C {lab_pin.sym} -20 -420 0 0 {name=l41 lab=VFEED}
+C {lab_pin.sym} -20 -420 0 0 {name=l40 lab=RSTB}
+C {lab_pin.sym} 20 -480 0 1 {name=l41 lab=LOAD_GATE}
