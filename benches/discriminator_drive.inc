@@ -13,7 +13,7 @@
 
 vsupply VDD 0 {vdd}
 
-xbias   VDD 0 vrst vclamp vload vfb vfeed vbn vbc VBP VCM bias
+xbias   VDD 0 vrst vclamp vload vfb vbn vbc VBP VCM bias
 
 * Threshold levels through the column bench's source impedance
 vthrh   THRH_SRC 0 {thr_level + threshold}

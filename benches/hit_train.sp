@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------
 
 vdd     vdd 0 {vdd}
-xbias   vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
+xbias   vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 
 * The pixels sit in row 0: clamp closed in phases 5 to 9, reset in phase 5,
 * one row of 16 phases of 12.5 ns in a frame of 800 ns. SEL stays on so that
@@ -52,7 +52,7 @@ cwcla   clampa 0 6f
 cwrsa   rsta   0 6f
 cwrsba  rstba  0 6f
 
-xpixa   vdd 0 sense_a rsta rstba prsta clampa sela vrst vclamp vload vfb vfeed col_a pixel
+xpixa   vdd 0 sense_a rsta rstba prsta clampa sela vrst vclamp vload vfb col_a pixel
 dsensea 0 sense_a sense_diode
 xsinka  col_a vbn vbc 0 column_sink
 ccola   col_a 0 300f
@@ -75,7 +75,7 @@ cwclb   clampb 0 6f
 cwrsb   rstb   0 6f
 cwrsbb  rstbb  0 6f
 
-xpixb   vdd 0 sense_b rstb rstbb prstb clampb selb vrst vclamp vload vfb vfeed col_b pixel
+xpixb   vdd 0 sense_b rstb rstbb prstb clampb selb vrst vclamp vload vfb col_b pixel
 dsenseb 0 sense_b sense_diode
 xsinkb  col_b vbn vbc 0 column_sink
 ccolb   col_b 0 300f

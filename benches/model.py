@@ -107,7 +107,7 @@ SPREAD_HEAD = """\
 .param frame = 800n
 .param phase = 12.5n
 vdd     vdd 0 {{vdd}}
-xbias   vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
+xbias   vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 vsel    sel_a   0 {{vdd}}
 vclamp  clamp_a 0 pulse(0 {{vdd}} {{5*phase}} 200p 200p {{5*phase-200p}} {{frame}})
 * RST is held for the first 20 ns, so that the operating point is that of a
@@ -131,7 +131,7 @@ cwsel{k}  sel{k}   0 6f
 cwcl{k}   clamp{k} 0 6f
 cwrs{k}   rst{k}   0 6f
 cwrsb{k}  rstb{k}  0 6f
-xpix{k}   vdd 0 sense{k} rst{k} rstb{k} prst{k} clamp{k} sel{k} vrst vclamp vload vfb vfeed col{k} pixel
+xpix{k}   vdd 0 sense{k} rst{k} rstb{k} prst{k} clamp{k} sel{k} vrst vclamp vload vfb col{k} pixel
 dsense{k} 0 sense{k} sense_diode
 ihit{k}   sense{k} 0 pulse(0 65.6n {{3*frame + {arrival}}} 1n 1n 1n 1)
 xsink{k}  col{k} vbn vbc 0 column_sink

@@ -27,7 +27,7 @@ COMMON = """\
 .include {netlist}
 .include {root}/benches/sense_diode.inc
 vdd vdd 0 {vdd}
-xbias vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
+xbias vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 """
 
 # One pixel read on the column line with its three neighbours idle; the
@@ -45,10 +45,10 @@ iin sense0 0 dc 0 ac 1
 vsel sel 0 {vdd}
 voff off 0 0
 vclampg clampg 0 {clamp}
-xpix0 vdd 0 sense0 off high off clampg sel vrst vclamp vload vfb vfeed col pixel
-xpix1 vdd 0 sense1 off high off off off vrst vclamp vload vfb vfeed col pixel
-xpix2 vdd 0 sense2 off high off off off vrst vclamp vload vfb vfeed col pixel
-xpix3 vdd 0 sense3 off high off off off vrst vclamp vload vfb vfeed col pixel
+xpix0 vdd 0 sense0 off high off clampg sel vrst vclamp vload vfb col pixel
+xpix1 vdd 0 sense1 off high off off off vrst vclamp vload vfb col pixel
+xpix2 vdd 0 sense2 off high off off off vrst vclamp vload vfb col pixel
+xpix3 vdd 0 sense3 off high off off off vrst vclamp vload vfb col pixel
 xsink col vbn vbc 0 column_sink
 cw_col col 0 26f
 vthr thr_source 0 0.6

@@ -9,7 +9,7 @@ Vouscan pixel feedback loop gain
 .option gmin=1e-18 abstol=1e-19
 
 vdd    vdd    0 {vdd}
-xbias  vdd 0 vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
+xbias  vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 vreset reset  0 0
 vdummy rstb   0 {vdd}
 vclose close  0 {vdd}
@@ -25,7 +25,7 @@ vsel   sel    0 {vdd}
 * Forward path: filter node forced, amplifier output observed
 * ----------------------------------------------------------------------------
 
-x1       vdd 0 sense1 reset rstb reset close sel vrst vclamp vload vfb vfeed col1 pixel
+x1       vdd 0 sense1 reset rstb reset close sel vrst vclamp vload vfb col1 pixel
 vleak1   sense1 diode1 0
 dsense1  0 diode1 sense_diode
 isink1   col1 0 6u
@@ -37,7 +37,7 @@ cbreak1  inject1 x1.filter 1
 * Return path: amplifier output forced, filter node observed
 * ----------------------------------------------------------------------------
 
-x2       vdd 0 sense2 reset rstb reset close sel vrst vclamp vload vfb vfeed col2 pixel
+x2       vdd 0 sense2 reset rstb reset close sel vrst vclamp vload vfb col2 pixel
 vleak2   sense2 diode2 0
 dsense2  0 diode2 sense_diode
 isink2   col2 0 6u

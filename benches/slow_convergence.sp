@@ -54,7 +54,7 @@ cwrs    rst    0  6f
 cwrsb   rstb   0  6f
 
 vbias   vdd      vdd_bias  0
-xbias   vdd_bias 0  vrst vclamp vload vfb vfeed vbn vbc vbp vcm  bias
+xbias   vdd_bias 0  vrst vclamp vload vfb vbn vbc vbp vcm  bias
 vsink   col      col_sink  0
 xsink   col_sink vbn vbc 0  column_sink
 ccol    col      0  300f
@@ -64,7 +64,7 @@ xtail   tail_drain vbp tail_source vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1
 vtdrain tail_drain 0  pwl(0 0 {ramp} {vdd-0.6})
 ccm     vcm      0  100f
 
-xpix    vdd 0 sense rst rstb prst clamp sel vrst vclamp vload vfb vfeed col  pixel
+xpix    vdd 0 sense rst rstb prst clamp sel vrst vclamp vload vfb col  pixel
 dsense  0  sense  sense_diode
 
 * ----------------------------------------------------------------------------
@@ -92,7 +92,7 @@ cweqrs  rst_eq   0  6f
 cweqrsb rstb_eq  0  6f
 
 vbias_eq steady  vdd_bias_eq  0
-xbias_eq vdd_bias_eq 0  vrst_eq vclamp_eq vload_eq vfb_eq vfeed_eq vbn_eq vbc_eq vbp_eq vcm_eq  bias
+xbias_eq vdd_bias_eq 0  vrst_eq vclamp_eq vload_eq vfb_eq vbn_eq vbc_eq vbp_eq vcm_eq  bias
 vsink_eq col_eq  col_sink_eq  0
 xsink_eq col_sink_eq vbn_eq vbc_eq 0  column_sink
 ccol_eq  col_eq  0  300f
@@ -102,7 +102,7 @@ xtail_eq tail_drain_eq vbp_eq tail_source_eq steady sky130_fd_pr__pfet_01v8 L=2 
 vtdr_eq  tail_drain_eq 0  {vdd-0.6}
 ccm_eq   vcm_eq  0  100f
 
-xpix_eq  steady 0 sense_eq rst_eq rstb_eq 0 clamp_eq sel_eq vrst_eq vclamp_eq vload_eq vfb_eq vfeed_eq col_eq  pixel
+xpix_eq  steady 0 sense_eq rst_eq rstb_eq 0 clamp_eq sel_eq vrst_eq vclamp_eq vload_eq vfb_eq col_eq  pixel
 dsense_eq 0  sense_eq  sense_diode
 
 .nodeset v(sense_eq)=0.67 v(xpix_eq.amp_out)=0.67 v(xpix_eq.filter)=0.67 v(xpix_eq.load_gate)=1.1

@@ -59,7 +59,7 @@ cwrs    rst    0  6f
 cwrsb   rstb   0  6f
 
 vbias   vdd      vdd_bias  0
-xbias   vdd_bias 0  vrst vclamp vload vfb vfeed vbn vbc vbp vcm  bias
+xbias   vdd_bias 0  vrst vclamp vload vfb vbn vbc vbp vcm  bias
 vsink   col      col_sink  0
 xsink   col_sink vbn vbc 0  column_sink
 ccol    col      0  300f
@@ -73,7 +73,7 @@ itdrain 0 tail_drain pwl(0 0 {ramp} {(vdd-0.6)/1k})
 rtdrain tail_drain 0 1k
 ccm     vcm      0  100f
 
-xpix    vdd 0 sense rst rstb prst clamp sel vrst vclamp vload vfb vfeed col  pixel
+xpix    vdd 0 sense rst rstb prst clamp sel vrst vclamp vload vfb col  pixel
 dsense  0  sense  sense_diode
 
 * ----------------------------------------------------------------------------
@@ -101,7 +101,7 @@ cweqrs  rst_eq   0  6f
 cweqrsb rstb_eq  0  6f
 
 vbias_eq steady  vdd_bias_eq  0
-xbias_eq vdd_bias_eq 0  vrst_eq vclamp_eq vload_eq vfb_eq vfeed_eq vbn_eq vbc_eq vbp_eq vcm_eq  bias
+xbias_eq vdd_bias_eq 0  vrst_eq vclamp_eq vload_eq vfb_eq vbn_eq vbc_eq vbp_eq vcm_eq  bias
 vsink_eq col_eq  col_sink_eq  0
 xsink_eq col_sink_eq vbn_eq vbc_eq 0  column_sink
 ccol_eq  col_eq  0  300f
@@ -112,7 +112,7 @@ itdr_eq  0 tail_drain_eq {(vdd-0.6)/1k}
 rtdr_eq  tail_drain_eq 0 1k
 ccm_eq   vcm_eq  0  100f
 
-xpix_eq  steady 0 sense_eq rst_eq rstb_eq 0 clamp_eq sel_eq vrst_eq vclamp_eq vload_eq vfb_eq vfeed_eq col_eq  pixel
+xpix_eq  steady 0 sense_eq rst_eq rstb_eq 0 clamp_eq sel_eq vrst_eq vclamp_eq vload_eq vfb_eq col_eq  pixel
 dsense_eq 0  sense_eq  sense_diode
 ihit_eq  sense_eq 0 pulse(0 65.6n {first_test} 1n 1n 1n {10*frame})
 
@@ -144,8 +144,8 @@ if residual gt 0.03
   quit 1
 end
 
-save v(vrst) v(vclamp) v(vload) v(vfb) v(vfeed) v(vbn) v(vbc) v(vbp) v(vcm)
-+ v(vrst_eq) v(vclamp_eq) v(vload_eq) v(vfb_eq) v(vfeed_eq) v(vbn_eq) v(vbc_eq) v(vbp_eq) v(vcm_eq)
+save v(vrst) v(vclamp) v(vload) v(vfb) v(vbn) v(vbc) v(vbp) v(vcm)
++ v(vrst_eq) v(vclamp_eq) v(vload_eq) v(vfb_eq) v(vbn_eq) v(vbc_eq) v(vbp_eq) v(vcm_eq)
 + i(vbias) i(vsink) i(vtail) i(vbias_eq) i(vsink_eq) i(vtail_eq)
 + v(col) v(col_eq) v(xpix.load_gate) v(xpix_eq.load_gate) v(xpix.filter) v(xpix_eq.filter)
 + @m.xpix.xm1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xpix_eq.xm1.msky130_fd_pr__nfet_01v8_lvt[id]
@@ -169,7 +169,7 @@ let initial = 0
 * from then on, and already 5 us before rst_n rises.
 let tbias  = 0
 let tready = 0
-foreach line vrst vclamp vload vfb vfeed vbn vbc vbp vcm
+foreach line vrst vclamp vload vfb vbn vbc vbp vcm
   let wave    = v($line)
   let steady  = v({$line}_eq)
   let bad     = abs(wave - steady) gt 1m

@@ -10,7 +10,7 @@
 * Bias
 * ----------------------------------------------------------------------------
 
-xbias VDD VSS vrst vclamp vload vfb vfeed vbn vbc vbp vcm bias
+xbias VDD VSS vrst vclamp vload vfb vbn vbc vbp vcm bias
 
 * ----------------------------------------------------------------------------
 * Line drivers
@@ -67,13 +67,13 @@ xdlatchb  VDD VSS latch_n latch_l line_driver
 * Pixels
 * ----------------------------------------------------------------------------
 
-xpix0 VDD VSS SENSE0 rst0_l rstb0_l prst_l clamp0_l sel0_l vrst vclamp vload vfb vfeed col
+xpix0 VDD VSS SENSE0 rst0_l rstb0_l prst_l clamp0_l sel0_l vrst vclamp vload vfb col
 +     pixel
-xpix1 VDD VSS SENSE1 rst1_l rstb1_l prst_l clamp1_l sel1_l vrst vclamp vload vfb vfeed col
+xpix1 VDD VSS SENSE1 rst1_l rstb1_l prst_l clamp1_l sel1_l vrst vclamp vload vfb col
 +     pixel
-xpix2 VDD VSS SENSE2 rst2_l rstb2_l prst_l clamp2_l sel2_l vrst vclamp vload vfb vfeed col
+xpix2 VDD VSS SENSE2 rst2_l rstb2_l prst_l clamp2_l sel2_l vrst vclamp vload vfb col
 +     pixel
-xpix3 VDD VSS SENSE3 rst3_l rstb3_l prst_l clamp3_l sel3_l vrst vclamp vload vfb vfeed col
+xpix3 VDD VSS SENSE3 rst3_l rstb3_l prst_l clamp3_l sel3_l vrst vclamp vload vfb col
 +     pixel
 
 * ----------------------------------------------------------------------------
