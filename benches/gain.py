@@ -17,6 +17,7 @@ from vouscan.waveforms import MeasurementError    # noqa: E402
 FIGURES = ("cg_early_uv_per_e", "cg_late_uv_per_e", "cg_uv_per_e", "cg_highest_uv_per_e",
            "cg_column_uv_per_e", "memory_e", "late_after_read_pct", "column_pedestal_mv",
            "threshold_mv", "typed_gain_error_pct")
+FILTERS = [f"xcol.xpix{pixel}.filter" for pixel in range(4)]
 
 
 def row_zero_s():
@@ -34,7 +35,7 @@ def run(folder, seed=None):
     pixels' load gates in the deck itself, and the filter nodes in the last
     of the short runs that found their level."""
     body = (ROOT / "benches/gain.sp").read_text()
-    results = settle.settled_run(folder, ROOT, "gain", body, row_zero_s(), seed)
+    results = settle.settled_run(folder, ROOT, "gain", body, FILTERS, row_zero_s(), seed)
     results["unsettled_mv"] = max(bench.figure(results, "load_gate_drift_mv", "gain"),
                                   results["filter_distance_mv"])
     return results

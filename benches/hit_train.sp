@@ -4,8 +4,7 @@
 
 .include $ROOT/benches/sense_diode.inc
 
-* Junction gmin and abstol stay far below the leakage at 0 C, so that the
-* load gate rests where its feed and its junctions balance.
+* Junction gmin and abstol stay far below the leakage at 0 C.
 .option gmin=1e-18 abstol=1e-18 method=gear
 
 * ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ import numpy as np
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from vouscan import bench, model, search          # noqa: E402
+from vouscan import bench, model, search, settle  # noqa: E402
 sys.path.insert(0, str(ROOT / "benches"))
 import gain as gain_bench                         # noqa: E402
 from vouscan.bench import figure                  # noqa: E402
@@ -101,6 +101,7 @@ def offset_mv(tag, seed):
 # carries no current, stops the first time point for some mismatch draws;
 # 1e-16 A stays well below the sensing diode's leakage at 0 C.
 CHAINS = 12
+SETTLED_MV = 1.0           # filter nodes at most this far from settled
 ARRIVALS = ("800n", "130n")
 
 SPREAD_HEAD = """\
@@ -114,7 +115,8 @@ xbias   vdd 0 vrst vclamp vload vfb vbn vbc vbp vcm bias
 vsel    sel_a   0 {{vdd}}
 vclamp  clamp_a 0 pulse(0 {{vdd}} {{5*phase}} 200p 200p {{5*phase-200p}} {{frame}})
 * RST is held for the first 20 ns, so that the operating point is that of a
-* pixel reset to its own level and the load gate starts at its feed's level.
+* pixel reset to its own level with its load gate at VLOAD. The filter nodes
+* start at their settled levels (vouscan/settle.py).
 vreset  rst_a   rst_hold pulse(0 {{vdd}} {{5*phase}} 200p 200p {{phase-200p}} {{frame}})
 vhold   rst_hold 0       pwl(0 {{vdd}} 20n {{vdd}} 20.2n 0)
 vpreset prst_a  0 0
@@ -170,7 +172,11 @@ def pixel_spreads(seed):
     """Relative gain sigma, pedestal sigma (mV on the column line), the mean
     gains of the early and the late hit, and the shift of the frame after a
     hit, as the decision level moves (mV on the column line)."""
-    results = run_deck("spread", spread_deck(CHAINS), seed)
+    filters = [f"xpix{k}.filter" for k in range(CHAINS)]
+    results = settle.settled_run(RUN, ROOT, "spread", spread_deck(CHAINS), filters, 0.0, seed)
+    if results["filter_distance_mv"] > SETTLED_MV:
+        raise MeasurementError(f"spread deck's filter nodes {results['filter_distance_mv']:.2f} mV "
+                               f"from settled")
     reading = lambda name: np.array([figure(results, f"{name}{k}_mv", "spread")    # noqa: E731
                                      for k in range(CHAINS)])
     pedestals, signals, following = reading("pedestal"), reading("signal"), reading("next")

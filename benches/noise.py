@@ -49,6 +49,13 @@ xpix0 vdd 0 sense0 off high off clampg sel vrst vclamp vload vfb col pixel
 xpix1 vdd 0 sense1 off high off off off vrst vclamp vload vfb col pixel
 xpix2 vdd 0 sense2 off high off off off vrst vclamp vload vfb col pixel
 xpix3 vdd 0 sense3 off high off off off vrst vclamp vload vfb col pixel
+* The load gates float between their refreshes, so each is tied to VLOAD only
+* for the operating point, through 1 GOhm: with about 40 fF that corner lies
+* near 4 kHz, far below the band that the sampling weights pass.
+rrefresh0 xpix0.load_gate vload 1g
+rrefresh1 xpix1.load_gate vload 1g
+rrefresh2 xpix2.load_gate vload 1g
+rrefresh3 xpix3.load_gate vload 1g
 xsink col vbn vbc 0 column_sink
 cw_col col 0 26f
 vthr thr_source 0 0.6
@@ -135,9 +142,9 @@ def pixel_groups():
         "shot": lambda path: path == "dsense0",
         "follower_sink": lambda path: path.startswith(FOLLOWER + ("xsink.",)),
         "clamp": lambda path: path.startswith(CLAMP_SWITCH),
-        "pixel": lambda path: path.startswith("xpix0."),
+        "pixel": lambda path: path.startswith("xpix0.") or path == "rrefresh0",
         "bias": lambda path: path.startswith("xbias."),
-        "column": lambda path: path.startswith(("xpix1.", "xpix2.", "xpix3.", "dsense")),
+        "column": lambda path: path.startswith(("xpix1.", "xpix2.", "xpix3.", "dsense", "rrefresh")),
         "discriminator": lambda path: path.startswith(("xpre.", "xlat.")) or path == "rthr",
     }
 

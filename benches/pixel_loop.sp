@@ -45,6 +45,14 @@ ccol2    col2 0 100f
 vinject2 inject2 0 dc 0 ac 1
 cbreak2  inject2 x2.amp_out 1
 
+* The load gate is refreshed from VLOAD in every row and floats in between.
+* Far below the refresh rate of one per frame that sampled refresh acts as
+* the switched-capacitor conductance C/T of the load gate's capacitance (about
+* 40 fF) over the frame (800 ns), which these resistors stand for, because RST
+* is held low here and ngspice has no periodic analysis.
+rrefresh1 x1.load_gate vload 20meg
+rrefresh2 x2.load_gate vload 20meg
+
 * Newton needs a start near the femtoampere equilibrium.
 .nodeset v(sense1)=0.66 v(x1.amp_out)=0.68 v(x1.filter)=0.68 v(x1.load_mid)=0.8 v(x1.load_gate)=1.07
 .nodeset v(sense2)=0.66 v(x2.amp_out)=0.68 v(x2.filter)=0.68 v(x2.load_mid)=0.8 v(x2.load_gate)=1.07

@@ -138,14 +138,14 @@ tran 12.5n 200u 0 2.5n
 linearize
 
 * Grid of 12.5 ns: sample 1680 is the release and a frame is 64 samples.
-* Each node is judged at every frame's latch (sample 14 of the frame) with
+* Each node is judged at every frame's latch (sample 9 of the frame) with
 * the start-up bench's tolerances: load gate 2 mV, filter node 10 mV.
 let n       = length(time)
 let last    = n - 1
 let start   = 1680
 let frames  = floor((n - start - 64) / 64)
 let judged  = vector(frames)
-let latch   = start + 14 + 64 * judged
+let latch   = start + 9 + 64 * judged
 let gate    = v(xpix.load_gate) - v(xpix_eq.load_gate)
 let filter  = v(xpix.filter) - v(xpix_eq.filter)
 let tgate   = 0

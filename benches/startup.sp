@@ -153,7 +153,7 @@ tran 12.5n 161u 0 2.5n
 linearize
 
 * Grid of 12.5 ns: sample 1680 is the release, a frame is 64 samples, the
-* read is 3 samples into it and the latch 14.
+* read is 3 samples into it and the latch 9.
 let n       = length(time)
 let last    = n - 1
 let tend    = time[last]
@@ -161,7 +161,7 @@ let index   = vector(n)
 let start   = 1680
 let frames  = floor((n - start - 64) / 64)
 let judged  = vector(frames)
-let latch   = start + 14 + 64 * judged
+let latch   = start + 9 + 64 * judged
 let read    = start + 3 + 64 * (judged + 1)
 let initial = 0
 

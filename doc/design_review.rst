@@ -388,3 +388,10 @@ checking. Each row below gives a finding that the project has acted on.
      - high
      - The latch decides in phase 9, before the clamp release.
      - ``column_rehit`` bench (row column_rehit); ``arrival`` bench
+   * - S1
+     - With the continuous load-gate feed a hit 5 ns after the clamp release
+       read 0.833 of the typical gain at ff_hot, in settled frames.
+     - high
+     - The load gate is refreshed from VLOAD with the row reset and floats
+       between refreshes.
+     - ``gain`` bench (rows gain, gain_settled, goal gain_spread_low)

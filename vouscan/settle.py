@@ -1,5 +1,5 @@
 # ============================================================================
-# settle.py   Filter nodes of a column deck started at their settled level
+# settle.py   Filter nodes of a pixel deck started at their settled level
 # ============================================================================
 
 import math
@@ -8,13 +8,12 @@ import re
 from vouscan import bench
 from vouscan.waveforms import MeasurementError
 
-PIXELS = 4
 FRAME_S = 800e-9
 
-# One frame, from the end of pixel 0's row reset in frame 0 (phase 5 ends
-# 75 ns into the row; the lines lag the clock by about a nanosecond). Every
-# pixel has exactly one row reset inside it.
-PERIOD_START_S = 73e-9
+# One frame, from late in the first pixel's row reset in frame 0 (phase 5
+# ends 75 ns into the row, and the lines lag the clock by about a
+# nanosecond), so that the frame holds one whole row reset of every pixel
+RESET_END_S = 73e-9
 
 # Second start of each filter node, above the first; the last drift run must
 # start this close to settled, within so many refinements
@@ -51,43 +50,41 @@ def _split(body):
 
 def period(row_zero_s):
     """Start and end (s) of the frame over which each filter node's change
-    is taken."""
-    start = row_zero_s + PERIOD_START_S
+    is taken, for a deck whose row 0 starts at `row_zero_s`."""
+    start = row_zero_s + RESET_END_S
     return start, start + FRAME_S
 
 
-def with_levels(body, levels):
-    """The deck `body` with each pixel's filter node held at its level (V)
-    for the operating point."""
-    if sorted(levels) != list(range(PIXELS)):
+def with_levels(body, nodes, levels):
+    """The deck `body` with each filter node of `nodes` held at its level
+    (V, keyed by the node's index) for the operating point."""
+    if sorted(levels) != list(range(len(nodes))):
         raise MeasurementError("a filter level is missing")
     for level in levels.values():
         if not 0 < level < 2:
             raise MeasurementError(f"filter level {level} V is not a node voltage of the pixel")
     circuit, _ = _split(body)
-    lines = "".join(f".ic v(xcol.xpix{pixel}.filter)={levels[pixel]:.6f}\n" for pixel in range(PIXELS))
+    lines = "".join(f".ic v({node})={levels[index]:.6f}\n" for index, node in enumerate(nodes))
     return circuit + lines + body[len(circuit):]
 
 
-def drift_deck(body, row_zero_s, levels=None):
+def drift_deck(body, nodes, row_zero_s, levels=None):
     """The deck `body`, with its filter nodes held at `levels` for the
     operating point where given, and its control block replaced by a run of
-    one frame that prints each filter node at the operating point
-    (filter_op_N) and at the frame's start and end (filter_start_N,
-    filter_end_N)."""
+    one frame that prints each node at the operating point (filter_op_N)
+    and at the frame's start and end (filter_start_N, filter_end_N)."""
     if levels is not None:
-        body = with_levels(body, levels)
+        body = with_levels(body, nodes, levels)
     circuit, _ = _split(body)
     start, end = period(row_zero_s)
     measures = ""
-    for pixel in range(PIXELS):
-        node = f"v(xcol.xpix{pixel}.filter)"
-        measures += (f"let filter_op_{pixel} = {node}[0]\n"
-                     f"meas tran filter_start_{pixel} find {node} at={start:.4e}\n"
-                     f"meas tran filter_end_{pixel} find {node} at={end:.4e}\n")
+    for index, node in enumerate(nodes):
+        measures += (f"let filter_op_{index} = v({node})[0]\n"
+                     f"meas tran filter_start_{index} find v({node}) at={start:.4e}\n"
+                     f"meas tran filter_end_{index} find v({node}) at={end:.4e}\n")
         for name in ("op", "start", "end"):
-            measures += f'echo "filter_{name}_{pixel} = $&filter_{name}_{pixel}"\n'
-    saved = " ".join(f"v(xcol.xpix{pixel}.filter)" for pixel in range(PIXELS))
+            measures += f'echo "filter_{name}_{index} = $&filter_{name}_{index}"\n'
+    saved = " ".join(f"v({node})" for node in nodes)
     return circuit + DRIFT.format(saved=saved, stop=end * 1e9 + 5, measures=measures)
 
 
@@ -117,15 +114,15 @@ def pixel_slope(first, second, pixel):
     return slope
 
 
-def slopes_from(first, second):
-    return {pixel: pixel_slope(first, second, pixel) for pixel in range(PIXELS)}
+def slopes_from(first, second, count):
+    return {index: pixel_slope(first, second, index) for index in range(count)}
 
 
 def settled_levels(results, slopes):
     """Each pixel's settled filter level (V): one Newton step from a drift
     run's start, with the given slopes."""
     levels = {}
-    for pixel in range(PIXELS):
+    for pixel in slopes:
         start, change = _start_and_change(results, pixel)
         levels[pixel] = start - change / slopes[pixel]
     return levels
@@ -135,7 +132,7 @@ def latest_slopes(runs, slopes):
     """Secant slopes from the last two drift runs where they give one, and
     the given slopes elsewhere."""
     latest = dict(slopes)
-    for pixel in range(PIXELS):
+    for pixel in slopes:
         try:
             latest[pixel] = pixel_slope(runs[-2], runs[-1], pixel)
         except MeasurementError:
@@ -147,25 +144,24 @@ def distance(results, slopes):
     """Largest distance (V) of a drift run's filter nodes from settled, from
     their change over the frame and the slope of that change."""
     return max(abs((_figures(results, "end", pixel) - _figures(results, "start", pixel)) / slopes[pixel])
-               for pixel in range(PIXELS))
+               for pixel in slopes)
 
 
-def settled_run(folder, root, name, body, row_zero_s, seed=None):
-    """Run the column deck `body` from settled filter nodes. Two drift runs
-    STEP_V apart give each node's slope, and secant steps refine the level
-    until a drift run starts within TOLERANCE_V of settled, or REFINEMENTS
-    runs later. Returns the figures that the deck printed, with the last
-    drift run's distance from settled (filter_distance_mv)."""
+def settled_run(folder, root, name, body, nodes, row_zero_s, seed=None):
+    """Run the deck `body` from settled filter nodes (`nodes`). Two drift
+    runs STEP_V apart give each node's slope, and secant steps refine the
+    level until a drift run starts within TOLERANCE_V of settled, or
+    REFINEMENTS runs later. Returns the figures that the deck printed, with
+    the last drift run's distance from settled (filter_distance_mv)."""
     run = lambda tag, levels: bench.run_deck(                      # noqa: E731
-        folder, root, f"{name}_filter{tag}", drift_deck(body, row_zero_s, levels), seed)
+        folder, root, f"{name}_filter{tag}", drift_deck(body, nodes, row_zero_s, levels), seed)
     runs = [run(1, None)]
-    runs.append(run(2, {pixel: _figures(runs[0], "op", pixel) + STEP_V for pixel in range(PIXELS)}))
-    slopes = slopes_from(runs[0], runs[1])
+    runs.append(run(2, {index: _figures(runs[0], "op", index) + STEP_V for index in range(len(nodes))}))
+    slopes = slopes_from(runs[0], runs[1], len(nodes))
     while distance(runs[-1], slopes) > TOLERANCE_V and len(runs) < 2 + REFINEMENTS:
         runs.append(run(len(runs) + 1, settled_levels(runs[-1], slopes)))
         slopes = latest_slopes(runs, slopes)
-    results = bench.run_deck(folder, root, name, with_levels(body, settled_levels(runs[-1], slopes)), seed)
+    levels = settled_levels(runs[-1], slopes)
+    results = bench.run_deck(folder, root, name, with_levels(body, nodes, levels), seed)
     results["filter_distance_mv"] = distance(runs[-1], slopes) * 1e3
     return results
-
-

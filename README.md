@@ -18,7 +18,7 @@ and an offset-compensated discriminator at the foot of the column.
  SEL CLAMP RST PRST +--C_in--[preamp stage 1]--C_c1--[stage 2]--C_c2--[latch]--HIT
    |               THRH/THRL--C_ref--^   (clamps on AZ1, then AZ2)          ^ LATCH
  [line_driver] per line  <-- sequencer (rtl/sequencer.sv) <-- CLK 80 MHz
- [bias]: VRST VCLAMP VLOAD VFB VFEED VBN VBC VBP VCM --> pixels, sink, preamp
+ [bias]: VRST VCLAMP VLOAD VFB VBN VBC VBP VCM --> pixels, sink, preamp
 ```
 
 One row is read every 200 ns in 16 phases of the 80 MHz clock, so a frame of

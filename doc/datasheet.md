@@ -16,7 +16,7 @@ The block diagram of one column is shown below.
  SEL CLAMP RST PRST +--C_in--[preamp stage 1]--C_c1--[stage 2]--C_c2--[latch]--HIT
    |               THRH/THRL--C_ref--^   (clamps on AZ1, then AZ2)          ^ LATCH
  [line_driver] per line  <-- sequencer (rtl/sequencer.sv) <-- CLK 80 MHz
- [bias]: VRST VCLAMP VLOAD VFB VFEED VBN VBC VBP VCM --> pixels, sink, preamp
+ [bias]: VRST VCLAMP VLOAD VFB VBN VBC VBP VCM --> pixels, sink, preamp
 ```
 
 Every figure in this datasheet names its source: the schematic (xschem netlists with junction areas and estimated wire loads), the extracted discriminator (Magic extraction with wiring capacitance) or the model. The preamplifier and the latch are drawn, and every row of the sign-off run simulates them as extracted, with the pixels, the column sink, the bias block and the line drivers on their schematics.
@@ -32,7 +32,7 @@ The column (spice/column.spice) has the ports below, in subcircuit order.
 | SEL0 to SEL3 | input | row select, one row at a time |
 | CLAMP0 to CLAMP3 | input | clamp of each row |
 | RST0 to RST3 | input | reset of SENSE of each row, once in every row |
-| PRST | input | start-up presets of all four pixels (filter node and load gate) |
+| PRST | input | start-up preset of the filter node of all four pixels |
 | AZ1 | input | auto-zero of the first preamplifier stage |
 | AZ2 | input | auto-zero of the second stage and the latch inputs |
 | THR | input | threshold phase, THRH while high and THRL while low |
@@ -72,11 +72,11 @@ The table below lists the blocks of the column and their design.
 
 | block | file | design |
 |---|---|---|
-| pixel | cells/pixel.sch | nfet_01v8_lvt common-source input, two native loads in series with a bootstrapped gate fed from VLOAD through a native subthreshold device on VFEED, 200 fF band limit, thin-oxide reset of SENSE to the amplifier output with a half-size dummy on the complement, subthreshold feedback device and filter capacitor feeding SENSE through a thick-oxide forward diode, 100 fF cap_mim_m3_1 clamp with a native clamp switch, native source follower with the row select in its drain |
+| pixel | cells/pixel.sch | nfet_01v8_lvt common-source input, two native loads in series with a bootstrapped gate refreshed from VLOAD in every row by a native switch on RST with a native dummy on the complement, 200 fF band limit, thin-oxide reset of SENSE to the amplifier output with a half-size dummy on the complement, subthreshold feedback device and filter capacitor feeding SENSE through a thick-oxide forward diode, 100 fF cap_mim_m3_1 clamp with a native clamp switch, native source follower with the row select in its drain |
 | column sink | cells/column_sink.sch | ten nfet_01v8 units of 0.52 / 6 um under a 10 / 1 um cascode, about 5.8 uA |
 | preamplifier | cells/preamp.sch, layout/preamp.tcl | 249 fF input and reference capacitors, two nfet_01v8_lvt pairs over plain diode-connected pfet_01v8_lvt loads, coupling capacitors clamped to decoupled local levels, about 23 uA |
 | latch | cells/latch.sch, layout/latch.tcl | PMOS-input StrongARM (input pair 32 / 0.5 um) with buffered outputs into a NAND SR latch, drawn with common-centroid pairs |
-| bias | cells/bias.sch | constant-gm reference with start-up and a V_GS over R reference on res_high_po, pixel replica for VLOAD, VRST and VFB, a servoed replica of the load-gate feed for VFEED, shunt-regulated VCM and VCLAMP, VCLAMP falling with the supply |
+| bias | cells/bias.sch | constant-gm reference with start-up and a V_GS over R reference on res_high_po, pixel replica for VLOAD, VRST and VFB, shunt-regulated VCM and VCLAMP, VCLAMP falling with the supply |
 | line driver | cells/line_driver.sch | inverter, pfet 4 / 0.15 um and nfet 2 / 0.15 um |
 
 The currents in the table are at tt on the schematic, from the block datasheets' runs: the sink's from doc/blocks/bias.md (5.83 uA at a column line of 0.6 V) and the preamplifier's from doc/blocks/discriminator.md (23.3 uA).
@@ -225,7 +225,7 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 |---|---|---|---|
 | supply and devices | 3.3 V, 0.35 um | 1.8 V SKY130 devices | the customer's process |
 | pixel input device | standard NMOS | nfet_01v8_lvt | lower flicker noise than the kit's standard NMOS of the same gate area (doc/blocks/pixel.md) |
-| pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped and fed by a native subthreshold device on a replica line | headroom at 1.62 V, lower flicker noise and output conductance; the fed gate reaches its operating point within the start-up time |
+| pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped and refreshed from VLOAD with the reset of SENSE in every row | headroom at 1.62 V, lower flicker noise and output conductance; the refreshed gate holds the bootstrap through the frame, so a hit reads the same gain at any time of the live window |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | reset of SENSE | none, the feedback alone holds SENSE | a thin-oxide reset to the amplifier's own output in every row, with a half-size dummy on its complement | without it each hit lowers SENSE until the pixel loses its signal after about twenty hits; a thick-oxide switch stays in weak inversion at 1.62 V and 0 C |
 | conversion gain | 55.8 uV/e- at 20 C | 53.19 uV/e- at the first stage input, tt (gain bench, extracted discriminator, the sign-off run of commit 22ea8c1) | kept near the original |

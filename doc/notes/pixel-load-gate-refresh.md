@@ -83,8 +83,8 @@ The table below gives each row for the design with the continuous feed and then 
 | column.decision_ns | at most 200 ns | 176.86 / 176.83 | 178.04 / 178.03 | 176.36 / 176.34 |
 | column.power_uw | at most 220 uW at tt | 204.6 / 209.2 | | |
 
-## 8 Benches that do not model the refresh
+## 8 Benches without the row timing
 
-benches/pixel_loop.sp holds RST low, so the load gate has no DC path and its operating point is set by junction leakage. It gave 106.8, 109.6 and 92.8 deg of phase margin on a load gate of 0.80, 0.76 and 0.84 V and an amplifier current of 1.85, 0.36 and 4.79 uA (tt, ss_cold, ff_hot, runs r3_pixel_loop_C), which is not the pixel's operating point. A copy of the bench with the load gate tied to VLOAD through 32 MOhm, the switched-capacitor equivalent of a refresh of about 25 fF every 800 ns, gives the margins of section 7.
+benches/pixel_loop.sp holds RST low, so with the refresh the load gate had no DC path and its operating point was set by junction leakage. It gave 106.8, 109.6 and 92.8 deg of phase margin on a load gate of 0.80, 0.76 and 0.84 V and an amplifier current of 1.85, 0.36 and 4.79 uA (tt, ss_cold, ff_hot), which is not the pixel's operating point. The bench now ties each load gate to VLOAD through 20 MOhm, the switched-capacitor equivalent of a refresh of about 40 fF every 800 ns, which is what the refresh is far below its rate, and gives 118.7, 117.9 and 117.2 deg at a load gate on VLOAD (`signoff sim signoff/vouscan.toml pixel_loop --corner C`, schematic). The noise bench's pixel deck has RST off as well; its load gates are tied to VLOAD through 1 GOhm, whose corner near 4 kHz lies far below the band that the sampling weights pass, so that the operating point is right and the load gate floats in the band, as it does between refreshes.
 
 The settled chain of benches/startup.sp was rejected once at tt by the current balance at SENSE (residual 0.039 against 0.03) on an intermediate design, while the same deck with the operating point taken at vntol 1e-12 closed the balance at 0.00015. The balance is closed only to the solver's voltage tolerance, because M7 is on with RST asserted (about 3 kOhm at ss_cold), so a microvolt at SENSE carries a fraction of a nanoampere. The kept design passes the check at every corner.
