@@ -29,12 +29,13 @@ cthrl   THRL 0 1p
 
 * First-stage clamps open at the read, the inner and latch-input clamps
 * one phase later, and both close again in the last phase of the row. The
-* latch is clocked in phases 9 and 10. THRB lags THR by one inverter delay.
+* latch is clocked from phase 9 to the end of the row. THRB lags THR by one
+* inverter delay.
 vaz1    AZ1_SRC  0 pulse({vdd} 0 37.5n {edge} {edge} {150n - edge} 200n)
 vaz2    AZ2_SRC  0 pulse({vdd} 0 50n {edge} {edge} {137.5n - edge} 200n)
 vthr    THR_SRC  0 pulse({vdd} 0 62.5n {edge} {edge} {137.5n - edge} 200n)
 vthrb   THRB_SRC 0 pulse(0 {vdd} {62.5n + lag} {edge} {edge} {137.5n - edge} 200n)
-vclk    CLK_SRC  0 pulse(0 {vdd} 112.5n {edge} {edge} {25n - edge} 200n)
+vclk    CLK_SRC  0 pulse(0 {vdd} 112.5n {edge} {edge} {87.5n - edge} 200n)
 
 raz1    AZ1_SRC  AZ1  300
 raz2    AZ2_SRC  AZ2  300

@@ -20,7 +20,6 @@ module sequencer (
     localparam int RST_END     = 6;
     localparam int THR_END     = 5;
     localparam int LATCH_START = 9;
-    localparam int LATCH_END   = 11;
     localparam int VALID_FRAME = 2;
 
     // ------------------------------------------------------------------------
@@ -58,9 +57,11 @@ module sequencer (
     // decides in the last phase of the clamp window, while the clamp still
     // holds the pixel's clamp node at VCLAMP, because after the release the
     // column line follows the pixel again and a hit arriving then would be
-    // subtracted from the reading in progress. Both auto-zero lines close
-    // in the last phase of the row, so that the stages recover from a
-    // full-scale row before the next read.
+    // subtracted from the reading in progress. The latch stays clocked to
+    // the end of the row, so that its reset kick lands while the auto-zero
+    // clamps conduct. Both auto-zero lines close in the last phase of the
+    // row, so that the stages recover from a full-scale row before the next
+    // read.
     logic       prst, az1, az2, thr, latch, valid;
     logic [3:0] sel, clamp, rst;
 
@@ -72,7 +73,7 @@ module sequencer (
         az1   = phase < AZ1_END || phase == 4'd15;
         az2   = phase < AZ2_END || phase == 4'd15;
         thr   = phase < THR_END;
-        latch = phase >= LATCH_START && phase < LATCH_END;
+        latch = phase >= LATCH_START;
         valid = frame == 2'(VALID_FRAME);
     end
 

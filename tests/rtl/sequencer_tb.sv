@@ -38,7 +38,7 @@ module sequencer_tb;
         logic az1 = (p <= 2 || p == 15);
         logic az2 = (p <= 3 || p == 15);
         logic thr = (p <= 4);
-        logic latch = (p == 9 || p == 10);
+        logic latch = (p >= 9);
         logic valid = (f >= 2);
         return {sel, clamp, rst, prst, az1, az2, thr, latch, valid, 2'(r)};
     endfunction

@@ -54,7 +54,7 @@ One row is 16 phases of 12.5 ns. The table gives the state of each line in the r
 | THR | high | high | high | low | low | low | low | low | low |
 | CLAMP[r] | low | low | low | high | high | high | low | low | low |
 | RST[r] | low | low | low | high | low | low | low | low | low |
-| LATCH | low | low | low | low | low | high | high | low | low |
+| LATCH | low | low | low | low | low | high | high | high | high |
 
 The read is taken when AZ1 falls at the end of phase 2. The inner clamps open one phase later, and phase 4 carries no edge, so they store the first stage's release step and nothing of the threshold step. RST[r] resets SENSE at the start of the clamp window and is released after one phase; the clamp is released at the end of phase 9, 50 ns later, when the reset's step at the amplifier output has settled to about 3 e- (doc/blocks/pixel.md).
 

@@ -10,8 +10,10 @@ The discriminator's second sample was the column line at the LATCH edge, 50 ns a
 
 ## Fix
 
-LATCH now rises at the start of phase 9, the last phase of the clamp window, and falls at the end of phase 10. The clamp switch still holds the clamp node at VCLAMP when the latch decides, so the second sample is the clamp level and a hit after the release cannot reach it. The clamp release stays at the end of phase 9, so the clamp window, the reset and the dead window of the pixel are unchanged. The decision is complete about 114 ns after the row start at tt, against about 177 ns before. The sequencer, its self-checking bench, the discriminator benches' clock and the noise bench's sampling instants follow. The pixel output is now sampled at the previous release and at the read only, so the noise bench weights the pixel terms by those two samples.
+LATCH now rises at the start of phase 9, the last phase of the clamp window, and stays high to the end of the row as before. The clamp switch still holds the clamp node at VCLAMP when the latch decides, so the second sample is the clamp level and a hit after the release cannot reach it. The clamp release stays at the end of phase 9, so the clamp window, the reset and the dead window of the pixel are unchanged. The decision is complete about 114 ns after the row start at tt, against about 177 ns before. The sequencer, its self-checking bench, the discriminator benches' clock and the noise bench's sampling instants follow. The pixel output is now sampled at the previous release and at the read only, so the noise bench weights the pixel terms by those two samples.
 
 A first version also closed both auto-zero lines in phase 11, once the latch had decided. It raised the auto-zero memory at tt from 0.100 to 0.172 mV against 0.15 mV (`signoff sim signoff/vouscan.toml autozero --corner tt`, extracted discriminator; a scratch copy of the bench with the auto-zero lines back in phase 15 and the latch in phases 9 and 10 gave 0.100 mV, and the old timing 0.109 mV). The auto-zero lines therefore still close in phase 15.
 
 The arrival bench now also puts an earlier hit on pixel 2, read in frame 1, and the same test hit at the same time of pixel 2's own row, and an arrival counts as live only when both the hit's own reads and that reading in progress are right. Its live checks include arrivals 5 and 35 ns after the clamp release.
+
+A latch clocked only in phases 9 and 10 met every sign-off row at tt but raised the auto-zero memory at the crossings, to 0.469 mV at ss_hot (0.436 mV before) and 0.198 mV at tt_high_rc (0.177 mV before) (`signoff sim sweeps/crossings.toml autozero --corner C`, extracted discriminator). The latch's reset then kicked its inputs while the inner clamps were open, with a kick that follows the decision. The same bench with the old clock gave 0.177 mV at tt_high_rc on the refreshed pixel's bias block, a latch clocked from phase 10 gave 0.197 mV, and one clocked from phase 9 to the end of the row 0.186 mV (scratch copies of the bench's drive), so the latch now stays clocked to the end of the row, where its reset falls on the edge that closes the auto-zero clamps.
