@@ -24,8 +24,8 @@ from vouscan.waveforms import MeasurementError    # noqa: E402
 COLUMNS = 1024
 OFFSET_SEEDS = 8
 PARALLEL = 5               # simulations at once, and probes a round of the charge search
-BRACKET_E = 80             # charge search first tried within this of the model's point
-RESOLUTION_E = 1.0
+BRACKET_E = 30             # charge search first tried within this of the model's point
+RESOLUTION_E = 2.0         # a tenth of the agreement limit; two rounds within the bracket
 
 RUN = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -60,6 +60,8 @@ def gain_and_pedestal(seed):
     same line as the gain.
     """
     results = gain_bench.run(RUN, seed)
+    if figure(results, "unsettled_mv", "gain") > SETTLED_MV:
+        raise MeasurementError(f"gain deck's slow nodes {results['unsettled_mv']:.2f} mV from settled")
     column = figure(results, "cg_column_uv_per_e", "gain")
     pedestal = figure(results, "column_pedestal_mv", "gain")
     threshold = figure(results, "threshold_mv", "gain")
@@ -99,15 +101,17 @@ def offset_mv(tag, seed):
 # pedestal by the same 0.02 mV at tt and leaves the spreads, at three times
 # the run time. With an abstol of 1e-18 the shared preset line, which
 # carries no current, stops the first time point for some mismatch draws;
-# 1e-16 A stays well below the sensing diode's leakage at 0 C.
+# 1e-16 A stays well below the sensing diode's leakage at 0 C. The drift
+# runs' reltol of 1e-4 finds no operating point at gmin 1e-18 for some draws
+# at ss_cold, so gmin is 1e-16 S as well, 0.07 fA at the filter node.
 CHAINS = 12
-SETTLED_MV = 1.0           # filter nodes at most this far from settled
+SETTLED_MV = 1.0           # slow nodes at most this far from settled
 ARRIVALS = ("800n", "130n")
 
 SPREAD_HEAD = """\
 * pixel spreads: {chains} pixel chains under one mismatch draw
 .include $ROOT/benches/sense_diode.inc
-.option gmin=1e-18 abstol=1e-16 method=gear
+.option gmin=1e-16 abstol=1e-16 method=gear
 .param frame = 800n
 .param phase = 12.5n
 vdd     vdd 0 {{vdd}}
@@ -235,7 +239,7 @@ def rounds_for(width_e):
 
 
 def switching_point_e(threshold_v, predicted_e, arrival):
-    """Charge bisected to better than 1 e-, first within BRACKET_E of the
+    """Charge bisected to RESOLUTION_E or better, first within BRACKET_E of the
     model's point, whose ends are checked, and over 0 to 820 e- where an end
     does not hold."""
     decides = lambda charge: decides_hit(charge, threshold_v, arrival)    # noqa: E731

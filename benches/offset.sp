@@ -22,16 +22,18 @@ set seen_low = 0
 set seen_high = 0
 set broken = 0
 
-* bisection on the fall of IN
-repeat 13
+* bisection on the fall of IN, to 20 uV in 10 steps, far below the
+* offset's spread; the latch edge is at 112.5 ns, and 37 ns is ample to
+* regenerate from a 20 uV input
+repeat 10
   let middle = ($low + $high) / 2
   alterparam fall = $&middle
   reset
-  tran 100p 199n
+  tran 100p 150n
   let q_end = -1
   let qb_end = -1
-  meas tran q_end find v(Q) at=198.5n
-  meas tran qb_end find v(QB) at=198.5n
+  meas tran q_end find v(Q) at=149.5n
+  meas tran qb_end find v(QB) at=149.5n
   let rail = 0.9 * v(VDD)[0]
   let ground = 0.1 * v(VDD)[0]
   if (q_end > rail) & (qb_end > -0.1) & (qb_end < ground)

@@ -16,10 +16,13 @@ FRAME_S = 800e-9
 RESET_END_S = 73e-9
 
 # Second start of each filter node, above the first; the last drift run must
-# start this close to settled, within so many refinements
+# start this close to settled, within so many refinements. A mismatched
+# pixel at ff_hot starts up to 40 mV from settled, where the change's slope
+# is half of that near settled, so the first secant step overshoots and
+# three more runs close in (model bench's spread deck, ff_hot sample 1).
 STEP_V = 5e-3
 TOLERANCE_V = 0.2e-3
-REFINEMENTS = 3
+REFINEMENTS = 5
 
 # The filter node settles over tens of microseconds at 27 C and far longer at
 # 0 C, which no whole-column run covers. Short runs of the same deck, with
@@ -147,14 +150,17 @@ def distance(results, slopes):
                for pixel in slopes)
 
 
-def settled_run(folder, root, name, body, nodes, row_zero_s, seed=None):
+def settled_run(folder, root, name, body, nodes, row_zero_s, seed=None, drift_body=None):
     """Run the deck `body` from settled filter nodes (`nodes`). Two drift
     runs STEP_V apart give each node's slope, and secant steps refine the
     level until a drift run starts within TOLERANCE_V of settled, or
-    REFINEMENTS runs later. Returns the figures that the deck printed, with
-    the last drift run's distance from settled (filter_distance_mv)."""
+    REFINEMENTS runs later. The drift runs take `drift_body` where given, a
+    lighter deck with the same pixels and lines. Returns the figures that
+    the deck printed, with the last drift run's distance from settled
+    (filter_distance_mv)."""
+    drifting = body if drift_body is None else drift_body
     run = lambda tag, levels: bench.run_deck(                      # noqa: E731
-        folder, root, f"{name}_filter{tag}", drift_deck(body, nodes, row_zero_s, levels), seed)
+        folder, root, f"{name}_filter{tag}", drift_deck(drifting, nodes, row_zero_s, levels), seed)
     runs = [run(1, None)]
     runs.append(run(2, {index: _figures(runs[0], "op", index) + STEP_V for index in range(len(nodes))}))
     slopes = slopes_from(runs[0], runs[1], len(nodes))

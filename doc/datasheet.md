@@ -60,9 +60,16 @@ The read is taken when AZ1 falls at the end of phase 2. The inner clamps open on
 
 The latch decides at the start of phase 9, the last phase of the clamp window, while the clamp switch still holds the clamp node at VCLAMP. Its second sample is therefore the clamp level itself, and charge that the pixel collects after the release cannot reach the reading in progress. After the release the column line follows the pixel output again, so a latch placed after the release would subtract a hit arriving in between from the reading being decided. Both auto-zero lines rise again in phase 15, so that the extracted stages recover from a full-scale row before the next read (doc/notes/layout-preamp-output-load.md). Closing them earlier, in phase 11, raised the auto-zero memory at tt from 0.100 to 0.172 mV (doc/notes/row-timing-latch-in-clamp-window.md).
 
-Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. A hit that arrives shortly before the release is still settling at the amplifier output when the clamp opens, so the part that comes after the release is read in the next frame. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame, and the same hit on a second pixel whose reading in progress carries an earlier hit, and searches both edges of the window in which either reading goes wrong. At tt the window lasts from 30.3 to 115.7 ns after the start of the pixel's row (each edge to 3.1 ns), 85.4 ns, so the live fraction is 0.893 (`signoff sim sweeps/arrival.toml arrival --corner tt`).
+Charge that arrives between the read and the clamp release is lost: before the reset it is reset away, after it the clamp stores it. A hit that arrives shortly before the release is still settling at the amplifier output when the clamp opens, so the part that comes after the release is read in the next frame. The arrival bench (`make arrival`, sweeps/arrival.toml, extracted discriminator) puts the 820 e- hit on one pixel of the whole column at arrival times across its frame, and the same hit on a second pixel whose reading in progress carries an earlier hit, and searches both edges of the window in which either reading goes wrong, each edge to 3.1 ns. The table gives the window, from the start of the pixel's row, and the live fraction of the frame at each corner (`make arrival` on the design of commit ee6089c).
 
-About 11% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The gain bench takes the earliest arrival of the live window (5 ns after the clamp release) and the latest (the start of the pixel's own row, 37.5 ns before the read).
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| dead window starts (ns) | 30.3 | 30.2 | 28.9 |
+| dead window ends (ns) | 115.7 | 112.5 | 118.8 |
+| dead window (ns) | 85.4 | 82.3 | 89.9 |
+| live fraction | 0.893 | 0.897 | 0.888 |
+
+About 10 to 11% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The dead window ends 6 to 10 ns before the clamp release (125 ns into the row): a hit that arrives in those last nanoseconds is decided right at the 410 e- threshold, but the clamp stores the part of its step that the amplifier output makes before the release, so it is read with part of its charge. The gain bench takes an early arrival, 5 ns after the clamp release, and the latest (the start of the pixel's own row, 37.5 ns before the read); no bench gives the gain of a hit between the end of the dead window and the release, which is listed in signoff/pending.
 
 PRST is asserted while rst_n is low and in phases 0 to 2 of row 0 of the first frame after its release, and never again. While rst_n is low every RST line is asserted as well, so that each amplifier rests at its reset level when the presets are released. The first frame resets and clamps every pixel, and decisions are valid (valid high) from the third frame on. rst_n must stay low until the bias block has settled, at least 20 us after the supply is up.
 
@@ -150,7 +157,7 @@ The auto-zero memory, the shift of the switching point after a full-scale row ag
 
 ## 8 Model
 
-The model (vouscan/model.py, run by benches/model.py) predicts each pixel's S-curve from simulations that the same bench makes at the same corner: the conversion gain and the pedestal of an empty row from the gain bench, the noise from the noise bench, the discriminator offset of the run and its sigma over eight fixed-seed mismatch runs of the offset bench, and, from one mismatch run of twelve pixel chains (the spread deck), the pixels' gain and pedestal spreads, the gain of a hit 25 ns after the clamp release against that of the gain bench's hit, and the shift of the frame after a hit. Each sample draws an array of 1024 columns of four pixels, with a gain and a pedestal for each pixel and an offset for each column.
+The model (vouscan/model.py, run by benches/model.py) predicts each pixel's S-curve from simulations that the same bench makes at the same corner: the conversion gain on the column line of the worse of the gain bench's two arrivals and the pedestal of an empty row from the gain bench, the noise from the noise bench, the discriminator offset of the run and its sigma over eight fixed-seed mismatch runs of the offset bench, and, from one mismatch run of twelve pixel chains (the spread deck), the pixels' gain and pedestal spreads, the mean gain of the harder arrival against that of the gain bench's worse one (chains hit 5 ns after a clamp release and at the start of their own row), and the shift of the frame after a hit. The gain and spread decks start every filter node at its settled level, found by short drift runs of the same deck (vouscan/settle.py), and fail where a node stays more than 1 mV away. Each sample draws an array of 1024 columns of four pixels, with a gain and a pedestal for each pixel and an offset for each column.
 
 The threshold is the highest common threshold at which every pixel of the array detects 820 e-, collected at either arrival time, with at least 99.5% efficiency, also in a frame that follows a hit. The fake-hit probability is that of the worst pixel per frame, in an empty frame that follows a hit where that makes a hit decision easier. It is taken from the logarithm of the Gaussian tail, so that it never underflows, and is printed with its base-10 logarithm. The table below gives the figures of the model at each corner (model bench, on extracted-discriminator runs, the sign-off run of commit 22ea8c1; both mismatch samples at each corner, and at tt the run without mismatch as well). Each corner's threshold is its own, the highest that meets the efficiency there.
 
@@ -174,7 +181,7 @@ The noise is taken at each corner's own temperature here (0 C at ss_cold), so it
 
 The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 23.36 mV on the column line, set by ff_hot sample 1, where every pixel detects 820 e- with 99.5% efficiency, with the noise of section 6, which leaves out the clamp level. At that threshold every other run detects 820 e- with an efficiency of 1.000000 as printed, and the fake-hit probability is at most 9.27e-39 per pixel and frame in the other runs (ff_hot sample 2), 7.39e-38 at ff_hot sample 1 (`make model-array` on the sign-off run of commit 22ea8c1).
 
-The model leaves out what is not Gaussian. The largest such part is random telegraph noise of the pixel's 0.29 um2 input device. One trapped electron shifts its threshold by about q over its gate capacitance, 67 uV for 2.4 fF, or a few times that where the channel current crowds, which is 7 to 22 e- at SENSE (about 17 fF). A threshold several hundred electrons above the pedestal leaves such steps no way to make a fake hit on their own. The dead window is left out as well: a hit that arrives in it is lost, not counted falsely, and costs the live fraction of section 3 (about 10% of hits at random times). The feed's gain loss depends on the arrival time within the live window, and the model takes only the two arrival times of its spread deck. A scratch copy of the gain bench with the hit 25 ns after the release gave a larger loss than the spread deck at ff_hot (41.73 uV/e-, 11% below the gain bench's hit, doc/notes/pixel-load-gate-feed.md), so the model's early-hit gain at ff_hot may be optimistic by several percent, which moves the array threshold down by that share and leaves the fake-hit figure far below the limit.
+The model leaves out what is not Gaussian. The largest such part is random telegraph noise of the pixel's 0.29 um2 input device. One trapped electron shifts its threshold by about q over its gate capacitance, 67 uV for 2.4 fF, or a few times that where the channel current crowds, which is 7 to 22 e- at SENSE (about 17 fF). A threshold several hundred electrons above the pedestal leaves such steps no way to make a fake hit on their own. The dead window is left out as well: a hit that arrives in it is lost, not counted falsely, and costs the live fraction of section 3 (10 to 11% of hits at random times). So is a hit that arrives between the end of the dead window and the clamp release, which is read with part of its charge (section 3).
 
 At tt the model bench also bisects the injected charge on one pixel of the whole column, to better than 1 e-, at the column bench's 410 e- threshold and the gain bench's arrival time, and compares the transistor switching point with the model's 50% point for the nominal pixel. In the sign-off run of commit 22ea8c1 the transistors switch at 391.70 e- (searched to 0.74 e-) and the model's point is 390.59 e-, 1.11 e- apart, against 20 e-. The model's pedestal is the column line's step from the open sample to the latch edge in an empty row of the gain run (-1.055 mV at tt); in the run of commit d00de55 it was the margin between the first stage's two inputs, which put the model 20.37 e- away with the load-gate feed. The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md).
 
@@ -200,22 +207,22 @@ The layout plots are written by doc/plots/layout_plot.py from the GDS that sign-
 
 ## 11 Start-up
 
-The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate's only DC path was femtoamperes of leakage, so it kept whatever the start-up preset left on it. It is now fed from VLOAD by a native device in weak inversion, whose gate VFEED the bias block sets from 24 copies of it, so that the feed conducts 1.3 to 2.1 nS at every corner (doc/notes/bias-feed-replica.md). The started pixel then meets every tolerance at 46.6 us at tt, 62.6 us at ss_cold and 33.0 us at ff_hot (startup bench, schematic, the sign-off run of commit 22ea8c1). The feed lets the bootstrap droop within a frame, which costs gain for a hit early in the frame (sections 5 and 8, doc/notes/pixel-load-gate-feed.md).
+The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate is refreshed from VLOAD with every row reset, so it is at its level from the first frame, and the filter node, which only the feedback device's subthreshold current moves between resets, sets the time. The started pixel meets every tolerance at @STARTUP@ (startup bench, schematic, @RUN@).
 
-The slow convergence of the load gate and the filter node was followed outside CI for 200 us at ss and 1.62 V (`make slow-convergence`, schematic). The load gate is within 2 mV of the settled pixel's from 62.0 us at 0 C and 53.2 us at 70 C, and the filter node within 10 mV from 34.8 us and 25.2 us. At the end of the run the filter node at 0 C is still 1.2 mV above the settled pixel's, because between resets it is fed only by femtoamperes (doc/notes/pixel-slow-convergence.md).
+The slow convergence of the load gate and the filter node was followed outside CI for 200 us at ss and 1.62 V (`make slow-convergence`, schematic, design of commit ee6089c). The load gate is within 2 mV of the settled pixel's from the first frame after the release at 0 C (21.9 us) and at every latch at 70 C, and the filter node within 10 mV from 29.9 us at 0 C and 39.5 us at 70 C. At the end of the run the filter node is still 0.6 mV (0 C) and 1.2 mV (70 C) from the settled pixel's, because between resets it is fed only by femtoamperes (doc/notes/pixel-slow-convergence.md).
 
 ## 12 Crossings
 
-The shortest bench of each block ran once outside CI at five crossings of the ranges: slow and hot at 1.62 V, fast and cold at 1.98 V, fast and hot at 1.62 V, and typical process with high and with low R and C (`make crossings`, extracted discriminator, doc/crossings.md). The table below gives their figures. Every run is of the design of commit 22ea8c1, and the supply bench, a row of the project's own, was run there as well.
+The shortest bench of each block ran once outside CI at five crossings of the ranges: slow and hot at 1.62 V, fast and cold at 1.98 V, fast and hot at 1.62 V, and typical process with high and with low R and C (`make crossings`, extracted discriminator, doc/crossings.md). The table below gives their figures. Every run is of the design of commit ee6089c, and the supply bench, a row of the project's own, was run there as well.
 
 | bench | limit | ss_hot | ff_cold | ff_hot_low | tt_high_rc | tt_low_rc |
 |---|---|---|---|---|---|---|
-| pixel_loop, phase margin | at least 45 deg | no unity crossing, loop gain 0.79 | 115.9 deg | 124.6 deg | 120.3 deg | 117.1 deg |
-| autozero, memory | at most 0.15 mV | 0.436 mV, missed | 0.015 mV | 0.100 mV | 0.177 mV, missed | 0.033 mV |
-| startup, time | at most 100 us | 56.2 us | 35.4 us | 38.6 us | 52.2 us | 41.0 us |
-| supply, shift | at most 0.5 e-/mV | 0.357 e-/mV | 0.079 e-/mV | 0.395 e-/mV | 0.303 e-/mV | 0.324 e-/mV |
+| pixel_loop, phase margin | at least 45 deg | no unity crossing, loop gain 0.088 | 115.9 deg | 116.7 deg | 120.2 deg | 117.0 deg |
+| autozero, memory | at most 0.15 mV | 0.459 mV, missed | 0.016 mV | 0.107 mV | 0.186 mV, missed | 0.034 mV |
+| startup, time | at most 100 us | 39.4 us | 11.3 us | 10.7 us | 17.3 us | 21.1 us |
+| supply, shift | at most 0.5 e-/mV | 0.278 e-/mV | 0.321 e-/mV | 0.438 e-/mV | 0.422 e-/mV | 0.220 e-/mV |
 
-The auto-zero memory misses at the slow and hot crossing and at typical process with high R and C, where the wiring on the preamplifier's stage outputs slows their recovery from a full-scale row; the case is on the pending list with its three layout attempts (doc/notes/layout-preamp-output-load.md). At the slow and hot crossing the pixel's loop gain stays below one at every frequency, so the loop cannot oscillate there and the bench finds no phase margin to print. The column, gain, noise and offset benches have not been run at the crossings.
+The auto-zero memory misses at the slow and hot crossing and at typical process with high R and C: after a full-scale row the input capacitor has not finished discharging through the first-stage input clamp when AZ1 opens (design review of the drawn column, section 4). Three layout attempts on the stage outputs did not reach it, and the case is on the pending list (doc/notes/layout-preamp-output-load.md). At the slow and hot crossing the pixel's loop gain stays below one at every frequency, so the loop cannot oscillate there and the bench finds no phase margin to print. The column, gain, noise and offset benches have not been run at the crossings.
 
 ## 13 Changes from the 0.35 um design
 

@@ -98,7 +98,7 @@ The preamplifier draws 23.3 uA at tt, 24.6 uA at ss_cold and 21.3 uA at ff_hot (
 
 Every testbench drives the discriminator from benches/discriminator_drive.inc on the bias block (cells/bias.sch), which gives VBP and VCM. IN is driven through 15 kOhm with 30 fF of column wire. THRH and THRL each come through 1 kOhm with 1 pF to ground, as in the column bench, and so does the noise bench's threshold level. The phase lines are pulse sources with 200 ps edges through 300 Ohm: AZ1 falls at 37.5 ns, AZ2 at 50 ns, THR falls and THRB rises at 62.5 ns, and CLK is high from 112.5 to 200 ns. The latch drives 5 fF on Q and QB, and OUTP and OUTN carry 5 fF of wire.
 
-benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-10 mV in 13 one-row transients (2.4 uV resolution). A run counts only when Q and QB end within 10% of opposite rails, and it prints residual_mv only when both outcomes were seen. benches/autozero.sp repeats the bisection in the second of two rows (14 steps, 1.2 uV), once after an empty first row and once after a 200 mV fall, and prints the difference as memory_mv.
+benches/offset.sp sets THRH = THRL and bisects the fall of IN at 62.5 ns over +-10 mV in 10 transients of 150 ns (20 uV resolution). A run counts only when Q and QB end within 10% of opposite rails 37 ns after the latch edge, and it prints residual_mv only when both outcomes were seen. benches/autozero.sp repeats the bisection in the second of two rows (14 steps, 1.2 uV), once after an empty first row and once after a 200 mV fall, and prints the difference as memory_mv.
 
 benches/noise.py runs .noise at 70 C on the column line with one pixel read and on the discriminator alone in each sampling state. The preamplifier's own devices are weighted by the interval from the inner clamps' release to the latch (62.5 ns). Each clamp release adds the kT/C that its switches freeze: the first-stage clamps and the threshold switch, read across CIN and CREF, the inner clamps, read at the second stage's gates, and everything at the latch inputs while their clamps conduct. The column line's source resistance stands in for the follower, whose sample at the read the pixel terms count, so it is left out of the discriminator terms. The shot noise counted as such is that of the sensing diode's junction (dsense0). The pixel's forward diode is a MOS device and is counted with the pixel's own devices through its channel noise.
 
