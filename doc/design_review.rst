@@ -97,7 +97,7 @@ the bench and row (or the run) that covers it.
        compared with.
      - medium
      - The model bench searches the injected charge on one pixel of the
-       whole column at tt to better than 1 e-.
+       whole column at tt to 2 e- or better.
      - ``model`` bench (row model_agreement)
    * - 10
      - An NMOS first stage adds 3 to 4 e- of flicker noise, and a minimum

@@ -32,7 +32,7 @@ above them is `spice/column.spice`, and the row sequencer is
 
 The table gives the main figures, each the worst over the corners tt,
 ss_cold and ff_hot unless a corner is named. They come from the sign-off run
-that .ci/run made on a clean clone of commit 22ea8c1, with the preamplifier
+that .ci/run made on a clean clone of commit 8331c90, with the preamplifier
 and the latch extracted and the pixels, sink, bias block and line drivers on
 their schematics. The model's figures come from the model on that run's
 simulations. The datasheet gives every corner.
@@ -40,25 +40,30 @@ simulations. The datasheet gives every corner.
 | figure | limit | result | bench, source |
 |---|---|---|---|
 | wrong decisions of 12, whole column under the sequencer | 0 | 0 at every corner | column, extracted discriminator |
-| decision complete after row start | 200 ns | 178.05 ns | column, extracted discriminator |
-| power per column at tt | 220 uW | 204.6 uW | column, extracted discriminator |
-| conversion gain at the first stage input | 40 uV/e- | 46.81 to 57.24 uV/e- (tt 53.19) | gain, extracted discriminator |
-| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 14.96 e- (clamp level left out) | noise, extracted discriminator |
-| residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.862 mV | offset, extracted discriminator |
-| auto-zero memory | 0.15 mV | 0.135 mV | autozero, extracted discriminator |
-| pixel loop phase margin | 45 deg | 117.8 deg | pixel_loop, schematic |
-| start-up from the supply ramp | 100 us | 62.6 us | startup, schematic |
-| hundredth hit against the first, every frame and every other frame | 0.85 (own rows) | 0.923 | hit_train, schematic |
-| supply step between clamp release and read | 0.5 e-/mV (own row) | 0.327 e-/mV | supply, extracted discriminator |
-| fake-hit probability at 99.5% efficiency | 1e-4 | at most 7.39e-38 (ff_hot, sample 1) | model, from extracted-discriminator runs |
-| model against transistors, 50% point at tt | 20 e- | 1.11 e- | model, from extracted-discriminator runs |
+| wrong decisions, pixels hit in every frame, next hit 5 to 30 ns after their clamp release | 0 (own row) | 0 at every corner | column_rehit, extracted discriminator |
+| decision complete after row start | 200 ns | 115.55 ns | column, extracted discriminator |
+| power per column at tt | 220 uW | 209.3 uW | column, extracted discriminator |
+| conversion gain at the first stage input, worse of the earliest and latest arrival | 40 uV/e- | 48.45 to 55.92 uV/e- (tt 53.05) | gain, extracted discriminator |
+| slow nodes of the hit pixels from settled at the hit | 1 mV (own row) | 0.75 mV | gain, extracted discriminator |
+| equivalent noise charge at 70 C, estimate from .noise | 25 e- (stretch 15) | 13.38 e- (clamp level left out) | noise, extracted discriminator |
+| residual offset sigma, 30 samples | 1.5 mV (stretch 0.5) | 0.976 mV | offset, extracted discriminator |
+| auto-zero memory | 0.15 mV | 0.138 mV | autozero, extracted discriminator |
+| pixel loop phase margin | 45 deg | 117.2 deg | pixel_loop, schematic |
+| start-up from the supply ramp | 100 us | 29.8 us | startup, schematic |
+| hundredth hit against the first, every frame and every other frame | 0.85 (own rows) | 1.001 | hit_train, schematic |
+| supply step between clamp release and read | 0.5 e-/mV (own row) | 0.343 e-/mV | supply, extracted discriminator |
+| fake-hit probability at 99.5% efficiency | 1e-4 | at most 2.19e-685 (ff_hot, sample 2) | model, from extracted-discriminator runs |
+| model against transistors, 50% point at tt | 20 e- | 2.50 e- | model, from extracted-discriminator runs |
 | DRC and LVS of the preamplifier and latch | clean | clean | signoff/discriminator.toml, layout |
 
 That run ended SIGNOFF PASS for the discriminator and SIGNOFF OPEN for the
 column, whose only open item is the planted fault forward_diode_reversed, a
-listed miss. It took 1765 s of wall time on 8 cores, the machine otherwise
-idle. Open items, each with its reason, are listed in `signoff/pending`,
-which CI prints.
+listed miss. It took 3832 s of wall time on 8 cores, the machine otherwise
+idle, against the 30 minutes that CI aims at: the model bench's thirteen
+runs (seven of the row and six of the planted fault band_limit_on_sense)
+each settle their pixels' filter nodes by short drift runs first. Open
+items, each with its reason, are listed in `signoff/pending`, which CI
+prints.
 
 ## 3 Use
 

@@ -69,7 +69,7 @@ Charge that arrives between the read and the clamp release is lost: before the r
 | dead window (ns) | 85.4 | 82.3 | 89.9 |
 | live fraction | 0.893 | 0.897 | 0.888 |
 
-About 10 to 11% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The dead window ends 6 to 10 ns before the clamp release (125 ns into the row): a hit that arrives in those last nanoseconds is decided right at the 410 e- threshold, but the clamp stores the part of its step that the amplifier output makes before the release, so it is read with part of its charge. The gain bench takes an early arrival, 5 ns after the clamp release, and the latest (the start of the pixel's own row, 37.5 ns before the read); no bench gives the gain of a hit between the end of the dead window and the release, which is listed in signoff/pending.
+About 10 to 11% of hits arriving at random times are therefore not counted. The S-curve, its 99.5% efficiency and the transistor switching point are for charge collected in the live window. The dead window ends 6 to 13 ns before the clamp release (125 ns into the row): a hit that arrives in those last nanoseconds is decided right at the 410 e- threshold, but the clamp stores the part of its step that the amplifier output makes before the release, so it is read with part of its charge. The gain bench takes an early arrival, 5 ns after the clamp release, and the latest (the start of the pixel's own row, 37.5 ns before the read); no bench gives the gain of a hit between the end of the dead window and the release, which is listed in signoff/pending.
 
 PRST is asserted while rst_n is low and in phases 0 to 2 of row 0 of the first frame after its release, and never again. While rst_n is low every RST line is asserted as well, so that each amplifier rests at its reset level when the presets are released. The first frame resets and clamps every pixel, and decisions are valid (valid high) from the third frame on. rst_n must stay low until the bias block has settled, at least 20 us after the supply is up.
 
@@ -93,57 +93,60 @@ The schematics are hand-drawn xschem sources, each device with its size and its 
 
 ## 5 Performance
 
-The results below are from the sign-off run that .ci/run made on a clean clone of commit 22ea8c1. That run ended SIGNOFF PASS for the discriminator and SIGNOFF OPEN for the column, whose only open item is a planted fault that is a listed miss (section 14). The preamplifier and the latch are extracted and the rest of the column is on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
+The results below are from the sign-off run that .ci/run made on a clean clone of commit 8331c90. That run ended SIGNOFF PASS for the discriminator and SIGNOFF OPEN for the column, whose only open item is a planted fault that is a listed miss (section 14). The preamplifier and the latch are extracted and the rest of the column is on its schematic. The model's figures come from the model, on simulations of the same run. The corners are tt (1.80 V, 27 C), ss_cold (ss, 1.62 V, 0 C, high R and C) and ff_hot (ff, 1.98 V, 70 C, low R and C); the noise is taken at 70 C at every corner.
 
 The table gives each row at the three corners, with its bench.
 
 | row | limit | tt | ss_cold | ff_hot | bench, source |
 |---|---|---|---|---|---|
 | column: wrong or missing decisions of 12 | 0 | 0 | 0 | 0 | column, extracted discriminator |
-| decision complete after the row start | at most 200 ns | 176.86 ns | 178.05 ns | 176.36 ns | column, extracted discriminator |
-| power per column | at most 220 uW | 204.61 uW | | | column, extracted discriminator |
-| conversion gain at the first stage input | at least 40 uV/e- | 53.19 uV/e- | 57.24 uV/e- | 46.81 uV/e- | gain, extracted discriminator |
-| typed typical gain against the gain bench | at most 1% | 0.29% | | | gain, extracted discriminator |
-| equivalent noise charge at 70 C | at most 25 e- (stretch 15 e-) | 14.79 e- (clamp level left out) | 14.96 e- (clamp level left out) | 14.61 e- (clamp level left out) | noise, extracted discriminator |
-| residual offset sigma, 30 mismatch samples | at most 1.5 mV (stretch 0.5 mV) | 0.760 mV | 0.668 mV | 0.862 mV | offset, extracted discriminator |
-| auto-zero memory | at most 0.15 mV | 0.109 mV | 0.135 mV | 0.062 mV | autozero, extracted discriminator |
-| pixel loop phase margin | at least 45 deg | 118.8 deg | 117.8 deg | 125.0 deg | pixel_loop, schematic |
-| start-up from the supply ramp | at most 100 us | 46.6 us | 62.6 us | 33.0 us | startup, schematic |
-| hundredth hit against the first, every frame (own row) | at least 0.85 | 1.000 | 1.002 | 0.939 | hit_train, schematic |
-| the same, every other frame (own row) | at least 0.85 | 0.993 | 0.999 | 0.923 | hit_train, schematic |
-| supply step between clamp release and read (own row) | at most 0.5 e-/mV | 0.266 e-/mV | 0.313 e-/mV | 0.327 e-/mV | supply, extracted discriminator |
-| fake-hit probability per pixel and frame, two samples | at most 1e-4 | 4.21e-198, 6.87e-476 | 1.49e-445, 9.28e-785 | 7.39e-38, 7.96e-167 | model, from extracted-discriminator runs |
-| model's 50% point against the transistors | at most 20 e- | 1.11 e- | | | model, from extracted-discriminator runs |
+| column, pixels 0 and 2 hit in every frame, next hit 5 to 30 ns after their clamp release (own row) | 0 | 0 | 0 | 0 | column_rehit, extracted discriminator |
+| decision complete after the row start | at most 200 ns | 114.33 ns | 115.55 ns | 113.87 ns | column, extracted discriminator |
+| power per column | at most 220 uW | 209.32 uW | | | column, extracted discriminator |
+| conversion gain at the first stage input, worse of the earliest and the latest arrival | at least 40 uV/e- | 53.05 uV/e- | 55.92 uV/e- | 48.45 uV/e- | gain, extracted discriminator |
+| the same, better arrival | | 53.53 uV/e- | 57.21 uV/e- | 48.58 uV/e- | gain, extracted discriminator |
+| slow nodes of the hit pixels from settled at the hit (own row) | at most 1 mV | 0.48 mV | 0.29 mV | 0.75 mV | gain, extracted discriminator |
+| typed typical gain against the gain bench | at most 1% | 0.24% | | | gain, extracted discriminator |
+| equivalent noise charge at 70 C | at most 25 e- (stretch 15 e-) | 12.08 e- (clamp level left out) | 13.38 e- (clamp level left out) | 11.50 e- (clamp level left out) | noise, extracted discriminator |
+| residual offset sigma, 30 mismatch samples | at most 1.5 mV (stretch 0.5 mV) | 0.877 mV | 0.745 mV | 0.976 mV | offset, extracted discriminator |
+| auto-zero memory | at most 0.15 mV | 0.112 mV | 0.138 mV | 0.068 mV | autozero, extracted discriminator |
+| pixel loop phase margin | at least 45 deg | 118.7 deg | 117.9 deg | 117.2 deg | pixel_loop, schematic |
+| start-up from the supply ramp | at most 100 us | 14.8 us | 29.8 us | 10.0 us | startup, schematic |
+| hundredth hit against the first, every frame (own row) | at least 0.85 | 1.006 | 1.009 | 1.005 | hit_train, schematic |
+| the same, every other frame (own row) | at least 0.85 | 1.006 | 1.009 | 1.001 | hit_train, schematic |
+| supply step between clamp release and read (own row) | at most 0.5 e-/mV | 0.343 e-/mV | 0.256 e-/mV | 0.207 e-/mV | supply, extracted discriminator |
+| fake-hit probability per pixel and frame, two samples | at most 1e-4 | 1.91e-1209, 3.35e-987 | 6.64e-1479, 2.48e-1336 | 5.15e-841, 2.19e-685 | model, from extracted-discriminator runs |
+| model's 50% point against the transistors | at most 20 e- | 2.50 e- | | | model, from extracted-discriminator runs |
 
-The sequencer's own rows (its self-checking bench and reset test, and the flow's routing and its setup and hold slacks, 8.06 ns and 0.83 ns slow, 9.52 ns and 0.10 ns fast) are met in the same run.
+The sequencer's own rows (its self-checking bench and reset test, and the flow's routing and its setup and hold slacks, 8.07 ns and 0.81 ns slow, 9.53 ns and 0.10 ns fast) are met in the same run.
 
-The column's decisions at tt are shown below (column bench, extracted discriminator; the first 1.64 us are the two start-up frames). The plot comes from the sign-off run of commit 22ea8c1 (`make plots` with `--column`).
+The column's decisions at tt are shown below (column bench, extracted discriminator; the first 1.64 us are the two start-up frames). The plot comes from the sign-off run of commit 8331c90 (`make plots` with `--column`).
 
 ![Column decisions at tt](plots/column_rows.png)
 
-The conversion gain spreads from 0.880 to 1.076 of its typical value over the corners. The power is that of the whole column at tt: four pixels, the sink, the bias block, the discriminator and the line drivers. The decision is complete 22 ns before the next row starts at the slowest corner.
+The conversion gain spreads from 0.913 to 1.054 of its typical value over the corners for the worse arrival, and up to 1.078 for the better (the goals of the same run). The power is that of the whole column at tt: four pixels, the sink, the bias block, the discriminator and the line drivers. The decision is complete 84 ns before the next row starts at the slowest corner.
 
 ## 6 Noise
 
-The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the samples of each decision that carry the pixel output (the previous clamp release and the read, 712.5 ns apart; the latch takes the clamp level while the clamp is still closed, 787.5 ns after the previous release), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, the sign-off run of commit 22ea8c1).
+The noise bench weights the column line's .noise spectrum, through the preamplifier's normalised response, by the samples of each decision that carry the pixel output (the previous clamp release and the read, 712.5 ns apart; the latch takes the clamp level while the clamp is still closed, 787.5 ns after the previous release), and the follower and sink by the read-to-latch interval. The preamplifier's own noise is weighted over the interval from the inner clamps' release to the latch, and each clamp release adds the kT/C that its switches freeze. The shot noise counted as such is the sensing diode's junction; the forward diode is a MOS device and is counted through its channel noise with the pixel. ngspice has no periodic noise analysis, so every figure is an estimate. The contributions at 70 C are listed below in e- rms (noise bench, extracted discriminator, the sign-off run of commit 8331c90).
 
 | contribution | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| pixel, thermal | 12.34 | 12.29 | 12.13 |
-| pixel, flicker | 3.02 | 3.02 | 2.73 |
-| sensing diode, shot | 2.02 | 2.06 | 1.37 |
-| bias lines | 1.93 | 1.62 | 2.23 |
-| follower and sink | 3.72 | 4.03 | 3.60 |
-| pixel clamp, kT/C | 2.01 | 2.43 | 1.62 |
-| latch input, kT/C | 0.59 | 0.67 | 0.60 |
-| inner clamps, kT/C | 1.69 | 1.86 | 1.51 |
-| first-stage clamps, kT/C | 1.96 | 2.19 | 1.78 |
-| preamplifier | 4.96 | 5.10 | 5.53 |
-| total | 14.79 | 14.96 | 14.61 |
+| pixel, thermal | 8.80 | 9.66 | 8.31 |
+| pixel, flicker | 2.53 | 2.66 | 2.10 |
+| sensing diode, shot | 1.97 | 2.04 | 1.21 |
+| bias lines | 1.17 | 1.23 | 0.86 |
+| follower and sink | 3.94 | 4.51 | 3.80 |
+| pixel clamp, kT/C | 2.17 | 2.76 | 1.75 |
+| latch input, kT/C | 0.63 | 0.75 | 0.63 |
+| inner clamps, kT/C | 1.79 | 2.09 | 1.59 |
+| first-stage clamps, kT/C | 2.08 | 2.45 | 1.87 |
+| preamplifier | 5.35 | 5.84 | 5.72 |
+| total | 12.08 | 13.38 | 11.50 |
 
 The estimate leaves out the noise of the clamp level, which the clamp samples at the previous release and again at the latch, a frame apart, and takes the pixel clamp's kT/C at one release, so it is low. The stretch goal of 15 e- is not shown to be met.
 
-The pixel's thermal noise is the largest part at every corner, and the discriminator's own parts (its three kT/C terms and the preamplifier) add 5.6 to 6.0 e- in quadrature. In the same runs the preamplifier's gain from the column line to its output is 11.3, 11.9 and 10.4 at tt, ss_cold and ff_hot, and the input division 0.891, 0.902 and 0.878.
+The pixel's thermal noise is the largest part at every corner, and the discriminator's own parts (its three kT/C terms and the preamplifier) add 6.0 to 6.7 e- in quadrature. In the same runs the preamplifier's gain from the column line to its output is 11.3, 11.9 and 10.4 at tt, ss_cold and ff_hot, and the input division 0.891, 0.902 and 0.878.
 
 Leakage shot noise grows with the square root of the frame time. With 1 pA at 70 C, a frame of 50 us (250 rows) alone would give 25 e-, so the readout rate sets the noise of a wider array. The plot below gives the model's noise against frame length at each corner, from the total and the shot-noise part of each corner's model run (`make plots` after the sign-off run).
 
@@ -151,53 +154,53 @@ Leakage shot noise grows with the square root of the frame time. With 1 pA at 70
 
 ## 7 Offset
 
-The discriminator's residual input offset after auto-zero is found by bisection on the input step, on the discriminator alone with the bias block and the column bench's threshold source impedance (offset bench, extracted discriminator). The specification asks for 30 mismatch samples at every corner. The sigma is 0.760 mV at tt, 0.668 mV at ss_cold and 0.862 mV at ff_hot (the sign-off run of commit 22ea8c1). The stretch goal of 0.5 mV is missed at every corner. The latch's own offset, cut by area to an input pair of 32 / 0.5 um, is divided by the preamplifier's gain of about 12 and is no longer the largest part; the first stage's pair and its diode loads set most of the rest (doc/blocks/discriminator.md).
+The discriminator's residual input offset after auto-zero is found by bisection on the input step, on the discriminator alone with the bias block and the column bench's threshold source impedance (offset bench, extracted discriminator). The specification asks for 30 mismatch samples at every corner. The sigma is 0.877 mV at tt, 0.745 mV at ss_cold and 0.976 mV at ff_hot (the sign-off run of commit 8331c90); each sample bisects to 20 uV. The stretch goal of 0.5 mV is missed at every corner. The latch's own offset, cut by area to an input pair of 32 / 0.5 um, is divided by the preamplifier's gain of about 12 and is no longer the largest part; the first stage's pair and its diode loads set most of the rest (doc/blocks/discriminator.md).
 
-The auto-zero memory, the shift of the switching point after a full-scale row against after an empty row, is 0.109 mV at tt, 0.135 mV at ss_cold and 0.062 mV at ff_hot against 0.15 mV (autozero bench, extracted discriminator, the sign-off run of commit 22ea8c1).
+The auto-zero memory, the shift of the switching point after a full-scale row against after an empty row, is 0.112 mV at tt, 0.138 mV at ss_cold and 0.068 mV at ff_hot against 0.15 mV (autozero bench, extracted discriminator, the sign-off run of commit 8331c90).
 
 ## 8 Model
 
 The model (vouscan/model.py, run by benches/model.py) predicts each pixel's S-curve from simulations that the same bench makes at the same corner: the conversion gain on the column line of the worse of the gain bench's two arrivals and the pedestal of an empty row from the gain bench, the noise from the noise bench, the discriminator offset of the run and its sigma over eight fixed-seed mismatch runs of the offset bench, and, from one mismatch run of twelve pixel chains (the spread deck), the pixels' gain and pedestal spreads, the mean gain of the harder arrival against that of the gain bench's worse one (chains hit 5 ns after a clamp release and at the start of their own row), and the shift of the frame after a hit. The gain and spread decks start every filter node at its settled level, found by short drift runs of the same deck (vouscan/settle.py), and fail where a node stays more than 1 mV away. Each sample draws an array of 1024 columns of four pixels, with a gain and a pedestal for each pixel and an offset for each column.
 
-The threshold is the highest common threshold at which every pixel of the array detects 820 e-, collected at either arrival time, with at least 99.5% efficiency, also in a frame that follows a hit. The fake-hit probability is that of the worst pixel per frame, in an empty frame that follows a hit where that makes a hit decision easier. It is taken from the logarithm of the Gaussian tail, so that it never underflows, and is printed with its base-10 logarithm. The table below gives the figures of the model at each corner (model bench, on extracted-discriminator runs, the sign-off run of commit 22ea8c1; both mismatch samples at each corner, and at tt the run without mismatch as well). Each corner's threshold is its own, the highest that meets the efficiency there.
+The threshold is the highest common threshold at which every pixel of the array detects 820 e-, collected at either arrival time, with at least 99.5% efficiency, also in a frame that follows a hit. The fake-hit probability is that of the worst pixel per frame, in an empty frame that follows a hit where that makes a hit decision easier. It is taken from the logarithm of the Gaussian tail, so that it never underflows, and is printed with its base-10 logarithm. The table below gives the figures of the model at each corner (model bench, on extracted-discriminator runs, the sign-off run of commit 8331c90; both mismatch samples at each corner, and at tt the run without mismatch as well). Each corner's threshold is its own, the highest that meets the efficiency there.
 
 | figure | tt | tt s1 | tt s2 | ss_cold s1 | ss_cold s2 | ff_hot s1 | ff_hot s2 |
 |---|---|---|---|---|---|---|---|
-| gain on the column line (uV/e-) | 60.39 | 61.96 | 59.24 | 65.66 | 64.16 | 53.58 | 51.35 |
-| noise (e-) | 12.13 | 11.67 | 11.99 | 10.23 | 10.44 | 14.20 | 14.84 |
-| discriminator offset (mV) | -0.05 | -1.00 | -0.93 | -0.86 | -0.82 | -1.06 | -0.99 |
-| offset sigma over 8 seeds (mV) | 0.976 | 0.458 | 0.757 | 0.338 | 0.692 | 0.647 | 0.735 |
-| pedestal (mV) | -1.055 | -0.664 | -2.181 | 0.004 | -0.797 | -4.782 | -6.086 |
-| pixel gain sigma | 2.4% | 8.7% | 3.0% | 5.9% | 2.0% | 13.0% | 5.2% |
-| pixel pedestal sigma (mV) | 0.491 | 0.756 | 0.807 | 0.700 | 0.353 | 1.172 | 1.525 |
-| early hit against the gain bench's hit | 0.980 | 0.921 | 0.968 | 0.951 | 0.984 | 0.871 | 0.932 |
-| memory of the frame after a hit (e-) | -11.1 | -17.2 | -7.9 | -19.6 | -12.9 | -15.8 | -5.2 |
-| threshold (mV) | 42.90 | 31.06 | 42.56 | 38.81 | 46.93 | 23.36 | 35.75 |
-| threshold (e-, at the run's gain) | 710.4 | 501.4 | 718.4 | 591.1 | 731.4 | 436.0 | 696.2 |
-| fake-hit probability | 1.7562e-534 | 4.2111e-198 | 6.8705e-476 | 1.4881e-445 | 9.2757e-785 | 7.3904e-38 | 7.9627e-167 |
-| its log10 | -533.8 | -197.4 | -475.2 | -444.8 | -784.0 | -37.1 | -166.1 |
+| gain on the column line, worse arrival (uV/e-) | 60.07 | 60.74 | 60.46 | 62.92 | 62.92 | 56.00 | 55.73 |
+| noise (e-) | 9.62 | 9.34 | 9.75 | 8.27 | 8.73 | 11.08 | 11.77 |
+| discriminator offset (mV) | -0.05 | 0.36 | -0.15 | 0.32 | -0.17 | 0.54 | -0.19 |
+| offset sigma over 8 seeds (mV) | 0.569 | 0.766 | 0.648 | 0.728 | 0.569 | 0.787 | 0.707 |
+| pedestal (mV) | 3.992 | 3.840 | 3.882 | 2.504 | 2.549 | 5.141 | 5.222 |
+| pixel gain sigma | 0.63% | 0.93% | 1.07% | 1.41% | 1.13% | 0.81% | 0.90% |
+| pixel pedestal sigma (mV) | 0.084 | 0.053 | 0.113 | 0.107 | 0.156 | 0.080 | 0.089 |
+| harder arrival against the worse arrival of the gain bench | 1.000 | 1.000 | 0.969 | 1.000 | 1.000 | 1.000 | 0.984 |
+| memory of the frame after a hit (e-) | -9.2 | -5.9 | -6.3 | -13.1 | -12.9 | -4.0 | -4.1 |
+| threshold (mV) | 41.82 | 41.07 | 39.11 | 43.81 | 44.28 | 35.73 | 34.51 |
+| threshold (e-, at the run's gain) | 696.3 | 676.1 | 646.9 | 696.4 | 703.8 | 638.1 | 619.2 |
+| fake-hit probability | 1.1030e-1210 | 1.9068e-1209 | 3.3509e-987 | 6.6369e-1479 | 2.4824e-1336 | 5.1482e-841 | 2.1938e-685 |
+| its log10 | -1210.0 | -1208.7 | -986.5 | -1478.2 | -1335.6 | -840.3 | -684.7 |
 
-The noise is taken at each corner's own temperature here (0 C at ss_cold), so it differs from the noise row of section 6, which is at 70 C. The widest pixel gain spread (13% at ff_hot sample 1) and the lowest early-hit gain (0.871) are in the same run, which sets the lowest threshold of all runs. Both fit the feed's droop of the bootstrap within a frame, which depends on each pixel's feed device, but the spread deck does not separate the devices' parts.
+The noise is taken at each corner's own temperature here (0 C at ss_cold), so it differs from the noise row of section 6, which is at 70 C. With the load gate refreshed in every row, the pixels' gain sigma is 0.6 to 1.4% and the harder arrival reads at least 0.969 of the gain bench's worse one; where the ratio is 1.000 the gain bench's worse arrival is also the harder one in the spread deck's mean. The lowest threshold of all runs is ff_hot sample 2's, where the gain is lowest and the noise highest.
 
-The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 23.36 mV on the column line, set by ff_hot sample 1, where every pixel detects 820 e- with 99.5% efficiency, with the noise of section 6, which leaves out the clamp level. At that threshold every other run detects 820 e- with an efficiency of 1.000000 as printed, and the fake-hit probability is at most 9.27e-39 per pixel and frame in the other runs (ff_hot sample 2), 7.39e-38 at ff_hot sample 1 (`make model-array` on the sign-off run of commit 22ea8c1).
+The threshold lies far above the noise, so the Gaussian fake-hit probability is far below the 1e-4 of the specification at every corner. `make model-array` sets one threshold for the array from the worst corner's run and gives each corner's efficiency and fake-hit probability at that threshold. On the runs above, the common threshold is 34.51 mV on the column line, set by ff_hot sample 2, where every pixel detects 820 e- with 99.5% efficiency, with the noise of section 6, which leaves out the clamp level. At that threshold every other run detects 820 e- with an efficiency of 0.999998 (ff_hot sample 1) or 1.000000 as printed, and the fake-hit probability is at most 3.25e-780 per pixel and frame in the other runs (tt sample 2), 2.19e-685 at ff_hot sample 2 (`make model-array` on the sign-off run of commit 8331c90).
 
 The model leaves out what is not Gaussian. The largest such part is random telegraph noise of the pixel's 0.29 um2 input device. One trapped electron shifts its threshold by about q over its gate capacitance, 67 uV for 2.4 fF, or a few times that where the channel current crowds, which is 7 to 22 e- at SENSE (about 17 fF). A threshold several hundred electrons above the pedestal leaves such steps no way to make a fake hit on their own. The dead window is left out as well: a hit that arrives in it is lost, not counted falsely, and costs the live fraction of section 3 (10 to 11% of hits at random times). So is a hit that arrives between the end of the dead window and the clamp release, which is read with part of its charge (section 3).
 
-At tt the model bench also bisects the injected charge on one pixel of the whole column, to better than 1 e-, at the column bench's 410 e- threshold and the gain bench's arrival time, and compares the transistor switching point with the model's 50% point for the nominal pixel. In the sign-off run of commit 22ea8c1 the transistors switch at 391.70 e- (searched to 0.74 e-) and the model's point is 390.59 e-, 1.11 e- apart, against 20 e-. The model's pedestal is the column line's step from the open sample to the latch edge in an empty row of the gain run (-1.055 mV at tt); in the run of commit d00de55 it was the margin between the first stage's two inputs, which put the model 20.37 e- away with the load-gate feed. The earlier gap of 24.8 e- came from the gain bench's open samples, taken while the first-stage clamps still conducted (doc/notes/model-agreement.md).
+At tt the model bench also bisects the injected charge on one pixel of the whole column, to 2 e- or better, at the column bench's 410 e- threshold and the gain bench's worse arrival (at the start of the pixel's own row at tt), and compares the transistor switching point with the model's 50% point for the nominal pixel. In the sign-off run of commit 8331c90 the transistors switch at 474.12 e- (searched to 1.67 e-) and the model's point is 476.62 e-, 2.50 e- apart, against 20 e-. The model's pedestal is the column line's step from the open sample to the latch edge in an empty row of the gain run (3.99 mV at tt, doc/notes/model-agreement.md).
 
-The S-curves at the common threshold are shown below (model, `make plots`): the line is the median pixel of each corner and the band spans the array's pixels from the hardest case (early hit after a hit) to the easiest.
+The S-curves are shown below (model, `make plots` on the sign-off run of commit 8331c90) at the common threshold of each corner's first run (tt without mismatch, the other corners' sample 1), 35.73 mV: the line is the median pixel of each corner and the band spans the array's pixels from the hardest case (harder arrival after a hit) to the easiest.
 
 ![S-curves](plots/s_curve.png)
 
-The planted circuit fault band_limit_on_sense ties the band-limiting capacitor to SENSE instead of the amplifier output. In the sign-off run of commit 22ea8c1 the model bench on the patched copy gives a gain on the column line of 2.6 to 5.8 uV/e- and a noise of 220 to 241 e- over the six sampled runs, so that no threshold detects 820 e- with 99.5% efficiency without a fake-hit probability near one (0.99986 to 1 in all six runs). The row model_fake_hit fails with the fault at every corner where it runs, and the fault is caught.
+The planted circuit fault band_limit_on_sense ties the band-limiting capacitor to SENSE instead of the amplifier output. In the sign-off run of commit 8331c90 the model bench on the patched copy gives a gain on the column line of 4.59 to 5.06 uV/e- and a noise of 157 to 183 e- over the six sampled runs, so that no threshold detects 820 e- with 99.5% efficiency without a fake-hit probability near one (0.99949 to 0.99999 in all six runs). The row model_fake_hit fails with the fault at every corner where it runs, and the fault is caught.
 
 ## 9 Supply rejection
 
-A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply by 0.11 to 0.15 V/V over the corners (supply bench, schematic pixel, sign-off run of commit 22ea8c1), mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives 0.266 e-/mV at tt, 0.313 e-/mV at ss_cold and 0.327 e-/mV at ff_hot (supply bench, extracted discriminator, the sign-off run of commit 22ea8c1). VCLAMP moves by -6.6 to -6.8 mV for the 50 mV step, and the pixel output by -5.6 mV at ss_cold to -7.6 mV at tt. With the earlier clamp-level reference the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
+A step of the supply between a pixel's clamp release and its next read moves its reading by the difference between the moves of VCLAMP and of the pixel output. The pixel output falls with the supply as well, mostly through the row lines, which are driven from the same supply, so VCLAMP is made to fall with it. Its regulator compares a fixed reference with the tap of a res_high_po divider from VDD, RCLA 588 um over RCLB 102 um (doc/blocks/bias.md). The supply bench (benches/supply.sp) runs two columns on one sequencer, one on a supply stepped by 50 mV with 10 ns edges midway between pixel 0's clamp release and its next read, and gives the shift of the reading per millivolt, the worse of a step up and a step down. The row supply_rejection (the project's own, at most 0.5 e-/mV) gives 0.343 e-/mV at tt, 0.256 e-/mV at ss_cold and 0.207 e-/mV at ff_hot (supply bench, extracted discriminator, the sign-off run of commit 8331c90). For the 50 mV step up, VCLAMP moves by -5.4, -5.1 and -5.4 mV and the pixel output by -6.3, -4.2 and -5.8 mV at tt, ss_cold and ff_hot, and VCLAMP sits at 0.757, 0.789 and 0.749 V. With the earlier clamp-level reference, which rose with the supply, the shift was 4.9 to 6.4 e-/mV (doc/notes/bias-supply-rejection.md).
 
 ## 10 Layout
 
-The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. signoff/discriminator.toml (kind analog) holds their DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. Both cells pass DRC and LVS (the sign-off run of commit 22ea8c1, signoff/discriminator.toml: SIGNOFF PASS). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3). doc/blocks/layout.md gives the floorplan, the rules and the figures.
+The latch is drawn by layout/latch.tcl with the kit's device generators: the input pair common-centroid (ABBA) with dummies, both regeneration pairs matched on the same axis, symmetric and equal-length pair tracks, guard rings, and every port labelled on metal in the top cell. The preamplifier is drawn by layout/preamp.tcl in the same way: both input pairs and both diode-load pairs common-centroid on one axis with dummies, the coupling, input and level capacitors as mirrored pairs below the devices, and the internal nets that benches probe labelled. signoff/discriminator.toml (kind analog) holds their DRC, LVS and a decision row at the three corners, and a planted layout slip (a regeneration gate crossed) fails its LVS. Both cells pass DRC and LVS (the sign-off run of commit 8331c90, signoff/discriminator.toml: SIGNOFF PASS). The latch is 2614 um2 with 273 fF of wiring and the preamplifier 6520 um2 with 516 fF. The wiring on the preamplifier's stage outputs slows their recovery after a full-scale row, so both auto-zero lines close one phase earlier than planned (section 3). doc/blocks/layout.md gives the floorplan, the rules and the figures.
 
 ![Latch layout](plots/latch_layout.png)
 
@@ -207,7 +210,7 @@ The layout plots are written by doc/plots/layout_plot.py from the GDS that sign-
 
 ## 11 Start-up
 
-The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate is refreshed from VLOAD with every row reset, so it is at its level from the first frame, and the filter node, which only the feedback device's subthreshold current moves between resets, sets the time. The started pixel meets every tolerance at @STARTUP@ (startup bench, schematic, @RUN@).
+The startup bench ramps the supply in 1 us, holds rst_n low for 20 us with PRST and RST asserted, and then runs the row timing. It judges the started pixel against an identical pixel that starts at its operating point, on its amplifier current (1%), load gate (2 mV), filter node (10 mV) and output step for a test charge (1%), and the bias lines within 1 mV from 5 us before the release. The load gate is refreshed from VLOAD with every row reset, so it is at its level from the first frame, and the filter node, which only the feedback device's subthreshold current moves between resets, sets the time. The started pixel meets every tolerance at 14.8 us at tt, 29.8 us at ss_cold and 10.0 us at ff_hot (startup bench, schematic, the sign-off run of commit 8331c90).
 
 The slow convergence of the load gate and the filter node was followed outside CI for 200 us at ss and 1.62 V (`make slow-convergence`, schematic, design of commit ee6089c). The load gate is within 2 mV of the settled pixel's from the first frame after the release at 0 C (21.9 us) and at every latch at 70 C, and the filter node within 10 mV from 29.9 us at 0 C and 39.5 us at 70 C. At the end of the run the filter node is still 0.6 mV (0 C) and 1.2 mV (70 C) from the settled pixel's, because between resets it is fed only by femtoamperes (doc/notes/pixel-slow-convergence.md).
 
@@ -235,11 +238,11 @@ The table below lists what changed from the MIMOSA-22 column (Development of rad
 | pixel load | one NMOS with a decoupled gate | two native devices in series, gate bootstrapped and refreshed from VLOAD with the reset of SENSE in every row | headroom at 1.62 V, lower flicker noise and output conductance; the refreshed gate holds the bootstrap through the frame, so a hit reads the same gain at any time of the live window |
 | source follower | standard NMOS | native nfet_03v3_nvt, L 0.6 um | an lvt follower leaves the column line below the sink's headroom at ss_cold |
 | reset of SENSE | none, the feedback alone holds SENSE | a thin-oxide reset to the amplifier's own output in every row, with a half-size dummy on its complement | without it each hit lowers SENSE until the pixel loses its signal after about twenty hits; a thick-oxide switch stays in weak inversion at 1.62 V and 0 C |
-| conversion gain | 55.8 uV/e- at 20 C | 53.19 uV/e- at the first stage input, tt (gain bench, extracted discriminator, the sign-off run of commit 22ea8c1) | kept near the original |
+| conversion gain | 55.8 uV/e- at 20 C | 53.05 uV/e- at the first stage input, tt, worse arrival (gain bench, extracted discriminator, the sign-off run of commit 8331c90) | kept near the original |
 | discriminator | offset-compensated amplifier and latch, about 230 uW | two auto-zeroed stages of nfet_01v8_lvt pairs over plain PMOS diode loads, clamped on two lines one phase apart, each clamp level a decoupled local diode level, and a StrongARM latch | a PMOS pair over NMOS diodes reaches a stage gain of only 3.4 at 1.62 V (scratch deck, schematic, doc/notes/discriminator-round3.md); the second auto-zero line keeps the first stage's release out of the stored offsets |
 | clamp level | external | on-chip, falling with the supply as the pixel output does | a supply step between the clamp release and the read would move the reading by 4.9 to 6.4 e-/mV with the earlier clamp-level reference, which rose with the supply (supply bench, schematic, doc/notes/bias-supply-rejection.md, attempt 0) |
 | bias | external | on-chip, with a V_GS over R reference for the pixel current | the pixel current holds within about 10% over the corners (doc/blocks/bias.md, schematic) |
 
 ## 14 Open items
 
-The open items are those of signoff/pending, which CI prints. Three remain, each with its reason there. The planted fault forward_diode_reversed is a listed miss: the started and the settled pixel of the startup bench carry it alike, and the row reset sets SENSE in every frame, so the forward diode plays no part in start-up. The gain of a hit early in the frame (early_hit_gain) is 7.7% below that of the gain bench's hit at tt, against a 2% design target, a cost of the load-gate feed that the model takes into its threshold. The auto-zero memory misses at two crossings (section 12).
+The open items are those of signoff/pending, which CI prints. Three remain, each with its reason there. The planted fault forward_diode_reversed is a listed miss: the row reset sets SENSE in every frame, so the forward diode plays no part in start-up, and on a patched copy the startup bench gives no figure at tt, which is no catch. The auto-zero memory misses at two crossings (section 12). No bench gives the gain of a hit that arrives between the end of the dead window and the clamp release, which is read with part of its charge (section 3).
